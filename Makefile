@@ -1,0 +1,45 @@
+# rovlane-sar: build, tests and sign-off.
+#   make            build what the benches need (sequencer library, generated array netlist)
+#   make sine       the main job: the slice converts a sine at typical (prints SNDR and power)
+#   make test       the project's own tests (measurement scripts, element table, sequencer, cells)
+#   make check      all that CI does: set-up, build, tests, the whole sign-off, the pending list
+#   make review     the design-review runs (extra benches at every corner), into build/review/
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/rovlane_sar.toml
+CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: all setup sine test test-python test-cells check signoff review clean
+all: build/setup.stamp rtl cells/dac_array.sp
+
+build/setup.stamp: scripts/setup.sh
+	scripts/setup.sh
+	mkdir -p build && touch $@
+
+setup: build/setup.stamp
+
+include rtl/Makefile.inc
+
+cells/dac_array.sp: cells/dac_array.py
+	$(PYTHON) cells/dac_array.py
+
+sine: all
+	signoff sim $(CONFIG) sine --corner tt
+
+test: all test-python rtl-test
+
+test-python: build/setup.stamp
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	signoff run $(CONFIG)
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@cat signoff/pending
+
+review: all
+	mkdir -p build/review
+	for bench in track driver comparator; do for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner 2>&1 | tee build/review/$$bench.$$corner.txt; done; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,70 @@
+function: the whole slice converts a DC staircase after a supply ramp and an off-phase reset
+* The slice (cells/sar_analog.sp on transistors, the sequencer in d_cosim) from a cold start:
+* every supply and reference ramps from 0 V over 20 ns; rst_n is released at 30.2 ns, 2.5 bit
+* cycles off the clk_s phase (design review R3). clk_s (80 MHz) and clk_b (480 MHz, rising edges
+* aligned) come from ideal sources through rsrc with 30 ps edges. The input is a staircase of
+* 2 warm-up levels and 16 judged levels at code centres (ideal 2 Vppd codes 0 9 18 27 36 45 54 63
+* 64 73 82 91 100 109 118 127: both ends, both sides of zero), ideal sources through rsrc a side at
+* 0.6 V common mode; each level is applied 0.5 ns after a sampling edge (clk_s rising at 37.5 ns +
+* 12.5 ns * j, j = 0 for the first warm-up level) and held for one conversion.
+* The run writes function.dat; benches/function_judge.py judges it and prints
+*   bad_codes            judged levels with no valid strobe or more than 1 LSB off
+*   startup_conversions  conversion periods after reset release before every strobe is right
+*   fullscale_vppd, fullscale_err_pct   full scale from the MSB move's residue (R2)
+
+.include sar_slice.sp
+
+vdda vdda 0 pwl(0 0 20n {vdd})
+vddd vddd 0 pwl(0 0 20n {vdd})
+vref_src vref_s 0 pwl(0 0 20n {vref})
+rref vref_s vref {rref}
+vcm_src vcm_s 0 pwl(0 0 20n {vcm})
+rcm vcm_s vcm {rcm}
+
+* clocks: rising 50% crossings at 12.5 ns * n (clk_s) and 12.5/6 ns * n (clk_b)
+vclks clks_s 0 pulse(0 {vdd} {12.5n-15p} 30p 30p {6.25n-30p} 12.5n)
+rclks clks_s clk_s {rsrc}
+vclkb clkb_s 0 pulse(0 {vdd} {12.5n-15p} 30p 30p {12.5n/12-30p} {12.5n/6})
+rclkb clkb_s clk_b {rsrc}
+vrst rst_s 0 pwl(0 0 30.2n 0 30.23n {vdd})
+rrst rst_s rst_n {rsrc}
+
+* input staircase (levels as listed above)
+vsigp sigp 0 pwl(
++ 0n 0.650781 38n 0.650781 38.03n 0.416406 50.5n 0.416406 50.53n 0.103906 63n 0.103906 63.03n
++ 0.174219 75.5n 0.174219 75.53n 0.244531 88n 0.244531 88.03n 0.314844 100.5n 0.314844 100.53n
++ 0.385156 113n 0.385156 113.03n 0.455469 125.5n 0.455469 125.53n 0.525781 138n 0.525781
++ 138.03n 0.596094 150.5n 0.596094 150.53n 0.603906 163n 0.603906 163.03n 0.674219 175.5n
++ 0.674219 175.53n 0.744531 188n 0.744531 188.03n 0.814844 200.5n 0.814844 200.53n 0.885156
++ 213n 0.885156 213.03n 0.955469 225.5n 0.955469 225.53n 1.025781 238n 1.025781 238.03n
++ 1.096094 )
+vsign sign 0 pwl(
++ 0n 0.549219 38n 0.549219 38.03n 0.783594 50.5n 0.783594 50.53n 1.096094 63n 1.096094 63.03n
++ 1.025781 75.5n 1.025781 75.53n 0.955469 88n 0.955469 88.03n 0.885156 100.5n 0.885156 100.53n
++ 0.814844 113n 0.814844 113.03n 0.744531 125.5n 0.744531 125.53n 0.674219 138n 0.674219
++ 138.03n 0.603906 150.5n 0.603906 150.53n 0.596094 163n 0.596094 163.03n 0.525781 175.5n
++ 0.525781 175.53n 0.455469 188n 0.455469 188.03n 0.385156 200.5n 0.385156 200.53n 0.314844
++ 213n 0.314844 213.03n 0.244531 225.5n 0.244531 225.53n 0.174219 238n 0.174219 238.03n
++ 0.103906 )
+rsp sigp vinp {rsrc}
+rsn sign vinn {rsrc}
+
+x1 vinp vinn vref vcm clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code6 valid vdda vddd 0
++ sar_slice
+
+.save v(sigp) v(sign) v(clk_s) v(rst_n) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4)
++ v(code5) v(code6) v(x1.xa.tap) v(x1.xa.tan)
+* Solver: trapezoidal integration at reltol 1e-3 (the sign-off header's gear at 1e-4 fails the
+* operating point of the powered slice and takes about twice the iterations); TMAX 100 ps (fourth
+* argument): ngspice's default TMAX is the print step, which would force 10 ps steps throughout;
+* the time-step control refines the edges below it (docs/notes/slice-simulation-time.md).
+.option method=trap reltol=1e-3
+.tran 10p 263n 0 100p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata function.dat v(sigp)-v(sign) v(clk_s) v(rst_n) v(valid) v(code0) v(code1) v(code2) v(code3)
++ v(code4) v(code5) v(code6) v(x1.xa.tap)-v(x1.xa.tan)
+.endc
+.end

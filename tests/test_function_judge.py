@@ -1,0 +1,103 @@
+"""Tests of benches/function_judge.py with records whose answers are known by construction."""
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+import function_judge as judge  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+from slice_records import G_IN, ideal, record, write  # noqa: E402
+
+LEVELS = [-1 + (code + 0.5) / 64 for code in (70, 40, 0, 30, 63, 64, 100, 127)]
+
+
+class Judge(unittest.TestCase):
+    def run_judge(self, rows, levels=6):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "function.dat")
+            write(rows, path)
+            return judge.judge(judge.read_columns(path, judge.COLUMNS), levels)[0]
+
+    def test_right_codes(self):
+        figures = self.run_judge(record(LEVELS))
+        self.assertEqual(figures["bad_codes"], 0)
+        self.assertEqual(figures["startup_conversions"], 0)
+        self.assertAlmostEqual(figures["fullscale_pos_vppd"], 2.0, places=4)
+        self.assertAlmostEqual(figures["fullscale_neg_vppd"], 2.0, places=4)
+        self.assertAlmostEqual(figures["fullscale_err_pct"], 0.0, places=3)
+
+    def test_one_code_off_is_allowed_two_is_not(self):
+        codes = [ideal(vin) for vin in LEVELS]
+        codes[4] += 1
+        self.assertEqual(self.run_judge(record(LEVELS, codes))["bad_codes"], 0)
+        codes[4] += 1
+        self.assertEqual(self.run_judge(record(LEVELS, codes))["bad_codes"], 1)
+        codes[4] -= 4  # two below
+        self.assertEqual(self.run_judge(record(LEVELS, codes))["bad_codes"], 1)
+
+    def test_swapped_sign_is_caught(self):
+        codes = [127 - ideal(vin) for vin in LEVELS]
+        # judged codes 0 30 63 64 100 127 read as 127 97 64 63 27 0: all but 63/64 are off
+        self.assertEqual(self.run_judge(record(LEVELS, codes))["bad_codes"], 4)
+
+    def test_missing_strobe_counts(self):
+        figures = self.run_judge(record(LEVELS, drop=(5,)))
+        self.assertEqual(figures["bad_codes"], 1)
+        self.assertEqual(figures["startup_conversions"], 6)
+
+    def test_startup_counts_conversions_before_all_right(self):
+        codes = [ideal(vin) for vin in LEVELS]
+        codes[0] = 5
+        figures = self.run_judge(record(LEVELS, codes, drop=(1,)))
+        self.assertEqual(figures["startup_conversions"], 2)
+        self.assertEqual(figures["bad_codes"], 0)
+
+    def test_full_scale_known_answers(self):
+        figures = self.run_judge(record(LEVELS, gain_unit=1.02 * G_IN / 64))
+        self.assertAlmostEqual(figures["fullscale_pos_vppd"], 2.04, places=4)
+        self.assertAlmostEqual(figures["fullscale_err_pct"], 2.0, places=3)
+        figures = self.run_judge(record(LEVELS, gain_unit=2 * G_IN / 64))
+        self.assertAlmostEqual(figures["fullscale_pos_vppd"], 4.0, places=3)
+
+    def test_worst_full_scale_in_both_orders(self):
+        one = self.run_judge(record(LEVELS, gain_unit=1.01 * G_IN / 64, gain_unit_neg=0.97 * G_IN / 64))
+        two = self.run_judge(record(LEVELS, gain_unit=0.97 * G_IN / 64, gain_unit_neg=1.01 * G_IN / 64))
+        self.assertAlmostEqual(one["fullscale_err_pct"], 3.0, places=3)
+        self.assertAlmostEqual(two["fullscale_err_pct"], 3.0, places=3)
+        self.assertAlmostEqual(one["fullscale_neg_vppd"], 1.94, places=4)
+        self.assertAlmostEqual(two["fullscale_pos_vppd"], 1.94, places=4)
+
+
+class BadInputs(unittest.TestCase):
+    def run_script(self, path):
+        return subprocess.run([sys.executable, str(ROOT / "benches" / "function_judge.py"), "--data", str(path), "--levels", "6"],
+                              capture_output=True, text=True)
+
+    def test_missing_file_fails(self):
+        done = self.run_script(CASES / "no_such_file.dat")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("bad_codes", done.stdout)
+
+    def test_garbled_files_fail(self):
+        for name in ("function_garbled.dat", "function_short_row.dat", "function_empty.dat"):
+            done = self.run_script(CASES / name)
+            self.assertNotEqual(done.returncode, 0, name)
+            self.assertNotIn("bad_codes", done.stdout, name)
+
+    def test_good_file_passes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "function.dat"
+            write(record(LEVELS), path)
+            done = self.run_script(path)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("bad_codes = 0", done.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()
