@@ -59,7 +59,7 @@ x1 vinp vinn vref vcm clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code
 * argument): ngspice's default TMAX is the print step, which would force 10 ps steps throughout;
 * the time-step control refines the edges below it (docs/notes/slice-simulation-time.md).
 .option method=trap reltol=1e-3
-.tran 10p 263n 0 100p
+.tran 10p 265n 0 100p
 .control
 run
 set wr_singlescale

@@ -14,10 +14,12 @@ Figures (printed as "name = value"):
                          before the first edge from which every conversion is right
     fullscale_pos_vppd, fullscale_neg_vppd, fullscale_err_pct
                          full scale from DAC A's residue at the extreme levels (design review R2):
-                         g_in = res_a before the MSB move / vin, g_unit = change of res_a over the
-                         MSB move / units moved (48 down for a positive input, 16 up for a
+                         g_in = res_a just before decision 1 fires / vin, g_unit = change of res_a
+                         until just before decision 2 fires / units moved (48 down for a positive input, 16 up for a
                          negative one: DAC A holds the upper threshold for a positive input and the
-                         lower one for a negative input), full scale = 2 * 64 * g_unit / g_in.
+                         lower one for a negative input), full scale = 2 * 64 * g_unit / g_in: the
+                         full scale as the comparators see it when they decide (a DAC that has not
+                         settled by then shows here too).
 
 Sampling edges and strobes are read as benches/slice_record.py says. Exit status 1, with a
 message, for a missing, empty or garbled input.
@@ -29,8 +31,8 @@ import sys
 from slice_record import FULL_SCALE_VPPD, BadInput, conversions, ideal_code, read_columns, value_at
 
 COLUMNS = ["time", "vin", "clk_s", "rst_n", "valid"] + [f"code{i}" for i in range(7)] + ["res_a"]
-BEFORE_MOVE_S = 0.95e-9  # after the sampling edge: joined, before decision 1 moves the DAC
-AFTER_MOVE_S = 2.95e-9  # settled after the MSB move, before decision 2 fires (3.125 ns)
+BEFORE_MOVE_S = 1.02e-9  # after the sampling edge: just before decision 1 fires (1.042 ns)
+AFTER_MOVE_S = 3.10e-9  # after the MSB move, just before decision 2 fires (3.125 ns)
 
 
 def right(conversion):

@@ -26,10 +26,11 @@ rclkb clkb_s clk_b {rsrc}
 vrst rst_s 0 pwl(0 0 20.2n 0 20.23n {vdd})
 rrst rst_s rst_n {rsrc}
 
-* input: sin(2 pi fin t + 0.3 rad) differential, phase in degrees for ngspice's SIN
+* input: sin(2 pi fin t + 0.3 rad) differential; ngspice's SIN takes the phase in degrees (0.3 rad =
+* 17.18873 degrees)
 .param fin={31/64*80e6} amp={0.5*10**(-1/20)}
-vsigp sigp 0 sin(0.6 {amp} {fin} 0 0 {0.3*180/pi})
-vsign sign 0 sin(0.6 {amp} {fin} 0 0 {0.3*180/pi+180})
+vsigp sigp 0 sin(0.6 {amp} {fin} 0 0 17.18873)
+vsign sign 0 sin(0.6 {amp} {fin} 0 0 197.18873)
 rsp sigp vinp {rsrc}
 rsn sign vinn {rsrc}
 
