@@ -61,6 +61,9 @@ x1 vinp vinn vref vcm clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code
 .option method=trap reltol=1e-3
 .tran 10p 265n 0 100p
 .control
+* xtrtol: ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present
+* (the sequencer's bridges); 7 keeps the analog time-step control at ngspice's default.
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -7,7 +7,9 @@ sine: the whole slice converts a coherent sine near Nyquist at -1 dBFS; SNDR and
 * through rsrc a side; clocks from ideal sources through rsrc with 30 ps edges; vref and vcm
 * through rref and rcm.
 * Prints (deck): power_mw = mean power delivered by the vdda, vref and vcm sources over the 64
-*   recorded conversions (87.5 .. 887.5 ns); pvdda_mw, pvref_mw, pvcm_mw its parts.
+*   recorded conversions (87.5 .. 887.5 ns); pvdda_mw, pvref_mw, pvcm_mw its parts. The measures
+*   sit in the .control block: a dot .meas makes ngspice's batch mode run the whole analysis a
+*   second time.
 * Prints (benches/sndr.py on sine.dat): sndr_db, enob_bits, tone_lsb.
 
 .include sar_slice.sp
@@ -38,22 +40,27 @@ x1 vinp vinn vref vcm clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code
 + sar_slice
 
 .save v(sigp) v(sign) v(clk_s) v(rst_n) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4)
-+ v(code5) v(code6) i(vdda) i(vref_src) i(vcm_src)
++ v(code5) v(code6) v(vdda) v(vref_s) v(vcm_s) i(vdda) i(vref_src) i(vcm_src)
 * Solver: trapezoidal integration at reltol 1e-3 (the sign-off header's gear at 1e-4 fails the
 * operating point of the powered slice and takes about twice the iterations); TMAX 100 ps (fourth
 * argument): ngspice's default TMAX is the print step, which would force 10 ps steps throughout;
 * the time-step control refines the edges below it (docs/notes/slice-simulation-time.md).
 .option method=trap reltol=1e-3
 .tran 10p 890n 0 100p
-.meas tran ivdda avg i(vdda) from=87.5n to=887.5n
-.meas tran ivref avg i(vref_src) from=87.5n to=887.5n
-.meas tran ivcm avg i(vcm_src) from=87.5n to=887.5n
-.meas tran pvdda_mw param='-ivdda*vdd*1e3'
-.meas tran pvref_mw param='-ivref*vref*1e3'
-.meas tran pvcm_mw param='-ivcm*vcm*1e3'
-.meas tran power_mw param='pvdda_mw+pvref_mw+pvcm_mw'
 .control
+* xtrtol: ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present
+* (the sequencer's bridges); 7 keeps the analog time-step control at ngspice's default.
+set xtrtol=7
 run
+* power: mean power delivered by the three sources over the 64 recorded conversions
+let pvd = -v(vdda)*i(vdda)*1e3
+let pvr = -v(vref_s)*i(vref_src)*1e3
+let pvc = -v(vcm_s)*i(vcm_src)*1e3
+let ptot = pvd + pvr + pvc
+meas tran pvdda_mw avg pvd from=87.5n to=887.5n
+meas tran pvref_mw avg pvr from=87.5n to=887.5n
+meas tran pvcm_mw avg pvc from=87.5n to=887.5n
+meas tran power_mw avg ptot from=87.5n to=887.5n
 set wr_singlescale
 set wr_vecnames
 wrdata sine.dat v(sigp)-v(sign) v(clk_s) v(rst_n) v(valid) v(code0) v(code1) v(code2) v(code3)

@@ -22,12 +22,32 @@ plan is its architecture; the names and timing shared by the blocks are in docs/
 ## Results
 
 Every figure names the run that made it and its source. "schematic" means the transistor
-schematic with junction areas and estimated wire loads (no block is drawn yet); nothing here
-comes from an extracted layout or from the model, which do not exist yet.
+schematic with junction areas and estimated wire loads, in ngspice with the sequencer in d_cosim
+(no block is drawn yet); nothing here comes from an extracted layout or from the model, which do
+not exist yet. The design-review findings and the runs that cover them are in docs/review.md.
 
-| figure | value | limit | run | source |
-|---|---|---|---|---|
-| function_tt: bad codes (16-level staircase, tt) | pending | 0 | `signoff run`, bench function, tt | schematic |
+| figure | tt | ss_cold | ss_hot | ff_hot | limit | run | source |
+|---|---|---|---|---|---|---|---|
+| function: bad codes, 16-level staircase at code centres | 0 | 0 | 0 | 0 | 0 | bench function (a) | schematic |
+| startup: conversion periods after reset release | 1 | 1 | 1 | 1 | 2 | bench function (a) | schematic |
+| full scale (Vppd, +/-) | 2.000 / 1.999 | 2.028 / 2.068 | 2.011 / 2.015 | 1.990 / 1.989 | 2 within 1.5% (budget) | bench function (a) | schematic |
+| SNDR, 38.75 MHz, -1 dBFS, 64 points (dB) | 43.75 | 43.17 | 42.45 | 44.01 | 40 at tt, 38 every corner | bench sine (b) | schematic |
+| power: vdda + vref + vcm over the sine (mW) | 1.59 | 1.27 | 1.30 | 1.98 | 0.9 at tt: **not met** | bench sine (b) | schematic |
+| comparator offsets: largest pairwise difference, 40 seeds (mV) | 7.20 | 6.18 (2 seeds flagged) | 7.42 | 9.12 | 7.8: **not met** | bench offset (c) | schematic |
+| comparator: 1 mV decided in (ns) | 0.44 | 0.68 | 0.68 | 0.36 | 0.8 (budget) | bench comparator (d) | schematic |
+| comparator: energy a firing (pJ) | 0.89 | 0.64 | 0.70 | 1.29 | 0.4 (budget): not met | bench comparator (d) | schematic |
+| driver loop: strobe to plates settled to 1/8 LSB (ns) | 1.01 | 1.95 | 1.57 | 0.80 | 0.85 (budget): not met | bench driver (d) | schematic |
+| tracking time constant with the 50 ohm source (ns) | 0.37 | 0.49 | 0.50 | 0.32 | 0.6 (budget) | bench track (d) | schematic |
+| vref charge per conversion, chosen table (Cu·V) | 22.73 | | | | ratio to conventional 0.6 (model, not built) | `make rtl-test` (e) | ideal capacitors |
+
+Runs: (a) `signoff sim signoff/rovlane_sar.toml function --corner tt,ss_cold,ss_hot,ff_hot -j 4`
+on the committed cells, tt repeated with the final solver settings (7.8 minutes, same codes,
+full scale 2.0003 / 1.9993); (b) `signoff sim ... sine` at each corner; (c) `signoff sim ...
+offset --corner tt,ss_cold,ss_hot,ff_hot --samples 40` (two ss_cold seeds ran out of the cmpM
+search's reach and are flagged, docs/notes/offset-search-reach.md); (d) `make review`; (e) the
+ideal-capacitor charge count of model/charge_count.py. `signoff run` in CI makes the rows'
+figures anew on every landing. The budgets are the architecture's (Architecture §3, §5); the
+limits are the specification's.
 
 Rows not met, and parts of the specification not built yet, are listed in signoff/pending, which CI
 prints.
