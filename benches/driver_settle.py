@@ -32,7 +32,7 @@ BANDS = {1: 3.9e-3, 2: 15.6e-3, 3: 62e-3}  # V: 1/8 LSB at the top plate, per se
 # The bench's sequence of states after decisions 1..4 and the figure each move gives.
 SEQUENCE = [("UP", "t_up"), ("MID", "t_mid"), ("DOWN", "t_dn"), ("MID", "t_dm")]
 STROBES = ["v(dpa)", "v(dna)", "v(dpm)", "v(dnm)", "v(dpb)", "v(dnb)"]
-# the two strobes that make each outcome line (docs/design.md "Outcome decode")
+# the two strobes that make each outcome line (doc/design.md "Outcome decode")
 PAIRS = {0: ("v(dnm)", "v(dnb)"), 1: ("v(dnm)", "v(dpb)"), 2: ("v(dpm)", "v(dna)"), 3: ("v(dpm)", "v(dpa)")}
 OUTCOMES = [f"v(s{k})" for k in range(4)]
 NEEDED = ["time", "v(vdda_pg)", "v(vref_src)", "v(vcm_src)", "v(sel)", "v(clk_s)", "v(trk)"] + STROBES + OUTCOMES \

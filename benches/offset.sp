@@ -40,7 +40,7 @@ offset bench: input-referred offsets of cmpA, cmpB and cmpM (seven A-B spacings)
 * the spacing is 14.5 mV per LSB at the gate nodes, and the bottom plates move by 1/att of each
 * command.
 * Run time (one thread): about 13800 Newton iterations of 84 PSP devices; 11.7-15.7 s of analysis
-* per run here with other simulations on the machine (docs/notes/strongarm-offset-bench-runtime.md).
+* per run here with other simulations on the machine (doc/notes/strongarm-offset-bench-runtime.md).
 * Cost is in the PSP evaluations (about 70 % of the run), so the bench saves firings and time
 * points: linear strobe loads, no PULSE or PWL source (each breakpoint cost about ten tiny steps),
 * and trtol 60. Against trtol 3 with a 10 ps step limit (the same searches with 0.05 mV steps) the

@@ -44,7 +44,7 @@ x1 vinp vinn vref vcm clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code
 * Solver: trapezoidal integration at reltol 1e-3 (the sign-off header's gear at 1e-4 fails the
 * operating point of the powered slice and takes about twice the iterations); TMAX 100 ps (fourth
 * argument): ngspice's default TMAX is the print step, which would force 10 ps steps throughout;
-* the time-step control refines the edges below it (docs/notes/slice-simulation-time.md).
+* the time-step control refines the edges below it (doc/notes/slice-simulation-time.md).
 .option method=trap reltol=1e-3
 .tran 10p 890n 0 100p
 .control

@@ -50,18 +50,18 @@
 * the vref switch turns on at stage 1 through the forward inverter's weak nmos (skew) and the vss
 * switch at stage 2. benches/driver.sp prints shoot_ua, the largest current through two switches
 * of one side at once over every move, at each corner: 2.7 uA peak at tt, 0.3 and 2.5 uA at the slow
-* corners, 13 uA at ff_hot, where the skew is thinnest (docs/notes/dac_driver-break-before-make.md).
+* corners, 13 uA at ff_hot, where the skew is thinnest (doc/notes/dac_driver-break-before-make.md).
 * Against the suggested ~40 devices: +4 for the two delay inverters (the vss switches' one-stage
 * lag), +6 for amb's NAND3 and the hz inverter (the vcm switches turn on after the vref and vss
 * switches are off, and amb drives am's single pull-up pmos: a NOR3 driving ~175 fF of vcm nmos
-* gates through a three-high pmos stack took ~0.3 ns to turn them on, docs/notes/dac_driver-mid-
+* gates through a three-high pmos stack took ~0.3 ns to turn them on, doc/notes/dac_driver-mid-
 * control.md).
 *
 * Transmission gate to vcm (Design review, finding R7): sized, not boosted. Operating-point probes
 * at ss_cold (nmos passing 0.5 V, gate at vdda, 10 mV across): one finger of 32u 369 ohm, 48u 211,
 * 64u 144, 100u 82; 16u 1012 ohm; the pmos beside it ~0.1 Mohm there. A plate coming down from vref
 * ends with the nmos in saturation at ~0.1 V of overdrive, so at ss_cold every return to MID
-* misses the 0.85 ns target (t_mid_sN_ns, docs/notes/dac_driver-tg-ss_cold.md); doubling the
+* misses the 0.85 ns target (t_mid_sN_ns, doc/notes/dac_driver-tg-ss_cold.md); doubling the
 * nmos widths gained 0.13 ns for twice the energy and was not kept.
 *
 * Timing (benches/driver.sp, decisive strobe to plates inside 1/8 LSB): worst 1.01 ns at tt,

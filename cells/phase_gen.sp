@@ -1,5 +1,5 @@
 * phase_gen: the slice's phase generator and outcome decode in transistors (IHP SG13G2 sg13_lv).
-* Architecture §3 and docs/design.md "Signals" and "Timing".
+* Architecture §3 and doc/design.md "Signals" and "Timing".
 *
 * Ports and function
 *   clk_s     in   80 MHz sample clock (bench source through a source resistance, 30 ps edges).
@@ -15,7 +15,7 @@
 *                  0.5u nmos, ~1.5 fF each), the hz inputs of elements 20 and 30 (4 x ~8 fF), wire.
 *   trkb      out  NOT trk, two gates from clk_s; sized for 100 fF (bootstraps).
 *   clkc      out  comparator clock = NOT clk_b AND conv_en (one NOR2 from clk_b), sized for 150 fF.
-*   s0..s3    out  the outcome, decoded once for all 18 drivers (docs/design.md "Outcome decode"):
+*   s0..s3    out  the outcome, decoded once for all 18 drivers (doc/design.md "Outcome decode"):
 *                  s3 = dpm.dpa, s2 = dpm.dna, s1 = dnm.dpb, s0 = dnm.dnb; one-hot once decided,
 *                  all low while the comparators reset (the strobes are low then). s3 / s2 need only
 *                  M and A, s1 / s0 only M and B: each rises as soon as its two strobes have.

@@ -7,7 +7,7 @@
 * the outcome lines s0..s3 once for all drivers, and the all-decided strobe sel for the sequencer.
 * Leaf cells: cells/<block>.sp, supplied to each bench by the sign-off tool (the configuration's
 * leaf cells), so this file includes none of them.
-* Names, signals and timing: the project's design notes (docs/design.md); plan: Architecture §1-§5.
+* Names, signals and timing: the project's design notes (doc/design.md); plan: Architecture §1-§5.
 * A and B see identical loads by construction: each top plate carries one pass device and three
 * comparator input halves; each DAC has the same drivers and the same two compensation elements.
 *

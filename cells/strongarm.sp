@@ -21,12 +21,12 @@
 * after clkc rises for 1 mV, 0.77 ns for 0.25 mV at ss_hot (regeneration tau about 70 ps there);
 * q follows dp/dn by ~60 ps. Reset (clkc low) restores xn, xp, on, op and the tail to vdda and
 * pulls dp, dn to 0 within the 1.04 ns reset phase at ss_hot and ss_cold, so that the previous
-* decision leaves no memory (docs/notes/strongarm-reset-memory.md).
+* decision leaves no memory (doc/notes/strongarm-reset-memory.md).
 * Loads this cell presents: each input pin about 40 fF of depleted gate plus overlaps in reset,
 * within 4 % over 0.15-1.05 V (benches/comparator.sp prints cin_idle_ff = 120 fF for the three pins
 * on one top plate, and cin_var_pct); clkc about 40 fF (estimate from gate areas).
 *
-* Trade (docs/notes/strongarm-offset-energy.md): the offset is set as much by the latch nmos as by
+* Trade (doc/notes/strongarm-offset-energy.md): the offset is set as much by the latch nmos as by
 * the input pairs. The integration gain from the inputs to xn - xp when the latch nmos turn on is
 * only about 3.4-3.6 (probed: a 10 mV step in one latch nmos threshold moves the trip point by
 * 2.8-2.9 mV),

@@ -4,7 +4,7 @@
 *
 * Ports: clk_s clk_b rst_n sel qa qm qb (inputs, thresholds at vdd/2, vdd = the corner's param),
 * track_en conv_en cand0..cand143 code0..code6 valid (outputs, 0 / vdd through dac_bridge, driven
-* against vss), vss. Meaning and timing of every port: rtl/sar_sequencer.sv and docs/design.md.
+* against vss), vss. Meaning and timing of every port: rtl/sar_sequencer.sv and doc/design.md.
 *
 * Delays (no XSPICE default of 1 ns remains): every figure below is from the kit's stdcell Liberty,
 * chosen by the param vdd: vdd < 1.14 -> slow_1p08V_125C, vdd < 1.26 -> typ_1p20V_25C, else
@@ -13,7 +13,7 @@
 * inside the sequencer and 18.6 ps (index 0.0186) at its input pins (30 ps pin edges, 20-80 %).
 * Liberty slews are 20-80 %: a dac_bridge ramp (0-100 %) is transition / 0.6, and its 50 % point
 * comes half a ramp after the event, so each d_buffer delay = Liberty delay - ramp / 2 - 1 ps
-* (the d_cosim delay, the least it accepts). Worked figures: docs/notes/sequencer-bridge-delays.md.
+* (the d_cosim delay, the least it accepts). Worked figures: doc/notes/sequencer-bridge-delays.md.
 *   inputs:  sg13g2_buf_1 A->X (the port buffer): rise 176.7 / 115.3 / 78.1 ps,
 *            fall 168.3 / 107.9 / 74.3 ps (slow / typ / fast)
 *   track_en conv_en code valid: sg13g2_dfrbp_1 CLK->Q (clk_b rising): rise 429.1 / 286.6 / 194.9,

@@ -1,5 +1,5 @@
 // sar_sequencer: frame, decision capture, candidate states and code of rovlane-sar.
-// Synthesisable for sg13g2_stdcell; runs at clk_b = 480 MHz. Names and timing: docs/design.md.
+// Synthesisable for sg13g2_stdcell; runs at clk_b = 480 MHz. Names and timing: doc/design.md.
 //
 // Ports
 //   clk_b     in   480 MHz bit clock; rising edges aligned with clk_s's
@@ -174,7 +174,7 @@ module sar_sequencer
       pre3   <= pre_d[3];
     end
 
-  // only a multiplexer follows the capture: the outcome tree of docs/design.md
+  // only a multiplexer follows the capture: the outcome tree of doc/design.md
   assign cand = qm_c ? (qa_c ? pre3 : pre2) : (qb_c ? pre1 : pre0);
 
   // ---- code: decision n's outcome; not captured in this conversion -> k = 2 -----------------

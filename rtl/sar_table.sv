@@ -1,7 +1,7 @@
 // sar_table: the element table of rovlane-sar's pre-charge-free switching (Architecture §4).
 //
 // One package that the sequencer (rtl/sar_sequencer.sv), the tests (tests/rtl/) and the
-// real-number model read. It holds the outcome decode shared with the drivers (docs/design.md,
+// real-number model read. It holds the outcome decode shared with the drivers (doc/design.md,
 // "Outcome decode") and the candidate states of all 18 elements for each decision and outcome.
 //
 // Array (per DAC A, B and per side p, n): S1 = elements 10 11 12 of 16 units, S2 = 20 21 22 of
@@ -33,10 +33,10 @@
 // TABLE_PLAIN is the base-4 table (no split), TABLE_SPLIT splits wherever it can; both are kept
 // only for the charge comparison. The lower threshold is always plain.
 //
-// Candidate vector (docs/design.md): cand[8*e + 2*k] = u (UP), cand[8*e + 2*k + 1] = d (DOWN)
+// Candidate vector (doc/design.md): cand[8*e + 2*k] = u (UP), cand[8*e + 2*k + 1] = d (DOWN)
 // of element e for outcome k; u = d = 1 never occurs. An element state here is {d, u}.
 //
-// Decode (docs/design.md): k = M ? (A ? 3 : 2) : (B ? 1 : 0); sign = (k of decision 1 >= 2);
+// Decode (doc/design.md): k = M ? (A ? 3 : 2) : (B ? 1 : 0); sign = (k of decision 1 >= 2);
 // quarter q = sign ? k : 3 - k; code[6:0] = {sign, k1, k2, k3}.
 
 `timescale 1ps/1ps

@@ -7,7 +7,7 @@ interpolating between A and B), and a SystemVerilog sequencer. It serves the DSP
 optical-link chip, converting alone on slow lanes and, later, as the unit of an eight-way
 time-interleaved array. Input 2 Vppd differential at 0.6 V common mode from 100 ohm; vref 1.0 V,
 vcm 0.5 V; supply 1.08-1.32 V, -40 to 85 C. The requirements are the project's specification; the
-plan is its architecture; the names and timing shared by the blocks are in docs/design.md.
+plan is its architecture; the names and timing shared by the blocks are in doc/design.md.
 
 ```
  clk_s 80 MHz ──► phase_gen ──► trk ─────────────┐        clk_b 480 MHz ──► phase_gen ──► clkc
@@ -24,7 +24,7 @@ plan is its architecture; the names and timing shared by the blocks are in docs/
 Every figure names the run that made it and its source. "schematic" means the transistor
 schematic with junction areas and estimated wire loads, in ngspice with the sequencer in d_cosim
 (no block is drawn yet); nothing here comes from an extracted layout or from the model, which do
-not exist yet. The design-review findings and the runs that cover them are in docs/review.md.
+not exist yet. The design-review findings and the runs that cover them are in doc/design_review.rst.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | run | source |
 |---|---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Runs: (a) `signoff sim signoff/rovlane_sar.toml function --corner tt,ss_cold,ss_
 on the committed cells, tt repeated with the final solver settings (7.8 minutes, same codes,
 full scale 2.0003 / 1.9993); (b) `signoff sim ... sine` at each corner; (c) `signoff sim ...
 offset --corner tt,ss_cold,ss_hot,ff_hot --samples 40` (two ss_cold seeds ran out of the cmpM
-search's reach and are flagged, docs/notes/offset-search-reach.md); (d) `make review`; (e) the
+search's reach and are flagged, doc/notes/offset-search-reach.md); (d) `make review`; (e) the
 ideal-capacitor charge count of model/charge_count.py. `signoff run` in CI makes the rows'
 figures anew on every landing. The budgets are the architecture's (Architecture §3, §5); the
 limits are the specification's.
@@ -81,5 +81,5 @@ of a design still being built.
 - `tests/` tests of the project's own measurement code, element table, sequencer and cells;
   `tests/cases/` inputs they use; `tests/faults/` planted faults.
 - `model/` the vref charge count on ideal capacitors that chose the element table.
-- `docs/design.md` names, ports and timing; `docs/review.md` the design-review findings and the
-  runs that cover them; `docs/notes/` one note per design failure, with its cause and fix.
+- `doc/design.md` names, ports and timing; `doc/design_review.rst` the design-review findings and the
+  runs that cover them; `doc/notes/` one note per design failure, with its cause and fix.

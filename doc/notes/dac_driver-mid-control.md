@@ -19,4 +19,4 @@ turn on at stage 3 after a write, after the vref (stage 1) and vss (stage 2) swi
 After it: t_mid_s1_ns 0.97-1.01 at tt, t_mid_s3_ns 0.62-0.64 (same bench and command). Cost:
 +6 devices (the NAND3 and an hz inverter, against the NOR3's pmos stack), 50 in all.
 
-Also tried: a switch joining botp and botn in MID (docs/notes/dac_driver-mid-short.md).
+Also tried: a switch joining botp and botn in MID (doc/notes/dac_driver-mid-short.md).

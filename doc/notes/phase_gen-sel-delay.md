@@ -26,7 +26,7 @@ delay after join opens. After the fix: t_trk_join_ps 293 at tt, 494 at ss_cold (
 from its own NOR2 and a 100 fF inverter, is the late input); t_eq_join_ps 88 / 145 and
 t_join_eq_ps 80 / 133, both positive (break before make).
 
-Second round: the drivers no longer wait for sel (they select on phase_gen's decoded s_k, docs/
+Second round: the drivers no longer wait for sel (they select on phase_gen's decoded s_k, doc/
 notes/phase_gen-decode.md); sel only tells the sequencer to capture, and selb is gone. t_sel_ps
 (last of the three strobes to sel) 144 at tt, 226-231 at the slow corners, with a 1u OAI222 and
 a 1u / 2u inverter into ~30 fF.

@@ -27,7 +27,7 @@ Attempts, each run at tt and ss_hot:
 3. Set/reset lines precomputed by AOI gates from the strobes (ready before sel), latch written on
    both nodes (nmos via sel, pmos via selb), sel from one OAI222 in phase_gen: t_sel 177 ps at
    tt (from 313), t_loop 1.46 ns at tt.
-4. pmos in 2.5 um fingers (docs/notes/dac_driver-finger-width.md): t_loop 1.33 ns at tt.
+4. pmos in 2.5 um fingers (doc/notes/dac_driver-finger-width.md): t_loop 1.33 ns at tt.
 
 Cause of what is left: about eight gate stages between the last strobe and a moving plate
 (sel, latch write, the turn-off of the old switch through its taper, the gate sense and the
@@ -58,4 +58,4 @@ counted from the later of the two strobes that decide the outcome:
 Crossings at tt, S1, MID -> UP (vdda/2 unless said): cmpM 2.51, s3 2.60, nU 2.66, uB 2.83,
 botp1 0.6 V at 3.00 ns, then ~0.45 ns to settle to 3.9 mV. The 0.85 ns target at the slow corners
 is missed: the forward inverter's slow edge (the skew that keeps vref off until the vcm nmos is
-off) costs ~0.15 ns, and the vcm returns at ss_cold are R7 (docs/notes/dac_driver-tg-ss_cold.md).
+off) costs ~0.15 ns, and the vcm returns at ss_cold are R7 (doc/notes/dac_driver-tg-ss_cold.md).

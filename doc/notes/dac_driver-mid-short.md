@@ -15,4 +15,4 @@ vcm nmos gave t_mid_s1_ns 1.13: no better than the plain transmission gates.
 Cause: the short injects its channel charge into two floating plates; only the vcm gates can
 take it away, and the bench's band (each plate within 1/8 LSB of vcm) needs them fast anyway.
 
-Fix: dropped; the cell keeps one transmission gate to vcm a side (docs/notes/dac_driver-mid-control.md).
+Fix: dropped; the cell keeps one transmission gate to vcm a side (doc/notes/dac_driver-mid-control.md).

@@ -12,9 +12,9 @@ iteration (the kit's PSP through OSDI), so the slice cost about 52 ms an iterati
 **Cause.** Device count, not the solver: every PSP instance is evaluated at every iteration.
 
 **Fix.** A driver of about 40 transistors, with the outcome decoded once in phase_gen for all 18
-drivers (docs/design.md); benches give `.tran` a TMAX (fourth argument) that resolves the edges
+drivers (doc/design.md); benches give `.tran` a TMAX (fourth argument) that resolves the edges
 without forcing 5 ps steps. The run budgets (function under 4 minutes, sine under 12) are then
-checked on the slice again; see docs/review.md.
+checked on the slice again; see doc/design_review.rst.
 
 **Second round.** With the 50-transistor drivers (about 1,090 devices in the slice) the function
 bench took 16.4 minutes at tt and the sine bench 120 minutes. Two more causes, both fixed:
@@ -24,4 +24,4 @@ bench took 16.4 minutes at tt and the sine bench 120 minutes. Two more causes, b
 - ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices (the sequencer's
   bridges) are present ("Reducing trtol to 1 for xspice 'A' devices"); `set xtrtol=7` keeps
   the default. On a 40 ns slice of the function deck: 4,025 Newton iterations against 6,626.
-The figures after both changes are in docs/review.md and the README.
+The figures after both changes are in doc/design_review.rst and the README.

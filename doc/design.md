@@ -3,7 +3,7 @@
 How the blocks of the slice connect, which signal means what, and the timing that each block can
 rely on. The plan and its budgets are the project's architecture (sections cited as "Architecture
 §N"); this page fixes the names that the files share. Figures here are targets, not results: a
-result names the run that made it (docs/review.md, README).
+result names the run that made it (doc/design_review.rst, README).
 
 ## Conventions
 
@@ -47,7 +47,7 @@ bootstrap's boosted node (cells/bootstrap.sp); their drivers are off (`hz`) whil
 take the plates to vcm once tracking ends. The input then sees 58 Cu + Ct + Cp, and the
 termination Ct = 6 Cu - Cp makes that 64 Cu; Ct is trimmed on the function bench's full-scale
 figure. (A first cut that isolated the comparators with join switches, way (b), was dropped:
-docs/notes/cmp_join-mid-range.md.)
+doc/notes/cmp_join-mid-range.md.)
 
 ## Outcome decode (one table for driver, sequencer and model)
 
