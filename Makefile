@@ -10,7 +10,7 @@ CONFIG := signoff/rovlane_sar.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 
 .PHONY: all setup sine test test-python test-cells check signoff review clean
-all: build/setup.stamp rtl cells/dac_array.sp
+all: build/setup.stamp rtl cells/dac_array.sp layout
 
 build/setup.stamp: scripts/setup.sh
 	scripts/setup.sh
@@ -19,6 +19,7 @@ build/setup.stamp: scripts/setup.sh
 setup: build/setup.stamp
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 cells/dac_array.sp: cells/dac_array.py
 	$(PYTHON) cells/dac_array.py
@@ -33,6 +34,7 @@ test-python: build/setup.stamp
 
 check: test
 	signoff run $(CONFIG)
+	signoff run signoff/dac_array.toml
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
