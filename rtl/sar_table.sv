@@ -1,72 +1,38 @@
-// sar_table: the element table of rovlane-sar's pre-charge-free switching (Architecture §4).
-//
-// One package that the sequencer (rtl/sar_sequencer.sv), the tests (tests/rtl/) and the
-// real-number model read. It holds the outcome decode shared with the drivers (doc/design.md,
-// "Outcome decode") and the candidate states of all 18 elements for each decision and outcome.
-//
-// Array (per DAC A, B and per side p, n): S1 = elements 10 11 12 of 16 units, S2 = 20 21 22 of
-// 4 units, S3 = 30 31 32 of 1 unit, plus one termination unit that stays at vcm: 64 units.
-// Element index e = 0..17 in the order a10 a11 a12 a20 a21 a22 a30 a31 a32 b10 ... b32.
-// With top-plate sampling a comparator on DAC X sees
-//     vin_d + (sum over X's elements of w_e * s_e) / 64 * vref      (s_e = +1 UP, -1 DOWN, 0 MID)
-// so a threshold T (in units, magnitude after the sign) is set by moving elements AGAINST the
-// sign (positive input: DOWN; negative: UP), design review finding R1.
-//
-// Sequence (magnitude range [L, L+R), upper threshold L + 3R/4, lower L + R/4; cmpM at L + R/2):
-//   decision 1 (sign)  -> merged MSB transition: upper DAC 48 (three S1), lower DAC 16 (one S1)
-//   decision 2 (k1)    -> R = 16: upper 16*q1 + 12, lower 16*q1 + 4
-//   decision 3 (k2)    -> R = 4:  upper L + 3,      lower L + 1      (L = 16*q1 + 4*q2)
-//   decision 4 (k3)    -> every element MID
-// Roles: positive input, A = upper and B = lower; negative input, A = lower and B = upper.
-// No pre-charge step exists; a move back toward zero returns elements to vcm (MID), never to the
-// opposite reference. The upper threshold may instead be split: one element of the next segment
-// switched WITH the sign ("split", upper = 16*(q1+1) - 4, or L + 4 - 1, or 16*(q1+1) - 1), at
-// most one such element per DAC. Elements against the sign fill a segment from its first element
-// (10, 20, 30 upward); an element with the sign is the segment's last one (12, 22, 32).
-//
-// Table choice (model/charge_count.py counts the vref charge of each table over all 128 codes
-// on ideal capacitors): TABLE_LEAST splits the upper threshold only where it keeps more of the
-// upper DAC's elements in place:
-//   after decision 2: split (q1+1 S1 against, S2 element 22 with the sign) if q1 <= 2, else plain
-//   after decision 3: if q1 <= 2: split (q1+1 S1, S3 element 32 with the sign) if q2 == 3, else plain
-//                     if q1 == 3: split (three S1, q2+1 S2, 32 with the sign) if q2 <= 2, else plain
-// TABLE_PLAIN is the base-4 table (no split), TABLE_SPLIT splits wherever it can; both are kept
-// only for the charge comparison. The lower threshold is always plain.
-//
-// Candidate vector (doc/design.md): cand[8*e + 2*k] = u (UP), cand[8*e + 2*k + 1] = d (DOWN)
-// of element e for outcome k; u = d = 1 never occurs. An element state here is {d, u}.
-//
-// Decode (doc/design.md): k = M ? (A ? 3 : 2) : (B ? 1 : 0); sign = (k of decision 1 >= 2);
-// quarter q = sign ? k : 3 - k; code[6:0] = {sign, k1, k2, k3}.
-
+// element table and outcome decode, shared by the sequencer, its tests and the model
 `timescale 1ps/1ps
 package sar_table;
 
-  localparam int NELEM = 18;      // elements, A then B
-  localparam int NCAND = 144;     // 18 elements x 4 outcomes x {u, d}
+  localparam int NELEM = 18;      // a10 a11 a12 a20 .. a32, then b10 .. b32
+  localparam int NCAND = 144;     // element e, outcome k: u at 8e + 2k, d at 8e + 2k + 1
 
-  localparam logic [1:0] ST_MID  = 2'b00;  // {d, u}: both bottoms at vcm
+  // element states {d, u}
+  localparam logic [1:0] ST_MID  = 2'b00;  // both bottoms at vcm
   localparam logic [1:0] ST_UP   = 2'b01;  // p bottom at vref, n bottom at vss
   localparam logic [1:0] ST_DOWN = 2'b10;  // p bottom at vss, n bottom at vref
 
-  localparam int TABLE_LEAST = 0;  // the table the sequencer uses
-  localparam int TABLE_PLAIN = 1;  // base-4, never split (charge comparison only)
-  localparam int TABLE_SPLIT = 2;  // split wherever possible (charge comparison only)
+  // tables
+  // Only TABLE_LEAST drives the DACs. The other two are kept for the vref charge comparison of
+  // model/charge_count.py.
+  localparam int TABLE_LEAST = 0;  // split only where it keeps elements in place
+  localparam int TABLE_PLAIN = 1;  // base-4, never split
+  localparam int TABLE_SPLIT = 2;  // split wherever possible
 
-  // Outcome of one decision from the three comparators (1 = v(inp) > v(inn)).
-  // Every one of the eight patterns has a defined outcome (a bubble resolves by cmpM first).
+  // outcome of one decision (1 = v(inp) > v(inn))
+  // Every one of the eight patterns has an outcome, so a bubble resolves by cmpM first. phase_gen
+  // decodes the same tree onto the outcome lines.
   function automatic logic [1:0] outcome(input logic qa, input logic qm, input logic qb);
     return qm ? (qa ? 2'd3 : 2'd2) : (qb ? 2'd1 : 2'd0);
   endfunction
 
-  // Quarter of the magnitude range chosen by outcome k, given the sign.
+  // quarter of the magnitude range
   function automatic logic [1:0] quarter(input logic sgn, input logic [1:0] k);
     return sgn ? k : 2'd3 - k;
   endfunction
 
-  // One DAC's nine element states (element i at [2i+1:2i], i = 0..8 for 10..32) from the number
-  // of elements against the sign in S1, S2, S3 and the element with the sign (wseg = 0 none,
-  // 2 = element 22, 3 = element 32).
+  // one DAC's nine element states, element i (10 .. 32) at [2i+1:2i]
+  // n1, n2 and n3 elements against the sign fill S1, S2 and S3 from their first element. wseg
+  // puts the one element with the sign on the last one, 22 (2) or 32 (3), where the elements
+  // against the sign never reach it.
   function automatic logic [17:0] dac_state(input int n1, input int n2, input int n3,
                                             input int wseg, input logic sgn);
     logic [17:0] s;
@@ -83,7 +49,9 @@ package sar_table;
     return s;
   endfunction
 
-  // The upper-threshold DAC after decision n (1..4), given the quarters decided so far.
+  // upper-threshold DAC after decision n
+  // q1 and q2 are the quarters of decisions 2 and 3. Moving against the sign subtracts the
+  // threshold from the sampled input: DOWN for a positive input, UP for a negative one.
   function automatic logic [17:0] upper_dac(input int n, input logic [1:0] q1, input logic [1:0] q2,
                                             input logic sgn, input int mode);
     logic split;
@@ -106,7 +74,7 @@ package sar_table;
     endcase
   endfunction
 
-  // The lower-threshold DAC after decision n (always plain).
+  // lower-threshold DAC after decision n, always plain
   function automatic logic [17:0] lower_dac(input int n, input logic [1:0] q1, input logic [1:0] q2,
                                             input logic sgn);
     case (n)
@@ -117,9 +85,8 @@ package sar_table;
     endcase
   endfunction
 
-  // States of all 18 elements (element e at [2e+1:2e], A = e 0..8, B = e 9..17) after decision n
-  // (1..4) with outcome k, given the sign (from decision 1; ignored for n = 1, where k sets it)
-  // and the quarters decided before (q1 used for n = 3).
+  // all 18 element states after decision n with outcome k
+  // For n = 1 the sign comes from k itself, and sgn_in is ignored.
   function automatic logic [35:0] states(input int n, input logic sgn_in, input logic [1:0] q1_in,
                                          input logic [1:0] k, input int mode);
     logic       sgn;
@@ -130,10 +97,12 @@ package sar_table;
     q2  = (n == 3) ? quarter(sgn, k) : 2'd0;
     up  = upper_dac(n, q1, q2, sgn, mode);
     lo  = lower_dac(n, q1, q2, sgn);
-    return sgn ? {lo, up} : {up, lo};   // positive: A upper, B lower; negative: swapped
+    return sgn ? {lo, up} : {up, lo};   // A is the upper DAC for a positive input
   endfunction
 
-  // Candidate vector for decision n (1..4): for each outcome k the state the elements take.
+  // candidate vector of decision n
+  // The four states() calls take literal outcomes, because Verilator 5.046 stops with an
+  // internal fault on a call inside a loop over k.
   function automatic logic [NCAND-1:0] cand_vec(input int n, input logic sgn, input logic [1:0] q1,
                                                 input int mode);
     logic [NCAND-1:0] c;

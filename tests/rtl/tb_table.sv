@@ -1,14 +1,4 @@
-// Exhaustive test of the element table (rtl/sar_table.sv), design review finding R1 and
-// Architecture §4: for every one of the 128 codes, inputs at the code centre and at both edges
-// (threshold +/- 1e-6 LSB) convert through ideal comparators whose inputs come from the top-plate
-// charge equation: charge sampled on 64 Cu + Cp per side at vin (bottom plates at vcm), bottom
-// plates then moved by the table's candidate states (taken from cand_vec, the vector the
-// sequencer outputs), outcome by the shared decode. Expected codes come from the input level by
-// arithmetic (floor), never from the table. Cp = 0 must give every code right with every
-// transition at the ideal threshold; Cp = 5.12 Cu (8 % of 64 Cu, equal on p and n) shows the gain
-// error it makes: the run must follow the scaled arithmetic floor(x (64 + Cp) / 64) exactly.
-// Also writes the table of all three modes for model/charge_count.py (+dump=FILE).
-// Fails with a non-zero exit ($fatal) on any miss.
+// exhaustive test of the element table through the top-plate charge equation
 `timescale 1ns/1ps
 module tb_table;
   import sar_table::*;
@@ -23,8 +13,9 @@ module tb_table;
     return VCM;
   endfunction
 
-  // top plate of one DAC side: charge (64 Cu + Cp) * vin sampled with bottoms at vcm, then the
-  // bottoms move: Vt = vin + sum(w_i (Vb_i - vcm)) / (64 + Cp)   (Cu = 1)
+  // top plate of one DAC side, Cu = 1
+  // The input is sampled on 64 + cp with every bottom at vcm, so after the moves
+  // Vt = vin + sum(w_i (Vb_i - vcm)) / (64 + cp).
   function automatic real vtop(input real vin, input logic [17:0] dac, input bit nside, input real cp);
     real acc;
     int  w;
@@ -36,7 +27,8 @@ module tb_table;
     return vin + acc / (64.0 + cp);
   endfunction
 
-  // one conversion of x (input in LSB: vin_d = x / 64 V) through table mode `mode`
+  // one conversion of x LSB (vin_d = x / 64 V) through ideal comparators
+  // The states come from cand_vec, the vector the sequencer outputs.
   function automatic logic [6:0] convert(input real x, input real cp, input int mode);
     logic [35:0]  st;
     logic [143:0] c;
@@ -77,6 +69,7 @@ module tb_table;
     return {sgn, ks[2], ks[3], ks[4]};
   endfunction
 
+  // expected code, from the input level alone and never from the table
   function automatic int expected(input real x, input real cp);
     real y;
     int  c;
@@ -105,7 +98,7 @@ module tb_table;
     string dump;
     int    fd, n, off, worst, worst_code;
     real   cp, g, x;
-    // 1. identity of the decode: code = {sign, k1, k2, k3} with the quarters
+    // decode identity: code = {sign, k2, k3, k4}
     for (int c = 0; c < 128; c++) begin
       logic sgn;
       int   mag;
@@ -116,7 +109,8 @@ module tb_table;
         $display("FAIL decode identity at code %0d", c);
       end
     end
-    // 2. every code, centre and both edges, Cp = 0, all three table modes
+
+    // every code at its centre and both edges, no parasitic, all three tables
     for (int mode = 0; mode < 3; mode++) begin
       n = 0;
       for (int c = 0; c < 128; c++) begin
@@ -128,7 +122,10 @@ module tb_table;
       check( 70.0, 0.0, mode, n);
       $display("table mode %0d, Cp = 0: %0d inputs checked", mode, n);
     end
-    // 3. Cp > 0: follows the scaled arithmetic, and the gain error it makes at code centres
+
+    // top-plate parasitic of 8% of 64 Cu
+    // The conversion must follow the scaled arithmetic floor(x (64 + cp) / 64) exactly, and the
+    // code-centre errors must equal the gain error that arithmetic alone predicts.
     cp = 5.12;
     g  = 64.0 / (64.0 + cp);
     n  = 0;
@@ -148,7 +145,6 @@ module tb_table;
     $display("cp_units = %0.2f", cp);
     $display("cp_centre_codes_off = %0d", off);
     $display("cp_worst_code_error = %0d (at code %0d)", worst, worst_code);
-    // the gain error predicted by arithmetic alone: code-centre inputs scaled by (64 + Cp) / 64
     begin
       int pw, d;
       pw = 0;
@@ -161,7 +157,8 @@ module tb_table;
         $display("FAIL Cp gain error %0d codes, arithmetic predicts %0d", worst, pw);
       end
     end
-    // 4. the table for model/charge_count.py
+
+    // table dump for model/charge_count.py
     if ($value$plusargs("dump=%s", dump)) begin
       fd = $fopen(dump, "w");
       if (fd == 0) $fatal(1, "cannot write %s", dump);

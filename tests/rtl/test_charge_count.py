@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Tests of model/charge_count.py. Known answers are hand arithmetic on ideal caps.
-
-Usage: test_charge_count.py [DUMP] (the table dump that tests/rtl/tb_table.sv writes into
-build/rtl/), or under pytest; without DUMP the tests build the dump themselves from
-rtl/sar_table.sv with Icarus, in a temporary folder."""
+"""The known answers below are hand arithmetic on ideal capacitors."""
 import os
 import subprocess
 import sys
@@ -150,6 +146,7 @@ class BadInput(unittest.TestCase):
         self.assertNotEqual(run().returncode, 0)
 
 
+# `make rtl-charge` passes the dump it has built; under pytest the tests build their own with Icarus
 if __name__ == "__main__":
     if len(sys.argv) > 1 and not sys.argv[1].startswith("-"):
         DUMP = sys.argv.pop(1)
