@@ -26,3 +26,8 @@ against ~250 fC that an S1 move takes from vref.
 
 Not done: feedback that costs no speed would be a vref gate that waits for am (a NAND of nU and
 NOT am: +2 devices a bit, and a stage on every vref turn-on).
+
+Third round (38-transistor cell, doc/notes/dac_driver-boost-rail.md): the bench also prints
+shoot_ref_ua, which counts the pairs with the vref switch only. It is 0.003, 0.37, 0.07 and
+0.42 uA at ss_cold, ss_hot, tt and ff_hot. shoot_ua is now a vss-to-vcm overlap on entry into MID
+(176, 160, 67 and 53 uA). Its cause and two attempts that did not close it are in that note.

@@ -59,3 +59,10 @@ Crossings at tt, S1, MID -> UP (vdda/2 unless said): cmpM 2.51, s3 2.60, nU 2.66
 botp1 0.6 V at 3.00 ns, then ~0.45 ns to settle to 3.9 mV. The 0.85 ns target at the slow corners
 is missed: the forward inverter's slow edge (the skew that keeps vref off until the vcm nmos is
 off) costs ~0.15 ns, and the vcm returns at ss_cold are R7 (doc/notes/dac_driver-tg-ss_cold.md).
+
+## Third round (boost rail, 38 transistors)
+
+From s_k the vcm gate is two stages deep (storage, then am's NOR on the boost rail) and the vref
+gate two (storage, inverter). t_loop_s_ns, counted from s_k, is 0.979 at ss_cold, 0.956 at ss_hot,
+0.821 at tt and 0.684 at ff_hot, with six S1 elements moving together. The budget is 1.0 ns. The
+runs are in doc/notes/dac_driver-boost-rail.md.

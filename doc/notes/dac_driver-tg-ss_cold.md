@@ -25,3 +25,7 @@ vref (its source is then the vcm side, so gate-source = vdda and gate-drain <= v
 construction), or a pmos gate at vcm - vdda for the p side; the state bits tell the direction.
 It costs a boost capacitor and its switches on every element: a count and an energy to weigh
 against the slice's budget.
+
+Third round: the vcm nmos gate now sits on a fixed 1.30 V rail, and the vcm pmos is gone
+(doc/notes/dac_driver-boost-rail.md). At ss_cold t_mid_s1_ns is 1.092 and t_dm_s1_ns is 1.112
+from the strobe, with six S1 elements returning at once.
