@@ -1,27 +1,25 @@
 function: the whole slice converts a DC staircase after a supply ramp and an off-phase reset
-* The slice (cells/sar_analog.sp on transistors, the sequencer in d_cosim) from a cold start:
-* every supply and reference ramps from 0 V over 20 ns; rst_n is released at 30.2 ns, 2.5 bit
-* cycles off the clk_s phase (design review R3). clk_s (80 MHz) and clk_b (480 MHz, rising edges
-* aligned) come from ideal sources through rsrc with 30 ps edges. The input is a staircase of
-* 2 warm-up levels and 16 judged levels at code centres (ideal 2 Vppd codes 0 9 18 27 36 45 54 63
-* 64 73 82 91 100 109 118 127: both ends, both sides of zero), ideal sources through rsrc a side at
-* 0.6 V common mode; each level is applied 0.5 ns after a sampling edge (clk_s rising at 37.5 ns +
-* 12.5 ns * j, j = 0 for the first warm-up level) and held for one conversion.
-* The run writes function.dat; benches/function_judge.py judges it and prints
-*   bad_codes            judged levels with no valid strobe or more than 1 LSB off
-*   startup_conversions  conversion periods after reset release before every strobe is right
-*   fullscale_vppd, fullscale_err_pct   full scale from the MSB move's residue (R2)
+* Every supply and reference ramps from 0 V over 20 ns and rst_n is released at 30.2 ns, 2.5 bit
+* cycles off the clk_s phase. The staircase has 2 warm-up levels and 16 judged levels at the ideal
+* code centres 0 9 18 27 36 45 54 63 64 73 82 91 100 109 118 127, each applied 0.5 ns after a
+* sampling edge (the first at 37.5 ns) and held for one conversion. benches/function_judge.py
+* reads function.dat.
 
 .include sar_slice.sp
 
-vdda vdda 0 pwl(0 0 20n {vdd})
+* supplies and references
+vcmp vdda_cmp 0 pwl(0 0 20n {vdd})
+vdrv vdda_drv 0 pwl(0 0 20n {vdd})
+vclk vdda_clk 0 pwl(0 0 20n {vdd})
 vddd vddd 0 pwl(0 0 20n {vdd})
 vref_src vref_s 0 pwl(0 0 20n {vref})
 rref vref_s vref {rref}
 vcm_src vcm_s 0 pwl(0 0 20n {vcm})
 rcm vcm_s vcm {rcm}
+vbst_src vbst_s 0 pwl(0 0 20n 1.3)
+rbst vbst_s vbst 10
 
-* clocks: rising 50% crossings at 12.5 ns * n (clk_s) and 12.5/6 ns * n (clk_b)
+* clocks and reset
 vclks clks_s 0 pulse(0 {vdd} {12.5n-15p} 30p 30p {6.25n-30p} 12.5n)
 rclks clks_s clk_s {rsrc}
 vclkb clkb_s 0 pulse(0 {vdd} {12.5n-15p} 30p 30p {12.5n/12-30p} {12.5n/6})
@@ -29,7 +27,7 @@ rclkb clkb_s clk_b {rsrc}
 vrst rst_s 0 pwl(0 0 30.2n 0 30.23n {vdd})
 rrst rst_s rst_n {rsrc}
 
-* input staircase (levels as listed above)
+* input staircase
 vsigp sigp 0 pwl(
 + 0n 0.650781 38n 0.650781 38.03n 0.416406 50.5n 0.416406 50.53n 0.103906 63n 0.103906 63.03n
 + 0.174219 75.5n 0.174219 75.53n 0.244531 88n 0.244531 88.03n 0.314844 100.5n 0.314844 100.53n
@@ -49,25 +47,24 @@ vsign sign 0 pwl(
 rsp sigp vinp {rsrc}
 rsn sign vinn {rsrc}
 
-x1 vinp vinn vref vcm clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code6 valid vdda vddd 0
-+ sar_slice
+x1 vinp vinn vref vcm vbst clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code6 valid
++ vdda_cmp vdda_drv vdda_clk vddd 0 sar_slice
 
 .save v(sigp) v(sign) v(clk_s) v(rst_n) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4)
-+ v(code5) v(code6) v(x1.xa.tap) v(x1.xa.tan)
-* Solver: trapezoidal integration at reltol 1e-3 (the sign-off header's gear at 1e-4 fails the
-* operating point of the powered slice and takes about twice the iterations); TMAX 100 ps (fourth
-* argument): ngspice's default TMAX is the print step, which would force 10 ps steps throughout;
-* the time-step control refines the edges below it (doc/notes/slice-simulation-time.md).
++ v(code5) v(code6) v(x1.xa.tap) v(x1.xa.tan) v(x1.xa.tbp) v(x1.xa.tbn) v(x1.xa.clkc_m)
++ v(x1.xa.s0) v(x1.xa.s1) v(x1.xa.s2) v(x1.xa.s3)
+* The sign-off header's gear at reltol 1e-4 fails the powered slice's operating point and takes
+* about twice the iterations, so trap at 1e-3 with a 100 ps TMAX (doc/notes/slice-simulation-time.md).
 .option method=trap reltol=1e-3
 .tran 10p 265n 0 100p
 .control
-* xtrtol: ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present
-* (the sequencer's bridges); 7 keeps the analog time-step control at ngspice's default.
+* ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present; 7 is its default
 set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(sigp)-v(sign) v(clk_s) v(rst_n) v(valid) v(code0) v(code1) v(code2) v(code3)
-+ v(code4) v(code5) v(code6) v(x1.xa.tap)-v(x1.xa.tan)
++ v(code4) v(code5) v(code6) v(x1.xa.tap)-v(x1.xa.tan) v(x1.xa.tbp)-v(x1.xa.tbn) v(x1.xa.clkc_m)
++ v(x1.xa.s0)+v(x1.xa.s1)+v(x1.xa.s2)+v(x1.xa.s3)
 .endc
 .end

@@ -1,43 +1,48 @@
 #!/usr/bin/env python3
-"""Judges the function bench's run (benches/function.sp) and prints its figures.
+"""Judges the function bench's record (function.dat, written by benches/function.sp).
 
-Input: function.dat in the run folder ($SIGNOFF_DIR, or --data), written by the deck's wrdata with
-wr_singlescale and wr_vecnames: a header line, then columns
-    time, vin_d (ideal source, differential), clk_s, rst_n, valid, code0 .. code6, res_a
-where res_a is DAC A's differential top plate.
+Each judged level's code is compared with the ideal 2 Vppd code (bad_codes, more than 1 LSB off
+or no strobe) and with the slice's own line through its measured full scale (off_centre_codes,
+any other code than the line's). Full scale is read from DAC A's residue around the MSB move, as
+the comparators see it when they decide.
 
-Figures (printed as "name = value"):
-    bad_codes            judged levels (the last --levels sampling edges of the staircase) whose
-                         conversion gave no valid strobe, or a code more than 1 off the ideal
-                         2 Vppd code of the input at its sampling edge
-    startup_conversions  sampling edges after reset release whose conversion was missing or wrong,
-                         before the first edge from which every conversion is right
-    fullscale_pos_vppd, fullscale_neg_vppd, fullscale_err_pct
-                         full scale from DAC A's residue at the extreme levels (design review R2):
-                         g_in = res_a just before decision 1 fires / vin, g_unit = change of res_a
-                         until just before decision 2 fires / units moved (48 down for a positive input, 16 up for a
-                         negative one: DAC A holds the upper threshold for a positive input and the
-                         lower one for a negative input), full scale = 2 * 64 * g_unit / g_in: the
-                         full scale as the comparators see it when they decide (a DAC that has not
-                         settled by then shows here too).
+settle_err_mv bounds how far either DAC's residue is from its final value when the comparators
+fire: the residue's movement over the 200 ps before each firing, times 1 / (exp(200 ps / 0.4 ns) - 1)
+= 1.54, which is the remaining error of a single-pole tail with a time constant up to 0.4 ns, the
+slowest tail seen. fire_step_mv is the change of the residue from just before a firing to the rise
+of the outcome line that moves the DAC next. It holds the comparators' own input step when they
+enter evaluation (their input pairs leave depletion and draw charge from the floating plate, in
+proportion to the residue), so it is printed but judges nothing about settling.
 
-Sampling edges and strobes are read as benches/slice_record.py says. Exit status 1, with a
-message, for a missing, empty or garbled input.
+A missing, empty or garbled record, or a judged conversion without its four firings, fails with
+exit status 1.
 """
 import argparse
+import math
 import os
 import sys
 
-from slice_record import FULL_SCALE_VPPD, BadInput, conversions, ideal_code, read_columns, value_at
+from slice_record import (FULL_SCALE_VPPD, BadInput, conversions, crossings, ideal_code,
+                          read_columns, value_at)
 
-COLUMNS = ["time", "vin", "clk_s", "rst_n", "valid"] + [f"code{i}" for i in range(7)] + ["res_a"]
-BEFORE_MOVE_S = 1.02e-9  # after the sampling edge: just before decision 1 fires (1.042 ns)
-AFTER_MOVE_S = 3.10e-9  # after the MSB move, just before decision 2 fires (3.125 ns)
+COLUMNS = (["time", "vin", "clk_s", "rst_n", "valid"] + [f"code{i}" for i in range(7)]
+           + ["res_a", "res_b", "clkc", "outcome"])
+BEFORE_MOVE_S = 1.02e-9  # after the sampling edge, just before decision 1 fires
+AFTER_MOVE_S = 3.10e-9  # just before decision 2 fires
+BEFORE_FIRING_S = 10e-12
+TAIL_WINDOW_S = 200e-12
+TAIL_TAU_S = 0.4e-9
+FIRINGS = 4
 
 
 def right(conversion):
     _, vin, code = conversion
     return code is not None and abs(code - ideal_code(vin)) <= 1
+
+
+def line_code(vin, full_scale):
+    """The code of vin on a line whose full scale is full_scale Vppd (clipped to 0..127)."""
+    return min(127, max(0, math.floor(64 + vin * 128 / full_scale)))
 
 
 def full_scale(data, edge, vin):
@@ -50,6 +55,32 @@ def full_scale(data, edge, vin):
     gain_in = before / vin
     gain_unit = (after - before) / units
     return 2 * 64 * gain_unit / gain_in
+
+
+def settle_error(data, edges, period):
+    """(worst settling bound, worst firing step) in V over the firings of the conversions at edges."""
+    times = data["time"]
+    level = max(data["clkc"]) / 2
+    if level <= 0:
+        raise BadInput("the comparator clock never rises")
+    firings = crossings(times, data["clkc"], level)
+    moves = crossings(times, data["outcome"], level)
+    scale = 1 / (math.exp(TAIL_WINDOW_S / TAIL_TAU_S) - 1)
+    settle = step = 0.0
+    for edge in edges:
+        mine = [firing for firing in firings if edge < firing < edge + period]
+        if len(mine) != FIRINGS:
+            raise BadInput(f"the conversion sampled at {edge * 1e9:.3f} ns has {len(mine)} firings, not {FIRINGS}")
+        for number, firing in enumerate(mine):
+            limit = mine[number + 1] if number + 1 < len(mine) else edge + period
+            move = next((move for move in moves if firing < move < limit), limit)
+            before = firing - BEFORE_FIRING_S
+            for name in ("res_a", "res_b"):
+                at_firing = value_at(times, data[name], before)
+                drift = at_firing - value_at(times, data[name], before - TAIL_WINDOW_S)
+                settle = max(settle, scale * abs(drift))
+                step = max(step, abs(value_at(times, data[name], move) - at_firing))
+    return settle, step
 
 
 def judge(data, levels):
@@ -67,14 +98,22 @@ def judge(data, levels):
     negative = min(judged, key=lambda one: one[1])
     if positive[1] <= 0 or negative[1] >= 0:
         raise BadInput("the judged levels do not reach both sides of zero")
+    scale_pos = full_scale(data, positive[0], positive[1])
+    scale_neg = full_scale(data, negative[0], negative[1])
+    off_centre = sum(code is None or code != line_code(vin, scale_pos if vin > 0 else scale_neg)
+                     for _, vin, code in judged)
+    period = found[1][0] - found[0][0]
+    settle, step = settle_error(data, [edge for edge, _, _ in judged], period)
     figures = {
         "bad_codes": bad,
         "startup_conversions": first_good,
-        "fullscale_pos_vppd": full_scale(data, positive[0], positive[1]),
-        "fullscale_neg_vppd": full_scale(data, negative[0], negative[1]),
+        "off_centre_codes": off_centre,
+        "settle_err_mv": 1e3 * settle,
+        "fire_step_mv": 1e3 * step,
+        "fullscale_pos_vppd": scale_pos,
+        "fullscale_neg_vppd": scale_neg,
     }
-    figures["fullscale_err_pct"] = 100 * max(abs(figures[key] / FULL_SCALE_VPPD - 1)
-                                             for key in ("fullscale_pos_vppd", "fullscale_neg_vppd"))
+    figures["fullscale_err_pct"] = 100 * max(abs(value / FULL_SCALE_VPPD - 1) for value in (scale_pos, scale_neg))
     return figures, found
 
 

@@ -1,28 +1,11 @@
-* sar_analog: the analog top of the rovlane-sar slice (every analog block, on transistors).
-*
-* Two bootstrapped top-plate samplers (one a side) drive DAC A and DAC B; three StrongARM
-* comparators decide (cmpA on A, cmpB on B, cmpM on half A and half B); 18 element drivers move
-* the bottom plates, each picking the sequencer's precomputed next state by the comparators'
-* outcome; phase_gen makes the track and comparator clocks, decodes the comparators' strobes into
-* the outcome lines s0..s3 once for all drivers, and the all-decided strobe sel for the sequencer.
-* Leaf cells: cells/<block>.sp, supplied to each bench by the sign-off tool (the configuration's
-* leaf cells), so this file includes none of them.
-* Names, signals and timing: the project's design notes (doc/design.md); plan: Architecture §1-§5.
-* A and B see identical loads by construction: each top plate carries one pass device and three
-* comparator input halves; each DAC has the same drivers and the same two compensation elements.
-*
-* Ports
-*   vinp vinn          differential input (bench: rsrc a side)
-*   vref vcm           references (bench: through rref and rcm)
-*   clk_s clk_b        80 MHz sample clock, 480 MHz bit clock (bench: real edges)
-*   track_en conv_en   frame from the sequencer
-*   cand0 .. cand143   sequencer's precomputed next states: cand[8e+2k] = UP, cand[8e+2k+1] = DOWN
-*                      for element e (a10 a11 a12 a20 a21 a22 a30 a31 a32 b10 .. b32), outcome k
-*   qa qm qb           comparators' held decisions, to the sequencer
-*   sel                all three comparators decided (the sequencer captures on its fall)
-*   vdda vss
+* sar_analog: analog top of the slice. One bootstrap a side samples onto DAC A and DAC B from one
+* boosted gate; cmpA decides on A, cmpB on B and cmpM on half A and half B; 18 drivers move the
+* bottom plates by the outcome that phase_gen decodes once from the strobes. A and B carry identical
+* loads. Supplies come in per group (comparators, drivers, clocks with the bootstraps) so that a
+* bench can measure each group's power. vbst is a fixed 1.30 V rail for the drivers' vcm switch
+* gates, which must not follow vdda upward.
 
-.subckt sar_analog vinp vinn vref vcm clk_s clk_b track_en conv_en
+.subckt sar_analog vinp vinn vref vcm vbst clk_s clk_b track_en conv_en
 + cand0 cand1 cand2 cand3 cand4 cand5 cand6 cand7 cand8 cand9 cand10 cand11 cand12 cand13 cand14
 + cand15 cand16 cand17 cand18 cand19 cand20 cand21 cand22 cand23 cand24 cand25 cand26 cand27
 + cand28 cand29 cand30 cand31 cand32 cand33 cand34 cand35 cand36 cand37 cand38 cand39 cand40
@@ -35,70 +18,67 @@
 + cand118 cand119 cand120 cand121 cand122 cand123 cand124 cand125 cand126 cand127 cand128 cand129
 + cand130 cand131 cand132 cand133 cand134 cand135 cand136 cand137 cand138 cand139 cand140 cand141
 + cand142 cand143
-+ qa qm qb sel vdda vss
++ msb dec k1 k0 vdda_cmp vdda_drv vdda_clk vss
 
-* ---- sampling: one bootstrap a side, both DACs from one boosted gate; elements 20 and 30 of
-* each DAC sample with their bottom plates on the input (full-scale compensation, R2) ----
-XBP vinp tap tbp bap20 bap30 bbp20 bbp30 trk trkb vdda vss bootstrap
-XBN vinn tan tbn ban20 ban30 bbn20 bbn30 trk trkb vdda vss bootstrap
+* sampling; elements 20, 30, 31 and 32 sample with their bottom plates on the input
+XBP vinp tap tbp bap20 bap30 bap31 bap32 bbp20 bbp30 bbp31 bbp32 trk trkb vdda_clk vss bootstrap
+XBN vinn tan tbn ban20 ban30 ban31 ban32 bbn20 bbn30 bbn31 bbn32 trk trkb vdda_clk vss bootstrap
 
-* ---- DAC unit array (A and B, p and n) ----
+* unit array
 XARR tap tan tbp tbn
 + bap10 ban10 bap11 ban11 bap12 ban12 bap20 ban20 bap21 ban21 bap22 ban22 bap30 ban30 bap31 ban31
 + bap32 ban32 bbp10 bbn10 bbp11 bbn11 bbp12 bbn12 bbp20 bbn20 bbp21 bbn21 bbp22 bbn22 bbp30 bbn30
 + bbp31 bbn31 bbp32 bbn32
 + vcm vss dac_array
 
-* ---- comparators, straight on the top plates ----
-XCMPA tap tan tap tan clkc dpa dna qa vdda vss strongarm
-XCMPM tap tan tbp tbn clkc dpm dnm qm vdda vss strongarm
-XCMPB tbp tbn tbp tbn clkc dpb dnb qb vdda vss strongarm
+* comparators on the top plates
+XCMPA tap tan tap tan clkc_ab dpa dna qa vdda_cmp vss strongarm
+XCMPM tap tan tbp tbn clkc_m dpm dnm qm vdda_cmp vss strongarm
+XCMPB tbp tbn tbp tbn clkc_ab dpb dnb qb vdda_cmp vss strongarm
 
-* ---- clocks and strobes ----
-XPG clk_s clk_b track_en conv_en dpa dna dpm dnm dpb dnb trk trkb clkc s0 s1 s2 s3 sb0 sb1 sb2
-+ sb3 sel vdda vss phase_gen
+* clocks and outcome decode
+XPG clk_s clk_b track_en conv_en msb dpa dna dpm dnm dpb dnb trk trkb clkc_m clkc_ab s0 s1 s2 s3
++ sb0 sb1 sb2 sb3 dec k1 k0 vdda_clk vss phase_gen
 
-* ---- element drivers: outcome k's candidates u0..u3, d0..d3, picked by phase_gen's decoded
-* outcome s0..s3; elements 20 and 30 are off (hz) while tracking: their bottom plates are then on
-* the input through the bootstrap's compensation switches ----
+* element drivers; elements 20, 30, 31 and 32 are off (hz) while tracking
 XDa10 cand0 cand2 cand4 cand6 cand1 cand3 cand5 cand7
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap10 ban10 vref vcm vdda vss dac_driver seg=1
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap10 ban10 vref vcm vbst vdda_drv vss dac_driver seg=1
 XDa11 cand8 cand10 cand12 cand14 cand9 cand11 cand13 cand15
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap11 ban11 vref vcm vdda vss dac_driver seg=1
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap11 ban11 vref vcm vbst vdda_drv vss dac_driver seg=1
 XDa12 cand16 cand18 cand20 cand22 cand17 cand19 cand21 cand23
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap12 ban12 vref vcm vdda vss dac_driver seg=1
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap12 ban12 vref vcm vbst vdda_drv vss dac_driver seg=1
 XDa20 cand24 cand26 cand28 cand30 cand25 cand27 cand29 cand31
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bap20 ban20 vref vcm vdda vss dac_driver seg=2
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bap20 ban20 vref vcm vbst vdda_drv vss dac_driver seg=2
 XDa21 cand32 cand34 cand36 cand38 cand33 cand35 cand37 cand39
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap21 ban21 vref vcm vdda vss dac_driver seg=2
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap21 ban21 vref vcm vbst vdda_drv vss dac_driver seg=2
 XDa22 cand40 cand42 cand44 cand46 cand41 cand43 cand45 cand47
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap22 ban22 vref vcm vdda vss dac_driver seg=2
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap22 ban22 vref vcm vbst vdda_drv vss dac_driver seg=2
 XDa30 cand48 cand50 cand52 cand54 cand49 cand51 cand53 cand55
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bap30 ban30 vref vcm vdda vss dac_driver seg=3
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bap30 ban30 vref vcm vbst vdda_drv vss dac_driver seg=3
 XDa31 cand56 cand58 cand60 cand62 cand57 cand59 cand61 cand63
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap31 ban31 vref vcm vdda vss dac_driver seg=3
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bap31 ban31 vref vcm vbst vdda_drv vss dac_driver seg=3
 XDa32 cand64 cand66 cand68 cand70 cand65 cand67 cand69 cand71
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap32 ban32 vref vcm vdda vss dac_driver seg=3
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bap32 ban32 vref vcm vbst vdda_drv vss dac_driver seg=3
 XDb10 cand72 cand74 cand76 cand78 cand73 cand75 cand77 cand79
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp10 bbn10 vref vcm vdda vss dac_driver seg=1
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp10 bbn10 vref vcm vbst vdda_drv vss dac_driver seg=1
 XDb11 cand80 cand82 cand84 cand86 cand81 cand83 cand85 cand87
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp11 bbn11 vref vcm vdda vss dac_driver seg=1
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp11 bbn11 vref vcm vbst vdda_drv vss dac_driver seg=1
 XDb12 cand88 cand90 cand92 cand94 cand89 cand91 cand93 cand95
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp12 bbn12 vref vcm vdda vss dac_driver seg=1
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp12 bbn12 vref vcm vbst vdda_drv vss dac_driver seg=1
 XDb20 cand96 cand98 cand100 cand102 cand97 cand99 cand101 cand103
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bbp20 bbn20 vref vcm vdda vss dac_driver seg=2
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bbp20 bbn20 vref vcm vbst vdda_drv vss dac_driver seg=2
 XDb21 cand104 cand106 cand108 cand110 cand105 cand107 cand109 cand111
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp21 bbn21 vref vcm vdda vss dac_driver seg=2
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp21 bbn21 vref vcm vbst vdda_drv vss dac_driver seg=2
 XDb22 cand112 cand114 cand116 cand118 cand113 cand115 cand117 cand119
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp22 bbn22 vref vcm vdda vss dac_driver seg=2
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp22 bbn22 vref vcm vbst vdda_drv vss dac_driver seg=2
 XDb30 cand120 cand122 cand124 cand126 cand121 cand123 cand125 cand127
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bbp30 bbn30 vref vcm vdda vss dac_driver seg=3
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bbp30 bbn30 vref vcm vbst vdda_drv vss dac_driver seg=3
 XDb31 cand128 cand130 cand132 cand134 cand129 cand131 cand133 cand135
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp31 bbn31 vref vcm vdda vss dac_driver seg=3
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bbp31 bbn31 vref vcm vbst vdda_drv vss dac_driver seg=3
 XDb32 cand136 cand138 cand140 cand142 cand137 cand139 cand141 cand143
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp32 bbn32 vref vcm vdda vss dac_driver seg=3
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bbp32 bbn32 vref vcm vbst vdda_drv vss dac_driver seg=3
 
-* ---- estimated wire loads on the long nets (until the slice is drawn) ----
+* estimated wire loads
 * strobes from the comparators to phase_gen (about 60 um each)
 XWDPA dpa vss cparasitic c=6f
 XWDNA dna vss cparasitic c=6f
@@ -118,6 +98,12 @@ XWSB3 sb3 vss cparasitic c=25f
 * trk to two bootstraps and 18 drivers (about 300 um)
 XWTRK trk vss cparasitic c=30f
 XWTRKB trkb vss cparasitic c=30f
-* comparator clock to three comparators (about 100 um)
-XWCLKC clkc vss cparasitic c=10f
+* comparator clocks (about 100 um)
+XWCLKM clkc_m vss cparasitic c=5f
+XWCLKAB clkc_ab vss cparasitic c=8f
+* outcome and msb between phase_gen and the sequencer (about 200 um)
+XWDEC dec vss cparasitic c=20f
+XWK1 k1 vss cparasitic c=20f
+XWK0 k0 vss cparasitic c=20f
+XWMSB msb vss cparasitic c=20f
 .ends sar_analog

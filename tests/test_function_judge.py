@@ -73,6 +73,58 @@ class Judge(unittest.TestCase):
         self.assertAlmostEqual(one["fullscale_neg_vppd"], 1.94, places=4)
         self.assertAlmostEqual(two["fullscale_pos_vppd"], 1.94, places=4)
 
+    def test_off_centre_counts_a_neighbour_code(self):
+        codes = [ideal(vin) for vin in LEVELS]
+        self.assertEqual(self.run_judge(record(LEVELS, codes))["off_centre_codes"], 0)
+        codes[3] += 1
+        figures = self.run_judge(record(LEVELS, codes))
+        self.assertEqual(figures["off_centre_codes"], 1)
+        self.assertEqual(figures["bad_codes"], 0)
+        codes[5] -= 1
+        self.assertEqual(self.run_judge(record(LEVELS, codes))["off_centre_codes"], 2)
+
+    def test_off_centre_follows_the_measured_full_scale(self):
+        # a slice 4 % wide on the positive side: codes on its own line are no miss, ideal codes are
+        codes = [judge.line_code(vin, 2.08 if vin > 0 else 2.0) for vin in LEVELS]
+        self.assertNotEqual(codes, [ideal(vin) for vin in LEVELS])
+        wide = record(LEVELS, codes, gain_unit=1.04 * G_IN / 64, gain_unit_neg=G_IN / 64)
+        self.assertEqual(self.run_judge(wide)["off_centre_codes"], 0)
+        narrow = record(LEVELS, codes, gain_unit=G_IN / 64, gain_unit_neg=1.04 * G_IN / 64)
+        self.assertGreater(self.run_judge(narrow)["off_centre_codes"], 0)
+
+    def test_line_code_known_answers(self):
+        self.assertEqual(judge.line_code(0.5 + 0.5 / 64, 2.0), 96)
+        self.assertEqual(judge.line_code(0.5 + 0.5 / 64, 4.0), 80)
+        self.assertEqual(judge.line_code(-0.5 - 0.5 / 64, 2.0), 31)
+        self.assertEqual(judge.line_code(1.5, 2.0), 127)
+        self.assertEqual(judge.line_code(-1.5, 2.0), 0)
+
+    def test_settle_error_known_answer(self):
+        self.assertAlmostEqual(self.run_judge(record(LEVELS))["settle_err_mv"], 0.0, places=6)
+        # 2 mV over 0.5 ns moves 0.8 mV in the last 200 ps: bound 0.8 * 1.5415
+        figures = self.run_judge(record(LEVELS, tail=[(5, 2, "res_a", 2e-3)]))
+        self.assertAlmostEqual(figures["settle_err_mv"], 0.8 * 1.5415, places=2)
+        figures = self.run_judge(record(LEVELS, tail=[(6, 0, "res_b", -4e-3)]))
+        self.assertAlmostEqual(figures["settle_err_mv"], 1.6 * 1.5415, places=2)
+
+    def test_worst_settle_error_in_both_orders(self):
+        one = self.run_judge(record(LEVELS, tail=[(4, 1, "res_a", 1.5e-3), (6, 3, "res_b", -3e-3)]))
+        two = self.run_judge(record(LEVELS, tail=[(4, 1, "res_a", -3e-3), (6, 3, "res_b", 1.5e-3)]))
+        self.assertAlmostEqual(one["settle_err_mv"], 1.2 * 1.5415, places=2)
+        self.assertAlmostEqual(two["settle_err_mv"], 1.2 * 1.5415, places=2)
+
+    def test_fire_step_known_answer_and_not_settling(self):
+        figures = self.run_judge(record(LEVELS, drift=[(5, 2, "res_a", 2e-3)]))
+        self.assertAlmostEqual(figures["fire_step_mv"], 2.0, places=4)
+        self.assertAlmostEqual(figures["settle_err_mv"], 0.0, places=6)
+        figures = self.run_judge(record(LEVELS, drift=[(4, 1, "res_a", -3e-3), (6, 3, "res_b", 1.5e-3)]))
+        self.assertAlmostEqual(figures["fire_step_mv"], 3.0, places=4)
+
+    def test_drift_of_a_warm_up_conversion_is_not_judged(self):
+        figures = self.run_judge(record(LEVELS, tail=[(0, 1, "res_a", 5e-3)], drift=[(1, 2, "res_b", 5e-3)]))
+        self.assertAlmostEqual(figures["settle_err_mv"], 0.0, places=6)
+        self.assertAlmostEqual(figures["fire_step_mv"], 0.0, places=6)
+
 
 class BadInputs(unittest.TestCase):
     def run_script(self, path):
@@ -89,6 +141,19 @@ class BadInputs(unittest.TestCase):
             done = self.run_script(CASES / name)
             self.assertNotEqual(done.returncode, 0, name)
             self.assertNotIn("bad_codes", done.stdout, name)
+
+    def test_missing_firing_fails(self):
+        rows = record(LEVELS)
+        column = judge.COLUMNS.index("clkc")
+        for row in rows:
+            if 7 * 12.5e-9 + 5e-9 < row[0] < 7 * 12.5e-9 + 6.5e-9:
+                row[column] = 0.0
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "function.dat"
+            write(rows, path)
+            done = self.run_script(path)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("firings", done.stderr)
 
     def test_good_file_passes(self):
         with tempfile.TemporaryDirectory() as folder:
