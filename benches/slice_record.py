@@ -1,12 +1,9 @@
-"""Reading a whole-slice run: the record written by a deck's wrdata, its sampling edges and strobes.
+"""Reads a whole-slice run's record: its sampling edges, valid strobes and codes.
 
-Shared by benches/function_judge.py and benches/sndr.py. A record is written with wr_singlescale
-and wr_vecnames: a header line, then one row a time point, the time first. The slice's columns
-include vin (the ideal differential source), clk_s, rst_n, valid and code0 .. code6 (LSB first).
-Digital levels are judged at half the clock's high level. Each valid strobe (rising edge of
-valid) belongs to the latest sampling edge (rising edge of clk_s after reset release) before it;
-its code is read at the strobe's middle. An edge whose next edge lies beyond the record's end has
-no conversion in the record and is left out.
+A record is a wrdata table written with wr_singlescale and wr_vecnames, a header line and then one
+row a time point with the time first. Each valid strobe belongs to the latest sampling edge (rising
+edge of clk_s after reset release) before it, and its code is read at the strobe's middle. Digital
+levels are judged at half the clock's high level.
 """
 import math
 
@@ -19,7 +16,7 @@ class BadInput(Exception):
 
 
 def read_columns(path, columns):
-    """The data file as a dict of column name to list of floats; columns are the expected names."""
+    """The data file as a dict of column name to list of floats, with the expected column names."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -60,7 +57,7 @@ def crossings(times, values, level, rising=True):
 
 
 def value_at(times, values, when):
-    """values at time when, linearly interpolated; when must lie inside the record."""
+    """values at time when, linearly interpolated, inside the record only."""
     if not times[0] <= when <= times[-1]:
         raise BadInput(f"time {when:.4g} s lies outside the record ({times[0]:.4g} to {times[-1]:.4g} s)")
     low, high = 0, len(times) - 1
@@ -92,7 +89,8 @@ def conversions(data):
     edges = [edge for edge in crossings(times, data["clk_s"], threshold) if edge > released[0]]
     if len(edges) < 2:
         raise BadInput("fewer than two sampling edges after reset release")
-    # A conversion is in the record only if the record reaches the next sampling edge.
+
+    # a conversion counts only if the record reaches the next sampling edge
     period = edges[1] - edges[0]
     edges = [edge for edge in edges if edge + period <= times[-1]]
     rises = crossings(times, data["valid"], threshold)

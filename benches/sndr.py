@@ -1,19 +1,10 @@
 #!/usr/bin/env python3
-"""SNDR of the sine bench's run (benches/sine.sp), from its 64 coherent codes.
+"""SNDR of the sine bench's run from its last 64 coherent codes.
 
-Input: sine.dat in the run folder ($SIGNOFF_DIR, or --data), columns
-    time, vin (ideal differential source), clk_s, rst_n, valid, code0 .. code6
-read as benches/slice_record.py says. The last --points (64) conversions in the record are the
-record; each must have a valid strobe (a conversion without one is an error, not a code).
-
-SNDR: the codes' spectrum (rfft, no window: the tone is coherent, --bin cycles in --points
-samples), signal = the power in the tone's bin, noise and distortion = the power in every other
-bin but DC (bins 1 .. N/2, each counted once as in a one-sided spectrum: bins 1 .. N/2-1 carry
-twice their two-sided power, the Nyquist bin once). The tone must be the largest bin, else the
-record is not the bench's sine and the script fails.
-
-Prints: sndr_db, enob_bits (= (sndr - 1.76) / 6.02), tone_lsb (amplitude of the tone in LSB).
-Exit status 1, with a message, for a missing, empty, garbled or short input.
+The codes' spectrum is taken without a window, because the tone is coherent. The signal is the
+power in the tone's bin, and noise and distortion are the power in every other bin but DC, counted
+once as in a one-sided spectrum. A conversion without a valid strobe, or a largest bin that is not
+the tone's, fails the run.
 """
 import argparse
 import math

@@ -1,27 +1,11 @@
 #!/usr/bin/env python3
-"""Charge drawn from vref per conversion, for each table of rtl/sar_table.sv, on ideal capacitors.
+"""Charge drawn from vref per conversion by each table of rtl/sar_table.sv, on ideal capacitors.
 
-Reads the table dump that tests/rtl/tb_table.sv writes (the package's own states, so the count
-is of the table the sequencer uses), follows every one of the 128 codes through its four
-transitions, and counts the charge that flows out of vref. Prints, in Cu*V (vref = 1 V):
-
-    charge_least_cuv    average over the 128 codes, TABLE_LEAST (the sequencer's table)
-    charge_plain_cuv    average, TABLE_PLAIN (base-4, never split)
-    charge_split_cuv    average, TABLE_SPLIT (split wherever it can)
-    charge_optimum_cuv  least average that any causal table reaches (dynamic programme over
-                        every realisation of each threshold with at most one element with the
-                        sign on the upper DAC, none on the lower; elements at any position)
-
-and exits non-zero if the dump is missing or garbled, if TABLE_LEAST is not the least of the
-three, or if it misses the optimum.
-
-Charge model (Architecture §4; Cp = 0): per DAC and side, 64 units of Cu = 1, top plate sampled
-at vin with every bottom at vcm. After a move of the bottoms the top plate moves by
-dVt = sum(w_i dVb_i) / 64, and a unit whose bottom ends at vref draws
-w_i ((vref - Vb_i,before) - dVt) from vref. That charge does not depend on vin, so a code's count
-is the same at every input inside the code.
-
-Usage: charge_count.py DUMP [--per-code]
+It reads the table dump that tests/rtl/tb_table.sv writes from the package itself, follows each of
+the 128 codes through its four transitions, and averages the charge that flows out of vref. It
+also finds the least average that any causal table can reach, and fails unless TABLE_LEAST is the
+least of the three tables and reaches that optimum. A code's charge does not depend on where the
+input lies inside the code, because the top plate moves by the same step for every input.
 """
 import functools
 import itertools
@@ -60,7 +44,7 @@ def charge(before, after, weights=W):
 
 
 def decode_state(bits):
-    """36-char {d,u} string, element 0 rightmost -> (A states, B states)."""
+    """(A states, B states) from the 36-character {d, u} string, element 0 rightmost."""
     if len(bits) != 36 or set(bits) - {"0", "1"}:
         raise DumpError("state field is not 36 binary digits: %r" % bits)
     out = []
@@ -122,7 +106,7 @@ def conversion_charge(table, mode, code):
              table[(mode, 2, sgn, 0, k1)],
              table[(mode, 3, sgn, q1, k2)],
              table[(mode, 4, sgn, q1, k3)]]
-    # decision 1's state must not depend on which k of its sign was taken
+    # decision 1's state may depend on the sign only
     if table[(mode, 1, 0, 0, 2 * sgn)] != steps[0]:
         raise DumpError("mode %d: decision 1 states differ within one sign" % mode)
     mid = ((MID,) * 9, (MID,) * 9)
@@ -155,7 +139,7 @@ def realisations(value, with_allowed):
 
 def optimum():
     """Least average vref charge of any causal table (per DAC: upper and lower roles)."""
-    # for a positive input the magnitude direction 'against' is DOWN: state = -t
+    # against the sign is DOWN for a positive input
     def st(t):
         return tuple(-x for x in t)
     mid = (0,) * 9

@@ -1,9 +1,5 @@
-"""Reads the project's cells: transistors and kit parts only, junction areas on every MOS, a
-reason beside every sized device, and the generated array equal to its generator's output.
-
-The sign-off configuration is of kind models, which does not check that blocks are transistors
-(the project's sign-off notes): this is the project's own check of that.
-"""
+"""Sign-off of kind models does not check that blocks are transistors, so these tests read the
+cells themselves."""
 import re
 import subprocess
 import sys
@@ -38,6 +34,12 @@ def statements(path):
     return result
 
 
+def instance_words(body):
+    """Words of an instance line, each parameter one word even where its {expression} has spaces."""
+    body = re.sub(r"\{[^{}]*\}", lambda match: re.sub(r"\s+", "", match.group(0)), body)
+    return re.split(r"\s+", re.sub(r"\s*=\s*", "=", body))
+
+
 def subcircuits(paths):
     names = set()
     for path in paths:
@@ -60,14 +62,14 @@ class Cells(unittest.TestCase):
                     self.assertRegex(body.lower(), r"^\.(subckt|ends|include|param)\b", f"{path.name}:{number}")
                     continue
                 self.assertEqual(body[0].upper(), "X", f"{path.name}:{number}: not a subcircuit instance: {body[:60]}")
-                words = re.split(r"\s+", re.sub(r"\s*=\s*", "=", body))
+                words = instance_words(body)
                 model = [word for word in words[1:] if "=" not in word][-1]
                 self.assertIn(model, known, f"{path.name}:{number}: {model} is no kit part or project cell")
 
     def test_mos_have_junctions_and_reasons(self):
         for path in CELLS:
             for number, text, comments in statements(path):
-                words = re.split(r"\s+", re.sub(r"\s*=\s*", "=", text.split("$")[0].strip()))
+                words = instance_words(text.split("$")[0].strip())
                 if not any(word in MOS for word in words):
                     continue
                 keys = {word.split("=")[0].lower() for word in words if "=" in word}

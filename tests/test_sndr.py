@@ -1,4 +1,3 @@
-"""Tests of benches/sndr.py: known answers, the Nyquist bin, a misplaced tone, bad inputs."""
 import math
 import subprocess
 import sys

@@ -1,104 +1,372 @@
-# rovlane-sar: design of the first circuit
+# rovlane-sar slice design
 
-How the blocks of the slice connect, which signal means what, and the timing that each block can
-rely on. The plan and its budgets are the project's architecture (sections cited as "Architecture
-§N"); this page fixes the names that the files share. Figures here are targets, not results: a
-result names the run that made it (doc/design_review.rst, README).
+The slice is a 7-bit, 80 MS/s differential SAR ADC on IHP SG13G2 (sg13_lv devices, cap_cmim
+capacitors) that resolves two bits per cycle. Bootstrapped switches sample the input onto the top
+plates of two differential capacitive DACs, A and B. Three StrongARM comparators decide on them:
+cmpA on DAC A, cmpB on DAC B, and cmpM on the average of A and B through split input pairs. One
+conversion is one MSB cycle and three 2-bit cycles with no pre-charge phase. The MSB transition
+and the set-up of the first thresholds are merged into one move, and every later move takes the
+DACs straight to the next thresholds, returning elements to common mode rather than to the opposite
+reference. A SystemVerilog sequencer frames the conversion, captures the decisions and presents
+the next DAC states in advance, so that no flip-flop sits between a decision and the DAC.
 
-## Conventions
+The input is 2 Vppd differential full scale at 0.6 V common mode, so one LSB is 15.625 mV
+differential. The code is offset binary (0 is the most negative input). The reference is 1.0 V
+and the common mode 0.5 V. The supply range is 1.08 to 1.32 V and the temperature range -40 to
+85 C. The analog supply comes in three groups so that each group's power can be measured: the
+comparators (vdda_cmp), the drivers (vdda_drv), and phase_gen with the bootstraps (vdda_clk).
 
-- Supplies: `vdda` (analog blocks), `vddd` (sequencer and its bridges), one ground `vss`.
-  Bench references: `vref` (1.0 V through `rref`), `vcm` (0.5 V through `rcm`).
-- One LSB is 2 Vppd / 128 = 15.625 mV differential at the input. With ideal capacitors a DAC unit
-  moves the differential top plate by one LSB; with the real array the comparators see a step
-  scaled by 64·Cu / C_total (about 0.93).
-- Devices: `sg13_lv_nmos` / `sg13_lv_pmos` (XM... instances), capacitors `cap_cmim`, wire loads
-  the kit's `cparasitic` (c = ...). Every MOS has as/ad/ps/pd (diffusion 0.34 um long per side
-  unless shared). No V, I, E, G, F, H, B, S, W source or switch, and no XSPICE element, inside
-  `cells/`.
-- Element states: UP (p bottom at vref, n bottom at vss: differential top plate rises), DOWN
-  (p at vss, n at vref), MID (both at vcm).
+## Normal operation
 
-## Signals
+### Sampling
 
-| signal | from -> to | meaning |
-|---|---|---|
-| `trk`, `trkb` | phase_gen -> bootstrap, dac_driver | track = track_en AND NOT clk_s; high while sampling switches conduct (clk_s's rising edge ends it, two gates from the pin) |
-| `hz` | dac_driver input | all output switches off: tied to `trk` for elements 20 and 30 (their bottom plates sample the input, see "Full scale"), to vss for the others |
-| `clkc` | phase_gen -> strongarm ×3 | comparator clock = NOT clk_b AND conv_en; high = evaluate, low = reset |
-| `dpX`, `dnX` (X = a, m, b) | strongarm -> phase_gen | decision strobes: both low in reset; in evaluation `dp` rises if v(inp) > v(inn), else `dn` rises; stays until reset |
-| `qX` | strongarm -> sequencer | SR latch output, the decision held through the reset phase: 1 = v(inp) > v(inn) |
-| `s0`..`s3`, `sb0`..`sb3` | phase_gen -> dac_driver ×18 | the outcome, decoded once: s3 = dpm·dpa, s2 = dpm·dna, s1 = dnm·dpb, s0 = dnm·dnb (one-hot once decided, all low in reset), with complements |
-| `sel` | phase_gen -> sequencer | all three comparators decided: (dpa OR dna) AND (dpm OR dnm) AND (dpb OR dnb); the sequencer captures on its fall |
-| `track_en`, `conv_en` | sequencer -> phase_gen | frame, changed on clk_b rising edges only |
-| `u_E_k`, `d_E_k` | sequencer -> dac_driver E | precomputed next state of element E for outcome k (u = UP, d = DOWN, neither = MID) |
+While trk is high, each input pin reaches the top plates of A and B on its side through two
+bootstrapped nmos switches driven from one boosted gate node, so that A and B sample at the same
+instant. Every element's bottom plate sits at vcm, except elements 20 and 30 of each DAC, whose
+drivers are off (hz) and whose bottom plates are tied to their own side's input through small
+switches on the same boosted node (see Full-scale compensation). The comparators are in reset
+with their tails precharged to vdda, so their idle input devices sit in depletion and load the
+top plates with a small, steady capacitance.
 
-Comparator nodes: cmpA's both input halves on DAC A's top plates, cmpB's both on B's, cmpM's
-half a on A and half b on B.
+Tracking ends at clk_s's rising edge, which reaches trk through one gate. The bootstraps then
+release the top plates, elements 20 and 30 return to vcm, and the charge on each top plate holds
+the sampled input.
 
-## Full scale (design review R2)
+### The MSB cycle
 
-With top-plate sampling, the input is stored on every capacitance whose bottom plate sits at vcm
-while tracking plus the top plate's parasitic Cp (the comparators' idle inputs, the pass device's
-junction, wire), while each unit moves only Cu: a gain error of Cp / 64 Cu (about 9% here).
-The slice uses Architecture §5's way (a): elements 20 and 30 of each DAC (5 units) sample with
-their bottom plates on their own side's input, through nmos switches whose gate is the
-bootstrap's boosted node (cells/bootstrap.sp); their drivers are off (`hz`) while tracking and
-take the plates to vcm once tracking ends. The input then sees 58 Cu + Ct + Cp, and the
-termination Ct = 6 Cu - Cp makes that 64 Cu; Ct is trimmed on the function bench's full-scale
-figure. (A first cut that isolated the comparators with join switches, way (b), was dropped:
-doc/notes/cmp_join-mid-range.md.)
+On clk_b's first falling edge in the conversion, clkc_m rises and cmpM alone decides the sign from
+the sampled input. cmpA and cmpB stay in reset, because msb holds clkc_ab low. With msb high,
+phase_gen decodes cmpM alone, so a positive input raises s3 and a negative one raises s0.
 
-## Outcome decode (one table for driver, sequencer and model)
+The drivers then make the merged MSB transition. The upper DAC goes straight to 48 units (its
+three S1 elements against the sign) and the lower DAC to 16 units (one S1 element against the
+sign). With top-plate sampling the comparators see the input plus the DAC, so a threshold is
+subtracted by moving elements against the sign. For a positive input DAC A is the upper DAC and
+the threshold elements go DOWN. For a negative input B is the upper DAC and they go UP.
 
-The three decisions give the outcome k (0..3) by one fixed tree, in the driver's selection stage
-and in the sequencer alike:
+### The 2-bit cycles
 
-    k = M ? (A ? 3 : 2) : (B ? 1 : 0)
+Decisions 2, 3 and 4 fire all three comparators on the next three falling edges of clk_b. Each
+cycle works on a range [L, L+R) of the input's magnitude. The upper DAC sits at L + 3R/4, the
+lower at L + R/4, and cmpM, which sees their average, at L + R/2. Because A is the upper DAC for a
+positive input and the lower for a negative one, the three decisions form a thermometer for both
+signs, and one decode gives the outcome k (0 to 3). The chosen quarter of the range is q = k for
+a positive input and q = 3 - k for a negative one.
 
-MSB cycle: sign = (k >= 2), that is cmpM alone. 2-bit cycles: for a positive input DAC A holds
-the upper threshold L + 3R/4 and DAC B the lower one L + R/4; for a negative input the roles swap
-(A lower, B upper), so that the same tree is a thermometer decode for both signs and the quarter
-is q = k (positive) or 3 - k (negative). Every one of the eight patterns has a defined outcome.
-With these roles the code is the decisions themselves:
+The outcome line s_k selects, in every driver, the state that the sequencer prepared for outcome
+k, and both DACs move straight to the thresholds of the new range. An element that is no longer
+needed returns to vcm. On the upper DAC one element of the next segment may be switched with the
+sign to split a threshold where that keeps more elements in place (see Element table).
 
-    code[6:0] = {sign, k1, k2, k3}
+### End of conversion
 
-## Elements and the sequencer's output vector
+Decision 4's candidates are all MID, so every element returns to vcm as soon as the last decision
+is made. conv_en then falls and track_en rises, and trk rises to start tracking for the next
+sample. The code is {sign, k2, k3, k4}, where k_n is the outcome of decision n, and it appears
+with a valid strobe one bit-clock period wide in the last slot of the conversion. With the
+quarters q2, q3, q4 of decisions 2 to 4 and the magnitude m = 16 q2 + 4 q3 + q4, the code is
+64 + m for a positive input and 63 - m for a negative one.
 
-Per DAC X in (a, b): S1 elements 10, 11, 12 (16 units each), S2 elements 20, 21, 22 (4 units),
-S3 elements 30, 31, 32 (1 unit), plus one termination unit at vcm. Element E = X + id, e.g. a10.
-Order of the elements: a10 a11 a12 a20 a21 a22 a30 a31 a32 b10 ... b32 (index e = 0..17).
-Candidate bits: `cand[8*e + 2*k + 0]` = u (UP) and `cand[8*e + 2*k + 1]` = d (DOWN) for outcome
-k; u = d = 1 never occurs.
+## Blocks and ports
 
-When the candidates are valid: the candidates for decision n (n = 1 MSB, 2, 3, 4) stand from the
-capture of decision n-1 (falling edge of `sel`) until the capture of decision n. Decision 4's
-candidates are all MID (every element returns to vcm as soon as the last decision is made).
-
-## Timing of one conversion (12.5 ns, six bit-clock slots of 2.083 ns)
-
-| t (ns) | event |
+| block | file |
 |---|---|
-| 0 | clk_s and clk_b rise: sampling instant (track falls); sequencer starts slot 0; conv_en rises |
-| 1.04 | clk_b falls: decision 1 (sign); each driver moves as soon as its outcome line rises |
-| 2.08 | clk_b rises: comparators reset, `sel` falls, sequencer captures decision 1; track_en falls |
-| 3.13, 5.21, 7.29 | decisions 2, 3, 4 |
-| 8.33 | conv_en falls, track_en rises; capture of decision 4; all elements at MID |
-| 10.42 | code updated and valid high for one bit-clock period (slot 5) |
-| 12.5 | next sampling edge |
+| bootstrap | cells/bootstrap.sp |
+| dac_array | cells/dac_array.sp (written by cells/dac_array.py) and its layout, layout/dac_array.py |
+| dac_driver | cells/dac_driver.sp |
+| strongarm | cells/strongarm.sp |
+| phase_gen | cells/phase_gen.sp |
+| sar_analog | cells/sar_analog.sp |
+| sequencer | rtl/sar_sequencer.sv, its element table rtl/sar_table.sv, the d_cosim wrapper rtl/sar_cosim.sv and its bridges rtl/sar_seq.sp |
+| sar_slice | benches/sar_slice.sp, sar_analog and the sequencer as the benches use them |
 
-The sequencer registers clk_s on clk_b's falling edges and realigns its slot counter each
-conversion (Architecture §3; design review finding R3).
+### bootstrap
 
-## Blocks and files
+One instance a side. It drives both pass devices and the four input-sampling switches of its side
+from one boosted node, and keeps every gate-source and gate-drain voltage within 1.32 V.
 
-| block | file | subcircuit and ports |
+| port | dir | meaning |
 |---|---|---|
-| bootstrap | cells/bootstrap.sp | `bootstrap vin topa topb ba20 ba30 bb20 bb30 trk trkb vdda vss` |
-| dac_array | cells/dac_array.sp | `dac_array tap tan tbp tbn` + 36 bottoms `bap10 ban10 ... bbn32` + `vcm vss` |
-| dac_driver | cells/dac_driver.sp | `dac_driver u0 u1 u2 u3 d0 d1 d2 d3 s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk hz botp botn vref vcm vdda vss` params `seg` = 1, 2, 3 |
-| strongarm | cells/strongarm.sp | `strongarm inpa inna inpb innb clkc dp dn q vdda vss` |
-| phase_gen | cells/phase_gen.sp | `phase_gen clk_s clk_b track_en conv_en dpa dna dpm dnm dpb dnb trk trkb clkc s0 s1 s2 s3 sb0 sb1 sb2 sb3 sel vdda vss` |
-| sar_analog | cells/sar_analog.sp | analog top: every block above, A and B loads identical |
-| sequencer | rtl/sar_table.sv, rtl/sar_sequencer.sv, rtl/sar_cosim.sv, rtl/sar_seq.sp | logic, element table, d_cosim wrapper, its bridges |
+| vin | in | input pin of this side |
+| topa, topb | inout | top plates of DAC A and DAC B on this side |
+| ba20, ba30, bb20, bb30 | inout | bottom plates of elements 20 and 30 of A and B, tied to vin while tracking |
+| trk, trkb | in | high while tracking, and its complement |
+| vdda, vss | supply | vdda_clk in the slice |
+
+### dac_array
+
+Four halves (A and B, p and n), each of 63 switched units and one termination to vcm. Every unit
+is its own cap_cmim instance so that each draws its own mismatch, and the top plate is the MIM
+side. The layout places the halves in common-centroid rows with A and B interleaved and a ring of
+dummy units, and the slice benches simulate its extracted netlist.
+
+| port | dir | meaning |
+|---|---|---|
+| tap, tan, tbp, tbn | inout | top plates: DAC A p and n, DAC B p and n |
+| bap10 ban10 ... bbn32 | in | 36 bottom plates, b + DAC + side + element, in the element order below |
+| vcm | in | bottom plate of the four terminations |
+| vss | supply | dummy ring |
+
+### dac_driver
+
+One instance per element (18), driving the p and n bottom plates of that element. A selection stage
+of transmission gates writes the candidate of the raised outcome line onto two storage nodes,
+which a break-before-make stage turns into the vref, vss and vcm switches of each plate.
+
+| port | dir | meaning |
+|---|---|---|
+| u0..u3, d0..d3 | in | candidate of outcome k: u_k for UP, d_k for DOWN, neither for MID |
+| s0..s3, sb0..sb3 | in | outcome lines and their complements |
+| trk | in | resets the storage to MID while high |
+| hz | in | turns every output switch off (tied to trk for elements 20 and 30, to vss for the others) |
+| botp, botn | out | bottom plates of the element |
+| vref, vcm | in | reference and common mode |
+| vdda, vss | supply | vdda_drv in the slice |
+| seg (param) | | 1, 2 or 3 for an element of 16, 4 or 1 units |
+
+### strongarm
+
+| port | dir | meaning |
+|---|---|---|
+| inpa, inna | in | input half a |
+| inpb, innb | in | input half b, summed with half a on the same integration nodes |
+| clkc | in | high to evaluate, low to reset |
+| dp, dn | out | strobes, both low in reset, held until reset once one rises; dp rises if (inpa + inpb)/2 > (inna + innb)/2, dn otherwise |
+| q | out | SR latch output (1 for dp), not read by the sequencer |
+| vdda, vss | supply | vdda_cmp in the slice |
+
+cmpA has both halves on A (tap, tan), cmpB both on B (tbp, tbn), and cmpM half a on A and half b
+on B.
+
+### phase_gen
+
+| port | dir | meaning |
+|---|---|---|
+| clk_s | in | sample clock, whose rising edge ends tracking |
+| clk_b | in | bit clock, on whose falling edges the comparators fire |
+| track_en, conv_en | in | frame from the sequencer |
+| msb | in | high in the MSB cycle |
+| dpa dna dpm dnm dpb dnb | in | strobes of cmpA, cmpM and cmpB |
+| trk, trkb | out | trk = track_en AND NOT clk_s, and its complement |
+| clkc_m | out | NOT clk_b AND conv_en, clocks cmpM |
+| clkc_ab | out | NOT clk_b AND conv_en AND NOT msb, clocks cmpA and cmpB |
+| s0..s3, sb0..sb3 | out | outcome lines and their complements |
+| k1, k0 | out | the outcome as two bits |
+| dec | out | a decision has been made, the sequencer's capture clock |
+| vdda, vss | supply | vdda_clk in the slice |
+
+The outcome decode is
+
+    s3 = dpm AND (dpa OR msb)      s2 = dpm AND dna
+    s1 = dnm AND dpb               s0 = dnm AND (dnb OR msb)
+    k1 = s3 OR s2                  k0 = s3 OR s1
+    dec = s3 OR s2 OR s1 OR s0
+
+so that k = M ? (A ? 3 : 2) : (B ? 1 : 0) for the comparators' decisions M, A and B. Each s_k
+rises as soon as the two comparators it needs have decided, and all four are low while the
+comparators reset. k1 and k0 come one gate after the decode and dec four gates after it, so the
+capture edge follows its data and dec falls well after the outcome lines.
+
+### sar_analog
+
+The analog top: two bootstraps, the array, three comparators, phase_gen and 18 drivers. DAC A and
+DAC B carry identical loads.
+
+| port | dir | meaning |
+|---|---|---|
+| vinp, vinn | in | input |
+| vref, vcm | in | reference and common mode |
+| clk_s, clk_b | in | sample clock (80 MHz) and bit clock (480 MHz), rising edges aligned |
+| track_en, conv_en, msb | in | frame from the sequencer |
+| cand0..cand143 | in | candidate states from the sequencer |
+| dec, k1, k0 | out | capture clock and outcome for the sequencer |
+| vdda_cmp, vdda_drv, vdda_clk | supply | comparators, drivers, phase_gen with the bootstraps |
+| vss | supply | ground |
+
+### sequencer
+
+Synthesisable on sg13g2_stdcell, and run in ngspice through d_cosim with Verilator. Its bridges
+(rtl/sar_seq.sp) carry the standard cells' delays at the corner's supply.
+
+| port | dir | meaning |
+|---|---|---|
+| clk_b | in | bit clock, on whose rising edges the frame changes |
+| clk_s | in | sample clock, sampled on clk_b's falling edges |
+| rst_n | in | active-low reset, asserted asynchronously and released synchronously |
+| dec, k1, k0 | in | capture clock and outcome from phase_gen |
+| track_en, conv_en | out | frame |
+| msb | out | high from the start of slot 0 until decision 1 is captured, and changed only on clk_b's rising edges |
+| cand[143:0] | out | candidate states of the next decision |
+| code[6:0] | out | {sign, k2, k3, k4}, offset binary |
+| valid | out | high in slot 5 after a whole conversion |
+
+### sar_slice
+
+| pin | dir | meaning |
+|---|---|---|
+| vinp, vinn | in | 2 Vppd differential full scale at 0.6 V common mode |
+| vref, vcm | in | 1.0 V and 0.5 V |
+| clk_s, clk_b, rst_n | in | clocks and reset |
+| code0..code6, valid | out | code (code0 is the LSB) and strobe |
+| vdda_cmp, vdda_drv, vdda_clk, vddd, vss | supply | analog groups, sequencer supply, ground |
+
+## Signals between blocks
+
+| signal | from | to | meaning |
+|---|---|---|---|
+| trk, trkb | phase_gen | bootstraps, drivers | tracking (trk is also hz of elements 20 and 30) |
+| clkc_m | phase_gen | cmpM | fires in every cycle |
+| clkc_ab | phase_gen | cmpA, cmpB | fires in the three 2-bit cycles only |
+| dpX, dnX | comparator X | phase_gen | decision strobes |
+| s_k, sb_k | phase_gen | 18 drivers | outcome k, one-hot once decided, all low in reset |
+| k1, k0, dec | phase_gen | sequencer | outcome and its capture clock |
+| track_en, conv_en, msb | sequencer | phase_gen | frame and MSB cycle |
+| cand | sequencer | drivers | next state of every element for each outcome |
+| code, valid | sequencer | slice pins | result |
+
+## Timing of one conversion
+
+A conversion lasts one clk_s period of 12.5 ns, six bit-clock slots of 2.083 ns. Times are from the
+sampling edge, without gate delays.
+
+| t (ns) | slot | event |
+|---|---|---|
+| 0 | 0 | clk_s and clk_b rise, trk falls at the sampling instant, conv_en rises and msb is high |
+| 1.04 | 0 | clk_b falls and cmpM fires for decision 1 (the sign), the drivers make the MSB transition and dec captures it |
+| 2.08 | 1 | clk_b rises, the comparators reset, the outcome lines and then dec fall, the candidates of decision 2 pass the latch, and msb and track_en fall |
+| 3.13, 5.21, 7.29 | 1, 2, 3 | decisions 2, 3 and 4, each followed by its moves and capture |
+| 8.33 | 4 | conv_en falls and track_en and trk rise, with every element at MID |
+| 10.42 | 5 | code changes and valid rises for one bit-clock period |
+| 12.5 | 0 | next sampling edge |
+
+Tracking lasts from trk's rise to the next sampling edge, about 4 ns less the bridge and gate
+delays. Each bit cycle must hold the decision, the decode and selection, and the settling of the
+drivers and DACs before the next firing:
+
+| step | budget at the slow corners (ns) |
+|---|---|
+| comparator resolves 1 mV | 0.7 |
+| decode and selection | 0.25 |
+| drivers and DAC settle to 1/8 LSB (1.8 mV at the comparator) | 1.0 |
+| total, against 2.083 | 1.95 |
+
+## Element table
+
+Per DAC and side the array holds S1 (elements 10, 11 and 12 of 16 units), S2 (20, 21 and 22 of 4
+units), S3 (30, 31 and 32 of 1 unit) and one termination unit at vcm, 64 units in all. The unit is
+a 5 x 5 um cap_cmim (about 38 fF). An element is in one of three states:
+
+| state | p bottom | n bottom | differential top plate |
+|---|---|---|---|
+| UP | vref | vss | rises |
+| DOWN | vss | vref | falls |
+| MID | vcm | vcm | unchanged |
+
+The thresholds are counted in units of the input's magnitude after the sign:
+
+| after decision | range R | upper DAC | lower DAC |
+|---|---|---|---|
+| 1 | 64 | 48 | 16 |
+| 2 | 16 | 16 q2 + 12 | 16 q2 + 4 |
+| 3 | 4 | 16 q2 + 4 q3 + 3 | 16 q2 + 4 q3 + 1 |
+| 4 | | all MID | all MID |
+
+Elements against the sign fill a segment from its first element (10, 20, 30). The lower DAC is
+always plain. The upper DAC uses one element with the sign, always the last of its segment (22 or
+32), in these cases, and is plain otherwise:
+
+| after decision | condition | upper DAC |
+|---|---|---|
+| 2 | q2 <= 2 | q2 + 1 S1 against, element 22 with the sign |
+| 3 | q2 <= 2 and q3 = 3 | q2 + 1 S1 against, element 32 with the sign |
+| 3 | q2 = 3 and q3 <= 2 | three S1 and q3 + 1 S2 against, element 32 with the sign |
+
+This is TABLE_LEAST in rtl/sar_table.sv, the table the sequencer uses. On ideal capacitors it
+draws 22.73 Cu·V from vref per conversion on average over the 128 codes, the least of any causal
+table under these rules, against 24.98 Cu·V for the plain base-4 table (model/charge_count.py,
+run by `make rtl-test`). The same package holds the decode, so the sequencer, its tests and the
+model share one table.
+
+The elements are indexed e = 0 to 17 in the order a10 a11 a12 a20 a21 a22 a30 a31 a32 b10 ... b32.
+The candidate vector holds, for element e and outcome k, cand[8e + 2k] = u (UP) and
+cand[8e + 2k + 1] = d (DOWN). u = d = 1 never occurs. Driver e takes u_k = cand[8e + 2k] and
+d_k = cand[8e + 2k + 1].
+
+The exhaustive test (tests/rtl/tb_table.sv) converts the centre and both edges of every code
+through ideal comparators whose inputs come from the top-plate charge equation, with the expected
+codes computed from the input level. With no top-plate parasitic every transition must sit at its
+ideal threshold.
+
+## Full-scale compensation
+
+With top-plate sampling the input is stored on every capacitance whose bottom plate is at vcm
+while tracking, plus the top plate's parasitic Cp (comparator inputs, switch junctions, wiring),
+while each unit moves only Cu. Left alone, Cp would be a gain error of Cp / 64 Cu.
+
+Elements 20 and 30 (5 units) therefore sample with their bottom plates on their own side's input
+and go to vcm after the sampling edge. The input then sees 58 Cu + Ct + Cp, which equals 64 Cu
+when the termination is Ct = 6 Cu - Cp. After the sampling edge each top plate carries the input
+times 64 / (63 + Ct/Cu + Cp/Cu), and each unit moves it by vref times Cu over the same total, so
+the thresholds fall at the ideal input levels. A unit then moves the differential top plate by
+about 0.93 LSB. The termination is sized for the sampled parasitic. Because Cp (MOS and wiring)
+and Cu (MIM) do not track over corners, the full scale must be checked at every corner, and it must
+stay within 1.5% of 2 Vppd. The voltage-dependent part of Cp is distortion, so the comparators are
+in the same reset state at every sampling edge.
+
+## Decision capture
+
+A driver's storage node follows the selected candidate line for as long as its outcome line is
+high, that is until the comparators reset on clk_b's rising edge. The candidates at the drivers may
+therefore change only while every outcome line is low. They must also be valid before the next
+decision's earliest outcome line rises, which is the next firing plus the fastest decision and the
+decode (about 0.25 ns).
+
+The sequencer captures {k1, k0} on dec's rising edge. dec is raised by the outcome lines themselves,
+which is the drivers' own condition, so the driver and the sequencer cannot disagree on an outcome.
+For the next decision the sequencer has already computed the candidates of all four outcomes, so
+only one 4:1 multiplexer follows the capture. Its output passes a latch that is open only while
+clk_b is high and dec is low, after the outcome lines have fallen. The latch closes on clk_b's
+falling edge, before any outcome line can rise, so the candidates never change under a raised
+outcome line.
+
+The setup case is a 1 mV decision at ss_hot followed by a large-input decision, which must still
+find its candidates valid. The hold case is at ff_hot, where no candidate may reach a driver while
+its outcome line is high. Both are paths of the sequencer's timing constraints, and the capture
+bench measures them on transistors with the bridges' delays.
+
+## Budgets
+
+| item | budget |
+|---|---|
+| tracking time constant with the 50 ohm source | at most 0.6 ns |
+| full scale | 2 Vppd within 1.5% at every corner |
+| DAC settled before every firing | 1/8 LSB, 1.8 mV at the comparator |
+| comparator offset sigma | at most 1.5 mV for each comparator at every corner |
+| trip-point shift when a neighbouring comparator decides a large input | at most 1.8 mV at the gate nodes |
+| device voltages | every gate-source and gate-drain at most 1.32 V at vdd = 1.32 V |
+| power at typical (mW) | comparators 0.40, phase_gen 0.12, drivers 0.18, bootstraps 0.03, vref and vcm 0.07, margin 0.10 |
+
+## Special cases
+
+### Reset and frame alignment
+
+rst_n resets the sequencer asynchronously. The rising-edge logic is released through a two-flop
+synchroniser on clk_b. The sequencer samples clk_s on clk_b's falling edges, 1.04 ns clear of
+either clk_s edge, and realigns its mod-6 slot counter at every clk_s rise. The sampler and the
+slot counter are released straight by rst_n, so a release in any slot still finds the next clk_s
+rise. The sampler resets high, so only a genuine low-then-high pair of samples counts as a rise.
+
+In reset track_en is high, conv_en low, msb high, valid low and the candidates are those of
+decision 1. No valid strobe comes before a whole aligned conversion has run, and the first one
+comes within two sampling periods of the release at any phase. A clk_s rise seen outside slot 0
+realigns the counter, and the conversion then in progress ends without a strobe.
+
+### A decision that does not come
+
+A comparator that has not resolved by the end of its evaluation phase raises neither strobe. If
+the outcome needs that comparator, no outcome line rises, so the drivers hold their state and dec
+does not capture. The sequencer counts captures rather than firings, so the next firing repeats the
+same decision against the same thresholds. msb stays high until decision 1 is captured, so that a
+repeated first firing is decoded as the sign too. A decision still not captured when the
+conversion ends reads as k = 2 in the code. Every pattern of three decisions has a defined outcome,
+so a bubble between the comparators is resolved by cmpM first.

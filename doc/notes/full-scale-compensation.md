@@ -1,17 +1,19 @@
-# Full scale: from isolated comparators (way b) to input-sampled compensation units (way a)
+# Full scale: from isolated comparators to input-sampled compensation units
 
-**Seen.** The first cut followed Architecture §5's way (b): comparator gate nodes isolated by a
-transmission-gate join while tracking and joined after sampling (cells/cmp_join.sp). The
-comparator bench (benches/comparator.sp, first cut) measured join_settle_mid_ns = 0.80 at tt and
-1.66 at ss_cold with top plates near mid-supply, against 0.3 ns, and at ss_cold the comparator
-took no decision on 1 mV through the join (doc/notes/cmp_join-mid-range.md).
+The first cut kept the top-plate parasitic out of the sampled charge by isolating the comparator
+gate nodes while tracking and joining them after the sampling edge (cells/cmp_join.sp). The
+comparator bench showed the join too slow near mid-supply at ss_cold, where the comparator took no
+decision on 1 mV through it (doc/notes/cmp_join-mid-range.md). Both devices of a transmission gate
+are near threshold there, and a bootstrapped join would need its own boost network per top plate.
 
-**Cause.** At 1.08 V and -40 C a transmission gate passing 0.45-0.75 V has both devices near
-threshold (design review R7). A bootstrapped join would need its own boost network per top plate.
+The comparators now sit on the top plates, and elements 20 and 30 of each DAC (5 units) sample
+with their bottom plates on their own side's input. Their switches take their gate from the
+bootstrap's existing boosted node, and their drivers stay off (hz) while tracking. The input then
+sees 58 Cu + Ct + Cp, and a termination Ct = 6 Cu - Cp gives a full scale of 2 Vppd (doc/design.md,
+Full-scale compensation). The comparators' idle capacitance is again a top-plate parasitic, so its
+variation over the input range is distortion, which the comparator bench prints as cin_var_pct.
 
-**Fix.** Way (a): the comparators sit on the top plates; elements 20 and 30 of each DAC (5 units)
-sample with their bottom plates on their own side's input through nmos switches whose gate is the
-existing bootstrap's boosted node, and their drivers stay off (hz) while tracking. The input then
-sees 58 Cu + Ct + Cp and the termination Ct = 6 Cu - Cp makes the full scale 2 Vppd (doc/design.md
-"Full scale"). The comparators' idle capacitance now is a top-plate parasitic again, so its
-variation over the input range is distortion: it is printed by the comparator bench (cin_var_pct).
+The termination was trimmed at tt, and the function bench of the first circuit then gave 2.000 /
+1.999 Vppd at tt but 2.028 / 2.068 Vppd at ss_cold (`signoff sim signoff/rovlane_sar.toml function
+--corner ss_cold`, schematic), 3.4% off against the 1.5% allowed. The compensation has to hold at
+every corner, not only where it was trimmed, and that is still open.

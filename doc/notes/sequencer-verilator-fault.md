@@ -1,13 +1,13 @@
 # Sequencer: Verilator internal fault on the table function
 
-Seen: `verilator --lint-only -Wall rtl/sar_table.sv rtl/sar_sequencer.sv` (Verilator 5.046, the one
-on PATH) stopped with "%Error: Verilator internal fault, sorry" and no location. The debug binary
-(`--debug`, a 5.032 build) ran the same sources clean.
+`verilator --lint-only -Wall rtl/sar_table.sv rtl/sar_sequencer.sv`, with the Verilator 5.046 on
+PATH, stopped with "%Error: Verilator internal fault, sorry" and no location. A 5.032 debug build
+(`--debug`) ran the same sources clean.
 
-Cause (narrowed with one-line top modules): a non-constant call of `cand_vec`, whose loop over the
-four outcomes called `states(...)` with the loop variable cast to two bits; constant calls and a
-single `states` call were fine.
+One-line top modules narrowed it to a non-constant call of `cand_vec`, whose loop over the four
+outcomes called `states(...)` with the loop variable cast to two bits. Constant calls and a single
+`states` call were fine.
 
-Fix: `cand_vec` calls `states` four times with literal outcomes (2'd0 .. 2'd3) into an array, then
-loops only over bit copies. Lint is clean with -Wall; Icarus results unchanged (tb_table,
-tb_sequencer pass).
+`cand_vec` now calls `states` four times with literal outcomes (2'd0 to 2'd3) into an array and
+loops only over the bit copies. Lint is clean with -Wall, and the Icarus results did not change
+(tb_table and tb_sequencer pass).
