@@ -22,14 +22,14 @@ comparators (vdda_cmp), the drivers (vdda_drv), and phase_gen with the bootstrap
 
 While trk is high, each input pin reaches the top plates of A and B on its side through two
 bootstrapped nmos switches driven from one boosted gate node, so that A and B sample at the same
-instant. Every element's bottom plate sits at vcm, except elements 20 and 30 of each DAC, whose
+instant. Every element's bottom plate sits at vcm, except elements 20, 30, 31 and 32 of each DAC, whose
 drivers are off (hz) and whose bottom plates are tied to their own side's input through small
 switches on the same boosted node (see Full-scale compensation). The comparators are in reset
 with their tails precharged to vdda, so their idle input devices sit in depletion and load the
 top plates with a small, steady capacitance.
 
 Tracking ends at clk_s's rising edge, which reaches trk through one gate. The bootstraps then
-release the top plates, elements 20 and 30 return to vcm, and the charge on each top plate holds
+release the top plates, elements 20, 30, 31 and 32 return to vcm, and the charge on each top plate holds
 the sampled input.
 
 ### The MSB cycle
@@ -89,7 +89,7 @@ from one boosted node, and keeps every gate-source and gate-drain voltage within
 |---|---|---|
 | vin | in | input pin of this side |
 | topa, topb | inout | top plates of DAC A and DAC B on this side |
-| ba20, ba30, bb20, bb30 | inout | bottom plates of elements 20 and 30 of A and B, tied to vin while tracking |
+| ba20, ba30, ba31, ba32, bb20, bb30, bb31, bb32 | inout | bottom plates of elements 20, 30, 31 and 32 of A and B, tied to vin while tracking |
 | trk, trkb | in | high while tracking, and its complement |
 | vdda, vss | supply | vdda_clk in the slice |
 
@@ -118,9 +118,10 @@ which a break-before-make stage turns into the vref, vss and vcm switches of eac
 | u0..u3, d0..d3 | in | candidate of outcome k: u_k for UP, d_k for DOWN, neither for MID |
 | s0..s3, sb0..sb3 | in | outcome lines and their complements |
 | trk | in | resets the storage to MID while high |
-| hz | in | turns every output switch off (tied to trk for elements 20 and 30, to vss for the others) |
+| hz | in | turns every output switch off (tied to trk for elements 20, 30, 31 and 32, to vss for the others) |
 | botp, botn | out | bottom plates of the element |
 | vref, vcm | in | reference and common mode |
+| vbst | supply | 1.30 V boost rail for the vcm switch gates, fixed over supply (at most 1.32 V) |
 | vdda, vss | supply | vdda_drv in the slice |
 | seg (param) | | 1, 2 or 3 for an element of 16, 4 or 1 units |
 
@@ -164,8 +165,8 @@ The outcome decode is
 
 so that k = M ? (A ? 3 : 2) : (B ? 1 : 0) for the comparators' decisions M, A and B. Each s_k
 rises as soon as the two comparators it needs have decided, and all four are low while the
-comparators reset. k1 and k0 come one gate after the decode and dec four gates after it, so the
-capture edge follows its data and dec falls well after the outcome lines.
+comparators reset. k1 and k0 come one gate after the decode. dec rises four gates after k1, so
+the capture edge follows its data, and falls two gates after the outcome lines.
 
 ### sar_analog
 
@@ -176,6 +177,7 @@ DAC B carry identical loads.
 |---|---|---|
 | vinp, vinn | in | input |
 | vref, vcm | in | reference and common mode |
+| vbst | supply | 1.30 V boost rail of the drivers' vcm switches, fixed over supply |
 | clk_s, clk_b | in | sample clock (80 MHz) and bit clock (480 MHz), rising edges aligned |
 | track_en, conv_en, msb | in | frame from the sequencer |
 | cand0..cand143 | in | candidate states from the sequencer |
@@ -195,7 +197,7 @@ Synthesisable on sg13g2_stdcell, and run in ngspice through d_cosim with Verilat
 | rst_n | in | active-low reset, asserted asynchronously and released synchronously |
 | dec, k1, k0 | in | capture clock and outcome from phase_gen |
 | track_en, conv_en | out | frame |
-| msb | out | high from the start of slot 0 until decision 1 is captured, and changed only on clk_b's rising edges |
+| msb | out | high in slot 0, the MSB cycle, and changed only on clk_b's rising edges |
 | cand[143:0] | out | candidate states of the next decision |
 | code[6:0] | out | {sign, k2, k3, k4}, offset binary |
 | valid | out | high in slot 5 after a whole conversion |
@@ -303,12 +305,14 @@ With top-plate sampling the input is stored on every capacitance whose bottom pl
 while tracking, plus the top plate's parasitic Cp (comparator inputs, switch junctions, wiring),
 while each unit moves only Cu. Left alone, Cp would be a gain error of Cp / 64 Cu.
 
-Elements 20 and 30 (5 units) therefore sample with their bottom plates on their own side's input
-and go to vcm after the sampling edge. The input then sees 58 Cu + Ct + Cp, which equals 64 Cu
-when the termination is Ct = 6 Cu - Cp. After the sampling edge each top plate carries the input
-times 64 / (63 + Ct/Cu + Cp/Cu), and each unit moves it by vref times Cu over the same total, so
-the thresholds fall at the ideal input levels. A unit then moves the differential top plate by
-about 0.93 LSB. The termination is sized for the sampled parasitic. Because Cp (MOS and wiring)
+Elements 20, 30, 31 and 32 (7 units) therefore sample with their bottom plates on their own side's
+input and go to vcm after the sampling edge. The input then sees 56 Cu + Ct + Cp, which equals
+64 Cu when the termination is Ct = 8 Cu - Cp. After the sampling edge each top plate carries the
+input times 64 / (63 + Ct/Cu + Cp/Cu), and each unit moves it by vref times Cu over the same
+total, so the thresholds fall at the ideal input levels. On the drawn array Cp is about 5.9 Cu
+(comparator inputs 120 fF, the pass device about 15 fF and 89 fF of wiring that does not move with
+the elements), and the termination is 5.6 um square (48 fF). A unit then moves the differential
+top plate by about 0.9 LSB. Because Cp (MOS and wiring)
 and Cu (MIM) do not track over corners, the full scale must be checked at every corner, and it must
 stay within 1.5% of 2 Vppd. The voltage-dependent part of Cp is distortion, so the comparators are
 in the same reset state at every sampling edge.
@@ -325,7 +329,9 @@ The sequencer captures {k1, k0} on dec's rising edge. dec is raised by the outco
 which is the drivers' own condition, so the driver and the sequencer cannot disagree on an outcome.
 For the next decision the sequencer has already computed the candidates of all four outcomes, so
 only one 4:1 multiplexer follows the capture. Its output passes a latch that is open only while
-clk_b is high and dec is low, after the outcome lines have fallen. The latch closes on clk_b's
+clk_b is high and dec is low, after the outcome lines have fallen. When a decision comes so late
+that dec rises after clk_b, the latch is briefly open before it and passes the candidates that
+already stand, which is harmless. The latch closes on clk_b's
 falling edge, before any outcome line can rise, so the candidates never change under a raised
 outcome line.
 
@@ -366,7 +372,9 @@ realigns the counter, and the conversion then in progress ends without a strobe.
 A comparator that has not resolved by the end of its evaluation phase raises neither strobe. If
 the outcome needs that comparator, no outcome line rises, so the drivers hold their state and dec
 does not capture. The sequencer counts captures rather than firings, so the next firing repeats the
-same decision against the same thresholds. msb stays high until decision 1 is captured, so that a
-repeated first firing is decoded as the sign too. A decision still not captured when the
+same decision against the same thresholds. msb is high in slot 0 only, because at the slow
+corners dec rises after clk_b does and the capture of decision 1 comes too late to hold it. A
+first firing repeated in slot 1 still gives the sign, since all three comparators then see the
+unmoved DACs and agree. A decision still not captured when the
 conversion ends reads as k = 2 in the code. Every pattern of three decisions has a defined outcome,
 so a bubble between the comparators is resolved by cmpM first.
