@@ -5,10 +5,10 @@ capture: decision to the sequencer's capture edge, and the candidate latch's set
 * where cmpM alone decides at 1 mV; in firing 2 cmpA and in firing 4 cmpB decide last at 1 mV.
 * The sequencer's paths are the kit's stdcell Liberty at the corner's supply, as in rtl/sar_seq.sp.
 * A decision's candidates are ready through the capture flip-flop, a buf_16 fan-out to 144 mux4
-* selects, the mux4 and the latch, or, if later, when the latch opens (clk_b high and dec low,
-* through a buf_16 tree). cand_margin_ps: they must be ready before the next firing's fastest
+* selects, the mux4 and the latch, or, if later, when the latch opens (clk_b high, through a
+* buf_16 tree). cand_margin_ps: they must be ready before the next firing's fastest
 * outcome line rises (firing 3 is the fastest here). cand_hold_ps: the latch must not open before
-* the outcome line of the decision falls.
+* the outcome line of the decision and its complement have ended.
 .include cells/strongarm.sp
 .include cells/phase_gen.sp
 
@@ -156,26 +156,24 @@ foreach n 1 2 3 4 5
   end
   let open_clk = (m_tr - m_tb) * 1e12 + v(lib_clk)[0]
   let open_dec = (m_tdf - m_tb) * 1e12 + v(lib_dec)[0]
-  let opens = open_clk
-  if open_dec gt opens
-    let opens = open_dec
-  end
-  let opens = opens + v(lib_gate)[0]
+  let opens = open_clk + v(lib_gate)[0]
   let data = td + v(lib_data)[0]
   let ready[$n - 1] = data
   if opens gt data
     let ready[$n - 1] = opens
   end
 
-  * the outcome line that rose: its rise after the firing and its fall
-  foreach line s0 s1 s2 s3
+  * the outcome line that rose: its rise after the firing, and when it and its complement end
+  foreach k 0 1 2 3
     let m_hi = 0
-    meas tran m_hi max v($line) from=$&m_tb to=$&m_tr
+    meas tran m_hi max v(s$k) from=$&m_tb to=$&m_tr
     if m_hi gt half
       let m_sr = -1
       let m_sf = -1
-      meas tran m_sr when v($line)=$&half rise=1 td=$&m_tb
-      meas tran m_sf when v($line)=$&half fall=1 td=$&m_sr
+      let m_bf = -1
+      meas tran m_sr when v(s$k)=$&half rise=1 td=$&m_tb
+      meas tran m_sf when v(s$k)=$&half fall=1 td=$&m_sr
+      meas tran m_bf when v(sb$k)=$&half rise=1 td=$&m_sr
       if m_sr lt m_tb
         let failed = failed + 1
       end
@@ -186,7 +184,14 @@ foreach n 1 2 3 4 5
       if tr lt t_fast_ps
         let t_fast_ps = tr
       end
-      let hold = opens - (m_sf - m_tb) * 1e12
+      if m_bf lt m_sr
+        let failed = failed + 1
+      end
+      let off = m_sf
+      if m_bf gt off
+        let off = m_bf
+      end
+      let hold = opens - (off - m_tb) * 1e12
       if hold lt cand_hold_ps
         let cand_hold_ps = hold
       end

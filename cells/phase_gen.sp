@@ -80,8 +80,7 @@ XS0 n0 s0 vdda vss pg_inv wn=8e-6 wp=14e-6 $ as XS3
 
 * outcome to the sequencer
 * k1 and k0 are one gate from n_k. dec rises four gates after k1, so the capture edge comes after
-* its data, but falls two gates after the outcome lines, so that the sequencer's candidate latch,
-* which opens on dec's fall, opens as early as it safely can.
+* its data, and falls two gates after the outcome lines.
 XK1 n3 n2 k1 vdda vss pg_nand2 wn=3e-6 wp=2e-6 $ s3 or s2 into the bridge and ~20 fF of wire; 3u nmos stack for a fast fall
 XK0 n3 n1 k0 vdda vss pg_nand2 wn=3e-6 wp=2e-6 $ s3 or s1: as XK1
 XD10 n1 n0 d10 vdda vss pg_nand2 wn=2e-6 wp=1e-6 $ s1 or s0: one nor2 input, fast fall

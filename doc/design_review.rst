@@ -1,27 +1,232 @@
-# rovlane-sar: review table
+Design review
+=============
 
-Each finding of the design review of the plan (R1-R9), and each case of its second review (C1-C3),
-with the run or test that covers it in this project, its result, and the run that made the
-result. "schematic" = transistor schematic with junction areas and estimated wire loads; no block
-is drawn and no model exists yet. `make review` runs the block benches (track, driver, comparator)
-through `signoff sim` at every corner into build/review/; the figures below marked "make review"
-are from that run on the cells as committed. The whole-slice figures are from `signoff run` (CI).
+The plan of the slice was reviewed before any design work, and again after the first circuit. Each
+finding below carries its failing case, its severity, the fix (or the reason for none) and the test
+or run that covers it, with the result. Severity is *high* where the case breaks a conversion or a
+locked row, *medium* where it spends a budget's margin or misses a limit, and *low* otherwise.
 
-| id | finding | covered by | result | run |
-|---|---|---|---|---|
-| R1 | DAC moved with the sign | element table moves thresholds against the sign; exhaustive 128-code test from the top-plate charge equation (centre and both edges of every code) | all 128 codes right, every transition at its ideal threshold | `make rtl-test` (tests/rtl/tb_table.sv, Icarus) |
-| R1 | (same) | function bench, both sides of zero (codes 0 9 18 27 36 45 54 63 64 73 82 91 100 109 118 127) | every code right at tt, ss_cold, ss_hot, ff_hot (bad_codes 0) | `signoff sim ... function --corner tt,ss_cold,ss_hot,ff_hot`; `signoff run` |
-| R2 | top-plate parasitic is a gain error | elements 20 and 30 sample on the input, termination trimmed (doc/design.md "Full scale"); function bench prints the full scale as the comparators see it | full scale 2.000 Vppd at tt (0.03 %), 0.75 % ss_hot, 0.54 % ff_hot; **3.4 % at ss_cold** (budget 1.5 %): the compensation elements' return to vcm through the weak ss_cold transmission gate (R7) has not settled when the comparators fire; codes still right | bench function, every corner |
-| R3 | no frame reference after reset | sequencer realigns its slot counter to clk_s every conversion; reset released at each of the six phases | first strobe within 2 sampling periods at every phase | `make rtl-test` (tests/rtl/tb_sequencer.sv) |
-| R3 | (same) | function bench releases reset 2.5 bit cycles off the clk_s phase after a supply ramp from 0 V; startup_conversions | 1 conversion period at every corner (row startup, at most 2) | bench function, every corner |
-| R4 | flip-flop in the comparator-to-DAC loop | outcome decoded once in phase_gen from the comparators' strobes, selection and storage in each driver; the sequencer only presents precomputed next states and captures on sel's fall | decision-to-settled (strobe to plates in their 1/8-LSB band): 1.01 ns tt, 1.95 ss_cold, 1.57 ss_hot, 0.80 ff_hot, budget 0.85 ns at the slow corners: **missed** | `make review`: bench driver, t_loop_ns, four corners |
-| R4 | (same) | the sequencer's next states after capture (Liberty delays in the bridges) | 0.98 ns after clk_b rises at 1.2 V, 1.41 ns at 1.08 V: at the slow corners a decision faster than 0.37 ns first selects the previous cycle's next state, then the right one (a transient wrong move, settled within the cycle) | `make rtl-test` (tests/rtl/cosim_seq.sp) |
-| R5 | offset budget, per spacing | offset bench: cmpA, cmpB and cmpM at A-B spacings 0, ±2, ±8, ±32 LSB (nine offsets, all in max_pair_mv) | no mismatch: max_pair_mv 0.17-0.20 mV at the four corners; tt with mismatch, 3 seeds: 2.1, 4.8, 4.0 mV; sigma about 1.5-1.7 mV against 1.2 planned (doc/notes/strongarm-offset-energy.md) | `signoff sim ... offset --samples 0` at four corners and `--samples 3` at tt; the 40-seed row in `signoff run` |
-| R6 | offset area breaks Cp, Cu and tracking | comparator bench: idle input capacitance per gate node, tail precharged high in reset | cin_idle_ff 120.7 tt, 119.7 ss_cold, 120.4 ss_hot, 121.7 ff_hot; its change over 0.15-1.05 V 1.9-4.2 %; t_1mv_ns 0.44 tt, 0.68 ss_cold, 0.68 ss_hot, 0.36 ff_hot (budget 0.8) | `make review`: bench comparator, four corners |
-| R6 | (same) | track bench: tracking time constant with the 50 ohm source, both sides | tau_track_ns 0.37 tt, 0.49 ss_cold, 0.50 ss_hot, 0.32 ff_hot (budget 0.6); largest gate-source or gate-drain 1.25 V at ff_hot (limit 1.32) | `make review`: bench track, four corners |
-| R7 | transmission gate to vcm at ss_cold | driver bench: settle time of each element class, every corner | t_mid s1/s2/s3: 1.01/0.83/0.64 ns tt, 1.93/1.74/1.62 ss_cold, 1.56/1.33/1.10 ss_hot, 0.80/0.64/0.49 ff_hot: **missed** at the slow corners (no gate boost yet, doc/notes/dac_driver-tg-ss_cold.md) | `make review`: bench driver, four corners |
-| R8 | faults catchable, CI time | the bootstrap fault (capacitor's lower plate on vss while tracking) fails spec:function_tt | patched copy at tt: 16 bad codes of 16 (full scale read as 3.3 Vppd); the faults check of `signoff run` applies it on every landing. CI time: function 7.8 min at tt alone, sine about 40 min or more: over the 30-minute aim (signoff/pending, run_budgets) | `signoff sim ... function --corner tt` on a patched clone; `signoff run` |
-| R9 | slow corner only cold | corner ss_hot in the locked corners; every all-corner row runs at tt, ss_cold, ss_hot, ff_hot | function and startup met at all four; SNDR 43.75 tt, 43.17 ss_cold, 42.45 ss_hot, 44.01 ff_hot dB (38 every corner) | `signoff sim ... sine` at each corner; `signoff run` |
-| C1 | no clock edge captures a decision in time | each decision is held once, in the comparator's SR latch; the drivers write through the decoded strobes as they come; the sequencer captures the SR latches on sel's fall (after all three have decided) and only a multiplexer follows | late decisions (950 ps after firing) convert right for all 128 codes in the sequencer's test; the slice benches at ss_cold and ss_hot show it on transistors | `make rtl-test`; bench function at the slow corners |
-| C2 | offset bench tests cmpM at half spacing, one sign | cmpM measured at A-B spacings 0, ±2, ±8, ±32 LSB, every result in max_pair_mv; the model's offsets per cycle and sign come with the model (not built yet) | built; with 40 seeds max_pair_mv 7.20 tt, 7.42 ss_hot, 9.12 ff_hot (row unmet, signoff/pending) | bench offset, `--samples 40` |
-| C3 | driver and sequencer can read different signs | one decode, k = M ? (A ? 3 : 2) : (B ? 1 : 0), sign = M, in phase_gen (transistors) and in the sequencer; for a negative input DAC A holds the lower threshold and B the upper, so the same tree is a thermometer decode for both signs | all eight patterns have a defined outcome; the table test checks code = {sign, k1, k2, k3}; the logic bench's test of the eight MSB patterns around the model is not built yet (signoff/pending, logic_bench) | `make rtl-test` |
+"Schematic" means the transistor schematic with junction areas and estimated wire loads. The
+block benches run through ``signoff sim signoff/rovlane_sar.toml BENCH --corner C``; ``make
+review`` runs the track, driver and comparator benches at every corner into build/review/. The
+whole-slice rows (function, sine, offset) are made anew by ``signoff run`` in CI.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 20 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - R1
+     - The DAC moved with the sign: vin = +0.40 V with A and B switched UP adds to vin, every
+       comparator says "above" and the code is 127.
+     - high
+     - Threshold elements move against the sign.
+     - Exhaustive 128-code test of the element table from the top-plate charge equation
+       (``make rtl-test``, tests/rtl/tb_table.sv); bench function, both sides of zero.
+     - Every code's transition at its ideal threshold. bad_codes 0 at tt, ss_cold, ss_hot and
+       ff_hot (schematic, CI of the landed main).
+   * - R2
+     - Top-plate parasitic is a gain error: Cp of 7 % puts the centre of code 120 at 124-125.
+     - high
+     - Elements 20 and 30 sample with their bottom plates on the input and the termination is
+       sized for the rest (design, "Full scale").
+     - fullscale_err_pct from bench function at every corner; since the revision it is the
+       project row fullscale (R15).
+     - See R15.
+   * - R3
+     - No frame reference after reset: released 2-3 bit cycles off the clk_s phase, the slice never
+       samples.
+     - high
+     - The sequencer registers clk_s on clk_b's falling edges and realigns its slot counter every
+       conversion.
+     - tests/rtl/tb_sequencer.sv releases reset at each of the six phases; bench function
+       releases it 2.5 bit cycles off phase after a supply ramp.
+     - First strobe within 2 sampling periods at every phase; startup_conversions 1 at every
+       corner (schematic).
+   * - R4
+     - A flip-flop in the comparator-to-DAC loop leaves the DAC ready 0.6 ns after the next
+       firing at the slow Liberty corner.
+     - high
+     - The outcome is decoded once in phase_gen and selects, inside each driver, among next states
+       that the sequencer precomputed for the four outcomes.
+     - Bench driver (t_loop_ns) and the slice benches at the slow corners.
+     - Function and SNDR rows met at every corner; the loop time itself is R11's.
+   * - R5
+     - Offset budget fails 40 fixed seeds once cmpM's spacing counts.
+     - medium
+     - cmpM measured at every A-B spacing it decides at; sigma budget per comparator.
+     - Bench offset, 40 seeds, every corner (row offset).
+     - See R14.
+   * - R6
+     - Offset area breaks Cp, Cu and tracking: inputs at 0.3 Cox give Cp of 370 fF a plate.
+     - medium
+     - Tail precharged high in reset so that idle inputs sit in depletion.
+     - Bench comparator (cin_idle_ff, cin_var_pct); bench track (tau_track_ns).
+     - cin_idle_ff about 120 fF a plate, within 4.2 % over 0.15-1.05 V; tau_track_ns 0.37 tt,
+       0.49 ss_cold, 0.50 ss_hot, 0.32 ff_hot against 0.6 (``make review``, schematic).
+   * - R7
+     - The transmission gate to vcm is nearly off at ss_cold (0.58 V of nmos drive at 1.08 V).
+     - medium
+     - Size or boost the vcm switch; see R11 for the revision.
+     - Bench driver, every element class and corner.
+     - See R11.
+   * - R8
+     - Planted faults not catchable as written, and CI too slow.
+     - medium
+     - Faults aimed at short rows; run budgets per bench.
+     - The faults check of ``signoff run``; CI time in the README.
+     - The bootstrap fault fails spec:function_tt (16 bad codes of 16). CI time: see R16.
+   * - R9
+     - No slow corner at 85 C, where drivers, selection logic and sampling switch are slowest.
+     - medium
+     - Corner ss_hot added to the locked corners.
+     - Every all-corner row.
+     - Every row runs at tt, ss_cold, ss_hot and ff_hot.
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 20 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - C1
+     - At ss_cold an input 1 mV below a threshold decides 0.14 ns before clk_b rises; a flip-flop
+       on clk_b could take cmpM's old value while the DAC follows the new one (44 for 31).
+     - high
+     - The sequencer captures the outcome on the rise of its own outcome line, the drivers'
+       condition; only a 4:1 mux and a latch open while clk_b is high follow (R12).
+     - tests/rtl/tb_sequencer.sv, decisions 950 ps after firing for every code centre; bench
+       capture (cand_margin_ps) for the path on transistors.
+     - See R12.
+   * - C2
+     - The offset bench tested cmpM at half its A-B spacing and one sign only.
+     - medium
+     - cmpM is measured at A-B spacings 0, +-2, +-8 and +-32 LSB, every result in max_pair_mv.
+     - Bench offset.
+     - Built. The model's offsets per cycle and sign come with the model (signoff/pending).
+   * - C3
+     - Driver and sequencer could read different signs from three differing comparators.
+     - high
+     - One decode for both: k = M ? (A ? 3 : 2) : (B ? 1 : 0) in phase_gen; in the MSB cycle
+       cmpA and cmpB are not fired and cmpM alone gives 3 or 0 (V1). The sequencer takes k from
+       phase_gen's outcome lines, never from the comparators.
+     - tests/rtl/tb_sequencer.sv; the slice benches.
+     - See V1. The logic bench's test of the eight MSB patterns comes with the logic bench
+       (signoff/pending).
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 20 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - R10
+     - Kickback on the shared top plates: at tt, vin = +0.852 V, DAC A's residue jumps from
+       -7.1 mV to +4.2 mV within 0.2 ns of the last firing and the code is 119 for 118.
+     - high
+     - A cascode on each of the four input half devices, its drain precharged to vdda in reset, so that one half's large drain swing no longer reaches the other half's gate-drain capacitance (doc/notes/strongarm-kickback.md). The latch stays a StrongARM.
+     - Bench comparator, kick_mv (budget 1.8 mV at the gates) at every corner; project row
+       off_centre (0 at every corner).
+     - kick_mv 1.13 tt, 1.19 ss_cold, 0.69 ss_hot, 0.82 ff_hot (schematic, bench comparator); the first cell gave 3.51, 3.52, 2.78 and 3.53. off_centre_codes 0 tt, 3 ss_cold, 3 ss_hot, 3 ff_hot on the extracted array: the row off_centre is not met and stays pending.
+   * - R11
+     - At ss_cold DAC A's residue is still 6 mV from its final value, and moving, when decision 4
+       fires.
+     - high
+     - The time was split first (V3): the vcm nmos had only 0.8 V of gate drive with body bias. The driver's vcm gate now comes from a fixed 1.30 V rail (vbst), the cell has 38 devices instead of 50, and the vcm switch is sized for the drawn array's bottom-plate wiring (doc/notes/dac_driver-settling-split.md, dac_driver-boost-rail.md, dac_driver-array-loads.md).
+     - Project row settle (settle_err_mv at most 1.8 mV at every corner); bench driver.
+     - Bench driver, differences of the plates in their 1/8 LSB band: t_loop_s_ns 0.856 ss_cold and 0.871 ss_hot (budget 1.0). settle_err_mv 0.34 tt, 1.54 ss_cold, 2.27 ss_hot, 0.21 ff_hot on the extracted array: met but at ss_hot, pending.
+   * - R12
+     - Candidates arrive 1.41 ns after clk_b rises at 1.08 V, after the next firing: a fast
+       decision selects the previous cycle's state and is corrected later.
+     - high
+     - Capture on the outcome line's rise (dec, four gates after the decode; k1 and k0 one gate),
+       precomputed candidates for all four outcomes, one 4:1 mux, and a candidate latch open only
+       while clk_b is high.
+     - tests/rtl/tb_sequencer.sv (candidates change only while clk_b is high);
+       tests/rtl/cosim_seq.sp (candidates after clk_b's rise); bench capture (cand_margin_ps,
+       cand_hold_ps).
+     - tb_sequencer and cosim_seq pass; the slice converts at every corner (function rows met). cand_hold_ps positive at every corner; cand_margin_ps negative at the slow corners for a 1 mV decision (doc/notes/sequencer-capture-timing.md), pending.
+   * - R13
+     - Power 1.59 mW against 0.9 mW at typical.
+     - medium
+     - Per-group supplies; cmpA and cmpB not fired in the MSB cycle; strobe buffers for their real
+       load; drivers without a ratioed fight.
+     - Bench sine: power_mw with p_cmp_mw, p_drv_mw, p_clk_mw, p_ref_mw, p_vcm_mw.
+     - RESULT-R13
+   * - R14
+     - max_pair_mv 9.12 mV at ff_hot over 40 seeds; two ss_cold seeds out of the search's reach.
+     - medium
+     - Strobe loads made real (28/48 fF) and cascoded inputs; more pre-latch gain is the open lever (doc/notes/strongarm-offset-energy.md).
+     - Bench offset, 40 seeds at every corner (row offset).
+     - max_pair_mv over 40 seeds 6.74 ss_cold, 7.38 ss_hot, 9.21 ff_hot (one seed over 7.8): pending (doc/notes/strongarm-offset-sources.md).
+   * - R15
+     - Full scale 2.028 / 2.068 Vppd at ss_cold (3.4 %) with the termination trimmed at tt.
+     - medium
+     - On the drawn array the top plate carries 224 fF that does not move with the elements. Elements 20, 30, 31 and 32 (7 units) now sample with their bottom plates on the input, and the termination is 5.6 um square (doc/notes/dac_array-full-scale.md).
+     - Project row fullscale (fullscale_err_pct at most 1.5 at every corner).
+     - fullscale_err_pct 0.55 tt, 1.57 ss_cold, 1.56 ss_hot, 1.67 ff_hot on the extracted array: the corner spread of the fixed parasitic against the MIM exceeds the budget, pending (doc/notes/dac_array-full-scale.md).
+   * - R16
+     - About 1,090 PSP devices: sine 33 minutes a corner, CI 205 core-minutes.
+     - medium
+     - The driver went from 50 to 38 devices (874 PSP devices in the slice instead of about 1,090); the comparators gained 8 each for their cascodes.
+     - Run times of the slice benches; CI wall time (README).
+     - RESULT-R16
+   * - V1
+     - With cmpA and cmpB idle in the MSB cycle no outcome line would rise.
+     - high
+     - An msb input to phase_gen, changed only while clk_b is high, lets cmpM alone raise s3 or
+       s0.
+     - tests/rtl/tb_sequencer.sv (msb only on clk_b's rising edges, high in slot 0); the slice
+       benches.
+     - tb_sequencer passes with cmpA and cmpB idle in slot 0; the driver bench's decision 1 raises s3 from dpm alone; the slice converts at every corner.
+   * - V2
+     - Capturing on sel's rise races the drivers' selection: the drivers take the next cycle's
+       candidate.
+     - high
+     - The candidate latch is open only while clk_b is high, when every outcome line is low.
+     - As R12.
+     - As R12.
+   * - V3
+     - The settling cure aimed at the wrong part of the transient: the tail near vcm, time
+       constant about 0.4 ns.
+     - medium
+     - The time is split first (doc/notes/dac_driver-settling-split.md).
+     - Bench driver.
+     - The split at ss_cold: decode 137 ps, driver stages 673 ps, slew from vref 505 ps, tail 600 ps, of which rcm about 0.3 ns (doc/notes/dac_driver-settling-split.md).
+   * - V4
+     - A neighbour-code row judged against ideal codes fails perfect comparators beyond 33 LSB at
+       a 1.5 % gain error.
+     - medium
+     - off_centre_codes judges against the slice's own line through its measured full scale, per
+       sign.
+     - tests/test_function_judge.py (a slice 4 % wide passes on its own line and fails on the
+       other sign's).
+     - Passes.
+   * - V5
+     - Neutralisation cannot reach the kick budget: overlap gives at most 4.6 mV of the 11.3 mV.
+     - medium
+     - See R10.
+     - Bench comparator, kick_mv.
+     - See R10.

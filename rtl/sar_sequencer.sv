@@ -115,9 +115,10 @@ module sar_sequencer
     end
 
   // one 4:1 mux, then the candidate latch
-  // The latch opens only once clk_b is high and dec has fallen, that is after the comparators have
-  // reset and the outcome lines have fallen, so a driver never sees its candidates change under a
-  // raised outcome line.
+  // The latch is open only while clk_b is high. Its candidates reach the drivers through the clock
+  // tree and the latch after the comparators have reset and the outcome lines have fallen, so a
+  // driver does not see its candidates change under a raised outcome line (the capture bench's
+  // cand_hold_ps). Waiting for dec to fall as well made them too late at ss_cold.
   logic [NCAND-1:0] cand_d;
   always_comb
     case (k_c)
@@ -129,7 +130,7 @@ module sar_sequencer
 
   always_latch
     if (!rst_i_n)   cand = CAND_MSB;
-    else if (clk_b && !dec) cand = cand_d;
+    else if (clk_b) cand = cand_d;
 
   // code; a decision not captured in this conversion reads as k = 2
   function automatic logic [1:0] k_of(input logic [2:0] n, input logic [2:0] last,

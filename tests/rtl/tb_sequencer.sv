@@ -117,8 +117,6 @@ module tb_sequencer;
 
   always @(cand) if ($time > 0 && rst_n && !clk_b)
     fail("cand changed while clk_b is low");
-  always @(cand) if ($time > 0 && rst_n && dec)
-    fail("cand changed under a raised outcome line");
   always @(track_en or conv_en or msb) if ($time > 0 && rst_n && $time != t_b_rise)
     fail("track_en, conv_en or msb changed off a clk_b rising edge");
 

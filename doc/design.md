@@ -329,11 +329,10 @@ The sequencer captures {k1, k0} on dec's rising edge. dec is raised by the outco
 which is the drivers' own condition, so the driver and the sequencer cannot disagree on an outcome.
 For the next decision the sequencer has already computed the candidates of all four outcomes, so
 only one 4:1 multiplexer follows the capture. Its output passes a latch that is open only while
-clk_b is high and dec is low, after the outcome lines have fallen. When a decision comes so late
-that dec rises after clk_b, the latch is briefly open before it and passes the candidates that
-already stand, which is harmless. The latch closes on clk_b's
-falling edge, before any outcome line can rise, so the candidates never change under a raised
-outcome line.
+clk_b is high and closes on clk_b's falling edge, before any outcome line can rise. New candidates
+leave the latch through the clock tree after clk_b rises, and the comparators' reset ends the
+outcome lines before that, so the candidates do not change under a raised outcome line. This hold
+margin is thin at the fast corner, and the capture bench prints it (cand_hold_ps).
 
 The setup case is a 1 mV decision at ss_hot followed by a large-input decision, which must still
 find its candidates valid. The hold case is at ff_hot, where no candidate may reach a driver while

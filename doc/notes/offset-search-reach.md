@@ -14,3 +14,12 @@ is flagged as having hit its edge.
 **Fix (next).** Widen the reach of the 8 -> 32 LSB search (one more firing doubles it) or start
 each spacing from zero with the full 6-firing search, and keep the run under its budget; the flag
 stays, so that a search at its edge can never pass the row.
+
+**Done.** The 40 seeds of the cascoded cell at ff_hot showed two more searches near their edge.
+In seed 14 cmpA's own search from zero ended at its reach of 6.3 mV (its offset was about
+-7.2 mV), and one change from +2 to +8 LSB at ff_hot was 0.53 mV against a reach of 0.7 mV. The
+searches from zero now start at 6.4 mV (seven firings, reach 12.7 mV), the 2 to 8 LSB steps at
+0.8 mV (four firings, reach 1.5 mV) and the 8 to 32 LSB steps at 3.2 mV (six firings, reach
+6.3 mV), all ending at 0.1 mV. The bench fires 40 times instead of 34. With the earlier cell,
+seed 14 at ff_hot then ran in range and gave max_pair_mv = 9.02 mV, and seed 1 gave 9.11 mV
+(scratch runs of the new deck).

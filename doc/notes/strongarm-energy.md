@@ -22,3 +22,28 @@ for offset, see strongarm-offset-energy.md, which also has the new split of the 
 conversion take about 0.85 mW, so the power row (sine.power_mw <= 0.9 mW at tt) cannot hold with
 the other blocks' budgets. What is left to trade is plan-level: the 150 fF strobe load (0.22 pJ of
 any sizing), or the offset budget (10 um2 inputs and small latch nmos gave 0.65 pJ at 2.3 mV sigma).
+
+**Real strobe loads and the cascoded cell.** Since the outcome decode moved into phase_gen, dp and
+dn drive about 28 fF (cmpA, cmpB) and 48 fF (cmpM), and the comparator bench now loads them so.
+With these loads the first cell took 0.72 pJ a firing at tt (scratch run of the bench). The
+cascodes that cure the kickback (strongarm-kickback.md) add the precharge of four drain nodes,
+and the strobe buffers were cut to 3/1.5 um. Three attempts at the 0.5 pJ budget, each a scratch
+run of the bench at tt:
+
+1. The cascoded cell with 3/1.5 um buffers: 0.78 pJ (t_1mv_ns 0.41 ns at tt, 0.670 ns at ss_cold).
+2. The same with a 6/0.13 um tail switch: 0.77 pJ, and 0.48 ns at tt, so the tail stays 10 um.
+3. The same with 24/0.5 um input devices: 0.71 pJ, at about 12% more input-pair offset, which
+   the offset row cannot spare, so the inputs stay 30/0.5 um.
+
+The budget is missed. The best figure of the cell as it stands is 0.78 pJ a firing at tt. Most of
+the charge is the precharge of the tail and the input drains after the input channels have
+formed, so the next step is less input area once the pre-latch gain is raised.
+
+**This round.** The offset work (strongarm-offset-sources.md) changed the tail to 8/0.13 um, added
+the on/op equalizer and widened the strobe buffer pmos to 4 um. The comparator bench at tt (the
+bench's deck run outside the sign-off tool, no mismatch) now gives energy_pj = 0.790 pJ, 0.01 pJ
+more than before, because the wider buffer pmos and the equalizer add charge that the weaker tail
+does not save. Two cuts seen in the scratch decision-time runs at ss_cold, where the cell takes
+0.571 pJ, were not kept: cascodes of 5/0.13 um gave 0.528 pJ but 9 % more offset, and a 6/0.13 um
+tail gave 0.549 pJ but 0.786 ns. The budget of 0.5 pJ at tt stays missed after the three attempts
+above and these two, and the best figure of the cell that keeps the other budgets is 0.79 pJ.

@@ -35,3 +35,9 @@ analysis; three mismatch samples at tt: 13.5, 11.7, 12.7 s. The best rate seen h
 **Open.** The 12 s per run is not met with margin (about 11 s at best, 12-16 s with the machine
 shared). A further cut needs fewer PSP devices (the three comparators are 84 devices; the SR
 latch and q buffer are 30 of them) or fewer firings (the two searches from 0 take 12 of 34).
+
+**Wider searches.** The searches now take 40 firings (offset-search-reach.md), and the cell has one
+more device, so the run is longer. Scratch runs of the deck at ff_hot with mismatch, two at a time
+with other simulations on the machine, took 16 to 22 s each. The 12 s budget is missed. The
+figures of one run cannot be traded for time: a reach that is too short flags a seed, and a
+coarser last step loses resolution.

@@ -29,3 +29,21 @@ reset 221 fC (input channels, drain junctions, latch nmos sources), on/op reset 
 10 um2 inputs and 4/0.13 latch nmos the total was 0.65 pJ at 2.3 mV sigma; with 8 um2 inputs
 0.64 pJ. The 150 fF strobe load alone costs 0.22 pJ of the 0.4 pJ target; each fF less saves
 1.4 fJ per firing at tt.
+
+**Cascoded cell, ff_hot.** With one cascode per half device (strongarm-kickback.md) and the real
+strobe loads in benches/offset.sp, 40 seeds at ff_hot (the offset bench's deck with the kit's
+mismatch libraries, seeds 1-40, two runs at a time outside the sign-off tool) gave offset sigma
+2.29 mV (cmpA), 1.85 mV (cmpB) and 2.10 mV (cmpM at zero spacing). max_pair_mv exceeded 7.8 mV in
+three seeds (7.82, 9.06, and 9.26 in a seed whose cmpM search also ran out of its reach). The
+first cell had reached 9.12 mV with five seeds above 7.8 mV. Each run took 19-22 s on the shared
+machine. The pre-latch gain has not been raised yet, so the sigma budget of 1.5 mV is still missed.
+
+**Raised gain, ff_hot.** With the 8/0.13 um tail, the on/op equalizer and 4/1.5 um strobe buffers
+(strongarm-offset-sources.md), benches/offset.sp with its wider searches, seeds 1 to 40 at ff_hot
+(the deck with the kit's mismatch libraries, two runs at a time outside the sign-off tool) gave
+offset sigma 1.98 mV (cmpA), 1.70 mV (cmpB) and 1.89 mV (cmpM at zero spacing). Every search ran
+in range. max_pair_mv exceeded 7.8 mV in one seed only, seed 14 with 9.21 mV, where cmpA sits at
+-6.29 mV. The next largest was 7.35 mV. The sigma budget of 1.5 mV is still missed.
+The same runs at ss_cold gave 1.20, 1.04 and 1.21 mV, with max_pair_mv at most 6.74 mV.
+At ss_hot they gave 1.43, 1.16 and 1.37 mV, with max_pair_mv at most 7.38 mV (seed 14). The 40
+seeds at tt were not run with this cell.
