@@ -79,13 +79,11 @@ XS1 n1 s1 vdda vss pg_inv wn=8e-6 wp=14e-6 $ as XS3
 XS0 n0 s0 vdda vss pg_inv wn=8e-6 wp=14e-6 $ as XS3
 
 * outcome to the sequencer
-* k1 and k0 are one gate from n_k. dec rises four gates after k1, so the capture edge comes after
-* its data, and falls two gates after the outcome lines.
+* k1 and k0 are one gate from n_k and dec two gates after k1, so the capture edge comes after its
+* data. More delay on dec pushed the capture past clk_b's rise at ss_cold.
 XK1 n3 n2 k1 vdda vss pg_nand2 wn=3e-6 wp=2e-6 $ s3 or s2 into the bridge and ~20 fF of wire; 3u nmos stack for a fast fall
 XK0 n3 n1 k0 vdda vss pg_nand2 wn=3e-6 wp=2e-6 $ s3 or s1: as XK1
 XD10 n1 n0 d10 vdda vss pg_nand2 wn=2e-6 wp=1e-6 $ s1 or s0: one nor2 input, fast fall
-XDN k1 d10 decb vdda vss pg_nor2 wn=2e-6 wp=6e-6 $ 6u pmos stack: decb rises fast; 2u nmos: the capture edge, into two gates
-XDD1 decb decd1 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ delay stage for the rise only
-XDD2 decd1 decbd vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ delay stage for the rise only
-XDEC decb decbd dec vdda vss pg_nor2 wn=2e-6 wp=4e-6 $ 2u nmos: dec falls fast; 4u pmos stack: the bridge and ~20 fF of wire
+XDN k1 d10 decb vdda vss pg_nor2 wn=2e-6 wp=6e-6 $ 6u pmos stack: decb rises fast; 2u nmos: the capture edge
+XDEC decb dec vdda vss pg_inv wn=2e-6 wp=4e-6 $ the bridge and ~20 fF of wire
 .ends phase_gen

@@ -156,25 +156,24 @@ Review of the first circuit
      - high
      - The time was split first (V3): the vcm nmos had only 0.8 V of gate drive with body bias. The driver's vcm gate now comes from a fixed 1.30 V rail (vbst), the cell has 38 devices instead of 50, and the vcm switch is sized for the drawn array's bottom-plate wiring (doc/notes/dac_driver-settling-split.md, dac_driver-boost-rail.md, dac_driver-array-loads.md).
      - Project row settle (settle_err_mv at most 1.8 mV at every corner); bench driver.
-     - Bench driver, differences of the plates in their 1/8 LSB band: t_loop_s_ns 0.856 ss_cold and 0.871 ss_hot (budget 1.0). settle_err_mv 0.34 tt, 1.54 ss_cold, 2.27 ss_hot, 0.21 ff_hot on the extracted array: met but at ss_hot, pending.
+     - Bench driver, the plates' difference in its 1/8 LSB band: t_loop_s_ns 0.843 ss_cold, 0.860 ss_hot (budget 1.0), 0.599 tt, 0.460 ff_hot. settle_err_mv 0.32 tt, 1.51 ss_cold, 2.32 ss_hot, 0.20 ff_hot on the extracted array: missed at ss_hot, pending.
    * - R12
      - Candidates arrive 1.41 ns after clk_b rises at 1.08 V, after the next firing: a fast
        decision selects the previous cycle's state and is corrected later.
      - high
-     - Capture on the outcome line's rise (dec, four gates after the decode; k1 and k0 one gate),
-       precomputed candidates for all four outcomes, one 4:1 mux, and a candidate latch open only
-       while clk_b is high.
+     - Capture on the outcome line's rise (dec, two gates after k1 and k0), precomputed candidates
+       for all four outcomes, one 4:1 mux, and a candidate latch open only while clk_b is high.
      - tests/rtl/tb_sequencer.sv (candidates change only while clk_b is high);
        tests/rtl/cosim_seq.sp (candidates after clk_b's rise); bench capture (cand_margin_ps,
        cand_hold_ps).
-     - tb_sequencer and cosim_seq pass; the slice converts at every corner (function rows met). cand_hold_ps positive at every corner; cand_margin_ps negative at the slow corners for a 1 mV decision (doc/notes/sequencer-capture-timing.md), pending.
+     - tb_sequencer and cosim_seq pass; the slice converts every code-centre input at every corner (function rows met). cand_hold_ps 66 tt, 134 ss_cold, 108 ss_hot, 17 ff_hot; cand_margin_ps 701 tt, -82 ss_cold, -45 ss_hot, 1082 ff_hot for a 1 mV decision: the setup side stays pending (doc/notes/sequencer-capture-timing.md, slice-revision-ss_cold.md).
    * - R13
      - Power 1.59 mW against 0.9 mW at typical.
      - medium
      - Per-group supplies; cmpA and cmpB not fired in the MSB cycle; strobe buffers for their real
        load; drivers without a ratioed fight.
      - Bench sine: power_mw with p_cmp_mw, p_drv_mw, p_clk_mw, p_ref_mw, p_vcm_mw.
-     - RESULT-R13
+     - power_mw 1.26 at tt: comparators 0.60, phase_gen and bootstraps 0.36, drivers 0.17, vref 0.16, vcm -0.03 (sine bench, extracted array): not met, pending. The comparators fire 10 times a conversion instead of 12; the comparator's 0.79 pJ and phase_gen's clocks are the open parts.
    * - R14
      - max_pair_mv 9.12 mV at ff_hot over 40 seeds; two ss_cold seeds out of the search's reach.
      - medium
@@ -192,7 +191,7 @@ Review of the first circuit
      - medium
      - The driver went from 50 to 38 devices (874 PSP devices in the slice instead of about 1,090); the comparators gained 8 each for their cascodes.
      - Run times of the slice benches; CI wall time (README).
-     - RESULT-R16
+     - Function 7.1-7.9 minutes and sine 26-30 minutes a corner on one core each with eight runs sharing the machine (budget 5 and 20); CI about 230 core-minutes: not met, pending (run_budgets).
    * - V1
      - With cmpA and cmpB idle in the MSB cycle no outcome line would rise.
      - high
@@ -205,7 +204,8 @@ Review of the first circuit
      - Capturing on sel's rise races the drivers' selection: the drivers take the next cycle's
        candidate.
      - high
-     - The candidate latch is open only while clk_b is high, when every outcome line is low.
+     - The candidate latch is open only while clk_b is high; its candidates leave through the
+       clock tree after the comparators' reset has ended the outcome lines.
      - As R12.
      - As R12.
    * - V3

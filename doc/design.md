@@ -165,8 +165,8 @@ The outcome decode is
 
 so that k = M ? (A ? 3 : 2) : (B ? 1 : 0) for the comparators' decisions M, A and B. Each s_k
 rises as soon as the two comparators it needs have decided, and all four are low while the
-comparators reset. k1 and k0 come one gate after the decode. dec rises four gates after k1, so
-the capture edge follows its data, and falls two gates after the outcome lines.
+comparators reset. k1 and k0 come one gate after the decode and dec two gates after k1, so the
+capture edge follows its data.
 
 ### sar_analog
 
