@@ -26,6 +26,8 @@ still give the middle of the two.
 import os
 import sys
 
+from slice_record import BadInput as BenchError, value_at
+
 FIRINGS = 8
 # decisions may disagree by this much near the trip point (memory of the previous decision)
 CROSSING_MV = 0.25
@@ -41,10 +43,6 @@ SETS = {
     "m_idle": ("vd_m_idle", "v(q_m_idle)"),
 }
 NEEDED = ["time", "v(vdda)", "v(clkk)"] + [name for pair in SETS.values() for name in pair]
-
-
-class BenchError(Exception):
-    pass
 
 
 def read_table(path):
@@ -74,22 +72,6 @@ def read_table(path):
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise BenchError(f"{path}: time does not increase")
     return columns
-
-
-def value_at(time, values, instant):
-    """Linear interpolation of values at instant (inside the table)."""
-    if not time[0] <= instant <= time[-1]:
-        raise BenchError(f"{instant:.4g} s lies outside the table")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= instant:
-            low = middle
-        else:
-            high = middle
-    span = time[high] - time[low]
-    share = (instant - time[low]) / span
-    return values[low] + share * (values[high] - values[low])
 
 
 def firings(columns):
