@@ -4,12 +4,13 @@
 #   make test       the project's own tests (measurement scripts, element table, sequencer, cells)
 #   make check      all that CI does: set-up, build, tests, the whole sign-off, the pending list
 #   make review     the design-review runs (extra benches at every corner), into build/review/
+#   make crossings  each block's shortest bench at the crossings, outside CI, into build/crossings/
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/rovlane_sar.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup sine test test-python test-cells check signoff review clean
+.PHONY: all setup sine test test-python test-cells check signoff review crossings clean
 all: build/setup.stamp rtl cells/dac_array.sp layout
 
 build/setup.stamp: scripts/setup.sh
@@ -31,6 +32,7 @@ test: all test-python rtl-test
 
 test-python: build/setup.stamp
 	$(PYTHON) -m pytest -q tests
+	scripts/crossings.sh --self-test
 
 check: test
 	signoff run $(CONFIG)
@@ -42,6 +44,9 @@ review: all
 	mkdir -p build/review
 	for bench in track driver comparator; do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner 2>&1 | tee build/review/$$bench.$$corner.txt; done; done
+
+crossings: all
+	scripts/crossings.sh build/crossings
 
 clean:
 	rm -rf build

@@ -25,24 +25,28 @@ vtrkb trkb_s 0 pulse({vdd} 0 8.5n 30p 30p {ttr-30p} {tp})
 rtrk trk_s trk 100
 rtrkb trkb_s trkb 100
 
-x1 vin topa topb ba20 ba30 bb20 bb30 trk trkb vdda 0 bootstrap
-x2 vinn topan topbn ban20 ban30 bbn20 bbn30 trk trkb vdda 0 bootstrap
+x1 vin topa topb ba20 ba30 ba31 ba32 bb20 bb30 bb31 bb32 trk trkb vdda 0 bootstrap
+x2 vinn topan topbn ban20 ban30 ban31 ban32 bbn20 bbn30 bbn31 bbn32 trk trkb vdda 0 bootstrap
 
 * DAC loads
-* 58 units and the termination at vcm (2.23 pF, 38.6 um square), element 20 (4 units) and element
-* 30 (1 unit) on the compensation switches. An nmos on trkb takes each of those bottom plates to
-* vcm in hold, as the driver's MID state does.
-.subckt dacload top b20 b30 vcm trkb vss
-xc top vcm cap_cmim w=38.6u l=38.6u
+* 56 units and the termination at vcm (2.19 pF, 38.2 um square), element 20 (4 units) and elements
+* 30, 31, 32 (1 unit each) on the compensation switches. An nmos on trkb takes each of those bottom
+* plates to vcm in hold, as the driver's MID state does.
+.subckt dacload top b20 b30 b31 b32 vcm trkb vss
+xc top vcm cap_cmim w=38.2u l=38.2u
 xc20 top b20 cap_cmim w=10u l=7.66u
 xc30 top b30 cap_cmim w=5u l=5u
+xc31 top b31 cap_cmim w=5u l=5u
+xc32 top b32 cap_cmim w=5u l=5u
 xm20 b20 trkb vcm vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm30 b30 trkb vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm31 b31 trkb vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm32 b32 trkb vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends dacload
-xla topa ba20 ba30 vcm trkb 0 dacload
-xlb topb bb20 bb30 vcm trkb 0 dacload
-xlan topan ban20 ban30 vcm trkb 0 dacload
-xlbn topbn bbn20 bbn30 vcm trkb 0 dacload
+xla topa ba20 ba30 ba31 ba32 vcm trkb 0 dacload
+xlb topb bb20 bb30 bb31 bb32 vcm trkb 0 dacload
+xlan topan ban20 ban30 ban31 ban32 vcm trkb 0 dacload
+xlbn topbn bbn20 bbn30 bbn31 bbn32 vcm trkb 0 dacload
 
 .tran 2p 50n
 

@@ -1,6 +1,6 @@
 * bootstrap: one input side's sampling switches for DAC A and DAC B, gates boosted from one node g
 
-.subckt bootstrap vin topa topb ba20 ba30 bb20 bb30 trk trkb vdda vss
+.subckt bootstrap vin topa topb ba20 ba30 ba31 ba32 bb20 bb30 bb31 bb32 trk trkb vdda vss
 
 * pass devices
 * Both top-plate switches share g, so A and B sample at one instant. Their drain junctions sit on
@@ -8,15 +8,19 @@
 XMSA topa g vin vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 45-55 ohm boosted at ss_hot: tau about 0.4 ns with 4.9 pF
 XMSB topb g vin vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as XMSA
 
-* bottom plates of elements 20 and 30 on the input
+* bottom plates of elements 20, 30, 31 and 32 on the input
 XMCA20 ba20 g vin vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 300 ohm into 4 units: tau 50 ps
 XMCA30 ba30 g vin vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 1.2 kohm into 1 unit: tau 50 ps
+XMCA31 ba31 g vin vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMCA30
+XMCA32 ba32 g vin vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMCA30
 XMCB20 bb20 g vin vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMCA20
 XMCB30 bb30 g vin vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMCA30
+XMCB31 bb31 g vin vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMCA30
+XMCB32 bb32 g vin vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMCA30
 
 * boost capacitor
 * 26 x 26 um cap_cmim = 1.04 pF: about 6x the load on g (two 20/0.13 gates, about 100 fF with
-* overlaps, the four compensation switches, mnq, mzg and wiring), so g reaches vin + 0.85 vdda.
+* overlaps, the eight compensation switches, mnq, mzg and wiring), so g reaches vin + 0.85 vdda.
 XCB p q cap_cmim w=26u l=26u
 
 * hold: recharge cb, ground g

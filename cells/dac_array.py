@@ -13,12 +13,12 @@ from pathlib import Path
 UNIT_UM = 5.0  # 5 x 5 um cap_cmim: 37.5 fF of area + 0.8 fF of edge = 38.3 fF
 # With top-plate sampling the input is stored on every capacitance whose bottom sits at vcm while
 # tracking plus the top plate's fixed parasitic Cp, while each unit moves only Cu, so Cp is a gain
-# error. Elements 20 and 30 (5 units) sample with their bottom plates on the input (switches in
-# cells/bootstrap.sp), so the input sees 58 Cu + Ct + Cp, which equals 64 Cu when the termination
-# Ct = 6 Cu - Cp. Trimmed on the function bench's full-scale figure with the slice's estimated wire
-# loads (comparators 120 fF a plate): 6.75 um square, 68.3 fF of area and 1.1 fF of edge. The drawn
-# array carries more fixed parasitic than that (doc/notes/dac_array-full-scale.md).
-TERM_UM = (6.75, 6.75)
+# error. Elements 20, 30, 31 and 32 (7 units) sample with their bottom plates on the input
+# (switches in cells/bootstrap.sp), so the input sees 56 Cu + Ct + Cp, which equals 64 Cu when the
+# termination Ct = 8 Cu - Cp. On the extracted array Cp is about 5.9 Cu (comparators 120 fF, pass
+# device 15 fF, wiring 89 fF that does not move with the elements): with 5 sampling units the full
+# scale came out at 1.934 / 1.913 Vppd at tt (doc/notes/dac_array-full-scale.md).
+TERM_UM = (5.6, 5.6)
 SEGMENTS = (("1", 16), ("2", 4), ("3", 1))
 
 

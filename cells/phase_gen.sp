@@ -1,45 +1,9 @@
-* phase_gen: the slice's phase generator and outcome decode in transistors (IHP SG13G2 sg13_lv).
-* Architecture §3 and doc/design.md "Signals" and "Timing".
-*
-* Ports and function
-*   clk_s     in   80 MHz sample clock (bench source through a source resistance, 30 ps edges).
-*                  Load: trk's NOR2 (6u n, 2 x 16u p) plus the trkb NOR2: about 55 fF.
-*   clk_b     in   480 MHz bit clock. Load: clkc's NOR2 (4u n, 2 x 16u p): about 45 fF.
-*   track_en, conv_en  in  frame from the sequencer's bridges (change on clk_b rising edges only).
-*                  Load: one inverter each (1u/2u), about 5 fF.
-*   dpa dna dpb dnb  in  comparator strobes. Load: two NAND2 inputs (8u n + 3u p for sb_k, 3u n +
-*                  1.5u p for s_k) and one OAI222 input (1u n, 0.5u p): about 22 fF each.
-*   dpm dnm   in   the middle comparator's strobes, in two outcomes each: about 42 fF each.
-*   trk       out  track = track_en AND NOT clk_s, ONE gate (NOR2) from clk_s: the sampling instant.
-*                  Sized for about 160 fF: two bootstraps (100 fF), 18 drivers' trk inputs (two
-*                  0.5u nmos, ~1.5 fF each), the hz inputs of elements 20 and 30 (4 x ~8 fF), wire.
-*   trkb      out  NOT trk, two gates from clk_s; sized for 100 fF (bootstraps).
-*   clkc      out  comparator clock = NOT clk_b AND conv_en (one NOR2 from clk_b), sized for 150 fF.
-*   s0..s3    out  the outcome, decoded once for all 18 drivers (doc/design.md "Outcome decode"):
-*                  s3 = dpm.dpa, s2 = dpm.dna, s1 = dnm.dpb, s0 = dnm.dnb; one-hot once decided,
-*                  all low while the comparators reset (the strobes are low then). s3 / s2 need only
-*                  M and A, s1 / s0 only M and B: each rises as soon as its two strobes have.
-*                  Each s_k drives 36 transmission-gate nmos gates of 1/0.13 um (two in each driver,
-*                  ~2.2 fF each with overlap: ~80 fF) plus ~25 fF of wire along the driver row:
-*                  sized for 105 fF. Path: NAND2 (3u n / 1.5u p) -> inverter (5u n / 14u p).
-*   sb0..sb3  out  complements: one NAND2 of the two strobes (8u n stack, 3u p), ONE gate, so sb_k
-*                  falls a little before s_k rises; same 105 fF load (36 pmos gates of 1 um).
-*   sel       out  all three comparators decided: (dpa OR dna) AND (dpm OR dnm) AND (dpb OR dnb),
-*                  for the sequencer's capture only (on its fall); no driver uses it. Sized for its
-*                  input bridge plus ~25 fF of wire.
-*   vdda, vss supply.
-* Timing (benches/driver.sp): t_trk_ps (clk_s to trk: 55 ps tt, 83-87 ps ss), t_s_ps (the later of
-* the two deciding strobes to s_k: 90 ps tt, 137-139 ps ss, 67 ps ff_hot), t_sel_ps (144 ps tt).
-* Energy (e_dec_pg_fj): 0.7-0.9 pJ per decision, of which clkc (160 fF) and one s_k / sb_k pair
-* (2 x 105 fF) are most. Transistors: 72.
+* phase_gen: track and comparator clocks and the outcome decode of the slice, in transistors
+* Fingers: a pmos wider than 3 um is split into an even number of fingers of at most 2.5 um, since
+* one wide pmos finger carries about half the current per um (28u at Vsg 1.0 V, tt: 1.13 mA as one
+* finger, 2.5 mA as 14). as/ad/ps/pd follow the kit's formulas for even finger counts.
 
-* Fingers (operating-point probes of the kit's models): a pmos wider than 3 um is split into an
-* even number of fingers of at most 2.5 um, since one wide pmos finger carries about half the
-* current per um (28u pmos at Vsg 1.0 V, tt: 1.13 mA as one finger, 2.5 mA as 14 fingers).
-* as/ad/ps/pd follow the kit's own formulas for even finger counts (0.34 um outer, 0.38 um shared).
-
-* ---- helper gates (names prefixed pg_) -------------------------------------------------------
-* pg_inv: inverter; sizes from the caller.
+* inverter
 .subckt pg_inv a y vdda vss wn=0.5e-6 wp=1e-6
 .param ngp={wp > 3e-6 ? 2*ceil(wp/5e-6) : 1}
 .param asp={ngp==1 ? wp*0.34e-6 : (wp/ngp)*(0.68e-6+(ngp-2)/2*0.38e-6)}
@@ -50,7 +14,7 @@ XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={
 XMP y a vdda vdda sg13_lv_pmos w={wp} l=0.13u ng={ngp} as={asp} ad={adp} ps={psp} pd={pdp} $ size from caller
 .ends pg_inv
 
-* pg_nor2: y = NOT(a OR b); pmos in series (a on the vdda side, b on the output side).
+* nor2, a on the vdda side of the pmos stack
 .subckt pg_nor2 a b y vdda vss wn=0.5e-6 wp=1.5e-6
 .param ngp={wp > 3e-6 ? 2*ceil(wp/5e-6) : 1}
 .param asp={ngp==1 ? wp*0.34e-6 : (wp/ngp)*(0.68e-6+(ngp-2)/2*0.38e-6)}
@@ -63,7 +27,7 @@ XMP1 m a vdda vdda sg13_lv_pmos w={wp} l=0.13u ng={ngp} as={asp} ad={adp} ps={ps
 XMP2 y b m vdda sg13_lv_pmos w={wp} l=0.13u ng={ngp} as={asp} ad={adp} ps={psp} pd={pdp} $ stack device, size from caller
 .ends pg_nor2
 
-* pg_nand2: y = NOT(a AND b); nmos in series (a at the output).
+* nand2, a at the output
 .subckt pg_nand2 a b y vdda vss wn=1e-6 wp=1e-6
 XMN1 y a m vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
 XMN2 m b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
@@ -71,48 +35,126 @@ XMP1 y a vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} p
 XMP2 y b vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
 .ends pg_nand2
 
-* pg_oai222: y = NOT((a1 OR a2) AND (b1 OR b2) AND (c1 OR c2)); nmos pairs in series (a at the
-* output), pmos pairs in parallel.
-.subckt pg_oai222 a1 a2 b1 b2 c1 c2 y vdda vss wn=1e-6 wp=0.5e-6
-XNA1 y a1 m1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
-XNA2 y a2 m1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
-XNB1 m1 b1 m2 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
-XNB2 m1 b2 m2 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
-XNC1 m2 c1 vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
-XNC2 m2 c2 vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
-XPA1 pa a1 vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
-XPA2 y a2 pa vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
-XPB1 pb b1 vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
-XPB2 y b2 pb vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
-XPC1 pc c1 vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
-XPC2 y c2 pc vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
-.ends pg_oai222
+* oai21: y = not((a1 or a2) and b), b at the output
+.subckt pg_oai21 a1 a2 b y vdda vss wn=1e-6 wp=1e-6
+XNB y b m vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XNA1 m a1 vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
+XNA2 m a2 vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
+XPB y b vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
+XPA1 pa a1 vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ stack device, size from caller
+XPA2 y a2 pa vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ stack device, size from caller
+.ends pg_oai21
 
-* ---- the phase generator ----------------------------------------------------------------------
-.subckt phase_gen clk_s clk_b track_en conv_en dpa dna dpm dnm dpb dnb trk trkb clkc s0 s1 s2 s3 sb0 sb1 sb2 sb3 sel vdda vss
-* track: trk = NOR(clk_s, NOT track_en), one gate from the clk_s pin
-XTE track_en teb vdda vss pg_inv wn=1e-6 wp=2e-6 $ drives the two trk NOR2s (~50 fF); not timed (track_en moves on clk_b edges)
-XTRK teb clk_s trk vdda vss pg_nor2 wn=6e-6 wp=16e-6 $ clk_s on the output-side pmos and its own nmos: ~25 ps fall into ~160 fF at ss_hot
-XTB1 teb clk_s trkn vdda vss pg_nor2 wn=1e-6 wp=3e-6 $ copy of trk that feeds the trkb buffer
-XTB2 trkn trkb vdda vss pg_inv wn=3e-6 wp=6e-6 $ drives 100 fF (bootstrap) in ~30 ps
-* comparator clock: clkc = NOR(clk_b, NOT conv_en), one gate from clk_b
-XCE conv_en ceb vdda vss pg_inv wn=1e-6 wp=2e-6 $ drives clkc's NOR2 (~40 fF); not timed (conv_en moves while clk_b is high)
-XCLK ceb clk_b clkc vdda vss pg_nor2 wn=4e-6 wp=16e-6 $ 2 x 16u pmos stack charges 150 fF in ~40 ps at ss_hot
-* outcome decode. sb_k: one NAND2 straight from the strobes (cmpM on the output-side nmos, it is
-* usually the last to decide). s_k: a small NAND2 and an inverter.
-XB3 dpm dpa sb3 vdda vss pg_nand2 wn=8e-6 wp=3e-6 $ 8u nmos stack pulls 105 fF down in ~50 ps at ss_hot (4u: 77 ps to sb_k at tt); 3u pmos: the rise (reset) is not timed
-XB2 dpm dna sb2 vdda vss pg_nand2 wn=8e-6 wp=3e-6 $ same, outcome 2
-XB1 dnm dpb sb1 vdda vss pg_nand2 wn=8e-6 wp=3e-6 $ same, outcome 1
-XB0 dnm dnb sb0 vdda vss pg_nand2 wn=8e-6 wp=3e-6 $ same, outcome 0
-XN3 dpm dpa n3 vdda vss pg_nand2 wn=3e-6 wp=1.5e-6 $ drives one 5u/14u inverter (~20 fF), ~6 fF on each strobe
-XN2 dpm dna n2 vdda vss pg_nand2 wn=3e-6 wp=1.5e-6 $ same, outcome 2
-XN1 dnm dpb n1 vdda vss pg_nand2 wn=3e-6 wp=1.5e-6 $ same, outcome 1
-XN0 dnm dnb n0 vdda vss pg_nand2 wn=3e-6 wp=1.5e-6 $ same, outcome 0
-XS3 n3 s3 vdda vss pg_inv wn=5e-6 wp=14e-6 $ 14u pmos (6 fingers) charges 105 fF in ~45 ps at ss_hot; 5u nmos: the fall (reset) is not timed
-XS2 n2 s2 vdda vss pg_inv wn=5e-6 wp=14e-6 $ same, outcome 2
-XS1 n1 s1 vdda vss pg_inv wn=5e-6 wp=14e-6 $ same, outcome 1
-XS0 n0 s0 vdda vss pg_inv wn=5e-6 wp=14e-6 $ same, outcome 0
-* decided (for the sequencer's capture only): sel = NOT OAI222 of the six strobes
-XSL dpm dnm dpa dna dpb dnb seli vdda vss pg_oai222 wn=1e-6 wp=0.5e-6 $ small: ~2 fF on each strobe; drives one inverter
-XSS seli sel vdda vss pg_inv wn=1e-6 wp=2e-6 $ drives the sequencer's bridge and ~25 fF of wire
+* aoi21: y = not((a1 and a2) or b), b on the vdda side
+.subckt pg_aoi21 a1 a2 b y vdda vss wn=1e-6 wp=1e-6 wph=1e-6
+.param ngp={wp > 3e-6 ? 2*ceil(wp/5e-6) : 1}
+.param asp={ngp==1 ? wp*0.34e-6 : (wp/ngp)*(0.68e-6+(ngp-2)/2*0.38e-6)}
+.param adp={ngp==1 ? wp*0.34e-6 : (wp/ngp)*0.19e-6*ngp}
+.param psp={ngp==1 ? 2*(wp+0.34e-6) : 2*((wp/ngp)*(2+(ngp-2)/2)+0.68e-6+(ngp-2)/2*0.38e-6)}
+.param pdp={ngp==1 ? 2*(wp+0.34e-6) : (wp/ngp+0.38e-6)*ngp}
+XNA1 y a1 m vss sg13_lv_nmos w={2*wn} l=0.13u as={2*wn*0.34e-6} ad={2*wn*0.34e-6} ps={2*(2*wn+0.34e-6)} pd={2*(2*wn+0.34e-6)} $ stack device, twice the caller's width
+XNA2 m a2 vss vss sg13_lv_nmos w={2*wn} l=0.13u as={2*wn*0.34e-6} ad={2*wn*0.34e-6} ps={2*(2*wn+0.34e-6)} pd={2*(2*wn+0.34e-6)} $ stack device, twice the caller's width
+XNB y b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
+XPB pb b vdda vdda sg13_lv_pmos w={wp} l=0.13u ng={ngp} as={asp} ad={adp} ps={psp} pd={pdp} $ stack device, size from caller
+XPA1 y a1 pb vdda sg13_lv_pmos w={wp} l=0.13u ng={ngp} as={asp} ad={adp} ps={psp} pd={pdp} $ stack device, size from caller
+XPA2 y a2 pb vdda sg13_lv_pmos w={wph} l=0.13u as={wph*0.34e-6} ad={wph*0.34e-6} ps={2*(wph+0.34e-6)} pd={2*(wph+0.34e-6)} $ only holds y high
+.ends pg_aoi21
+
+* nand3
+.subckt pg_nand3 a b c y vdda vss wn=1e-6 wp=1e-6
+XN1 y a m1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XN2 m1 b m2 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XN3 m2 c vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XP1 y a vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
+XP2 y b vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
+XP3 y c vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
+.ends pg_nand3
+
+* oai211: y = not((a1 or a2) and b and c)
+.subckt pg_oai211 a1 a2 b c y vdda vss wn=1e-6 wp=1e-6
+XNA1 m1 a1 vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
+XNA2 m1 a2 vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
+XNB m2 b m1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XNC y c m2 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XPA1 pa a1 vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ stack device, size from caller
+XPA2 y a2 pa vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ stack device, size from caller
+XPB y b vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
+XPC y c vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
+.ends pg_oai211
+
+* d latch, transparent while en is high (enb its complement)
+.subckt pg_latch d en enb q vdda vss
+XP1 f1 d vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum drive, not timed
+XP2 xb enb f1 vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XP1
+XN2 xb en f2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XP1
+XN1 f2 d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XP1
+XP3 q xb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four decode inputs and wire (~25 fF)
+XN3 q xb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XP3
+XP4 f3 q vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak keeper
+XP5 xb en f3 vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak keeper
+XN5 xb enb f4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak keeper
+XN4 f4 q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak keeper
+.ends pg_latch
+
+.subckt phase_gen clk_s clk_b track_en conv_en msb dpa dna dpm dnm dpb dnb trk trkb clkc_m clkc_ab
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 dec k1 k0 vdda vss
+
+* track, one gate from clk_s
+XTE track_en teb vdda vss pg_inv wn=1e-6 wp=2e-6 $ drives the two trk NOR2s (~50 fF); track_en moves on clk_b edges only
+XTRK teb clk_s trk vdda vss pg_nor2 wn=6e-6 wp=16e-6 $ ~25 ps fall into ~160 fF at ss_hot (two bootstraps, 18 drivers, wire)
+XTB1 teb clk_s trkn vdda vss pg_nor2 wn=1e-6 wp=3e-6 $ copy of trk for the trkb buffer
+XTB2 trkn trkb vdda vss pg_inv wn=3e-6 wp=6e-6 $ drives 100 fF (bootstraps) in ~30 ps
+
+* comparator clocks, one gate from clk_b
+* A comparator clock falls at clk_b's rise only once its comparators have decided; an undecided
+* comparator goes on evaluating and is reset one latch after it decides. Reset at clk_b's rise,
+* a late decision left a short outcome pulse that moved some drivers and not the sequencer's
+* capture (doc/notes/phase_gen-late-decision.md).
+XCE conv_en ceb vdda vss pg_inv wn=1e-6 wp=2e-6 $ one aoi21 input; conv_en moves while clk_b is high
+XCM clk_b donem ceb clkc_m vdda vss pg_aoi21 wn=8e-6 wp=12e-6 wph=2e-6 $ 12u pmos stack: one comparator clock and wire (~45 fF) in ~40 ps at tt
+XMB msb msbb vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ static while a comparator evaluates
+XEN conv_en msbb enab vdda vss pg_nand2 wn=1e-6 wp=1e-6 $ one aoi21 input, not timed
+XCAB clk_b doneab enab clkc_ab vdda vss pg_aoi21 wn=11e-6 wp=16e-6 wph=2e-6 $ two comparator clocks and wire (~85 fF)
+
+* decided flags
+* A flag is set once its comparators have decided, or while their clock is low, so a clock that
+* was not fired (cmpA and cmpB in the MSB cycle) cannot rise during clk_b's high phase. It clears
+* while clk_b is low.
+XOM dpm dnm om vdda vss pg_nor2 wn=0.5e-6 wp=1e-6 $ low once cmpM has decided
+XOA dpa dna oa vdda vss pg_nor2 wn=0.5e-6 wp=1e-6 $ as XOM, cmpA
+XOB dpb dnb ob vdda vss pg_nor2 wn=0.5e-6 wp=1e-6 $ as XOM, cmpB
+XDM om clkc_m hm donem vdda vss pg_nand3 wn=1.5e-6 wp=1e-6 $ set side of cmpM's flag
+XHM clk_b donem hm vdda vss pg_nand2 wn=0.5e-6 wp=0.5e-6 $ holds the flag while clk_b is high
+XDAB oa ob clkc_ab hab doneab vdda vss pg_oai211 wn=1.5e-6 wp=1e-6 $ set once cmpA and cmpB have both decided
+XHAB clk_b doneab hab vdda vss pg_nand2 wn=0.5e-6 wp=0.5e-6 $ as XHM
+
+* msb as the decode sees it, held while cmpM evaluates
+* msb falls one flip-flop after clk_b rises, which cut short the outcome of a late MSB decision.
+XMI clkc_m clkc_mb vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ latch enable, not timed
+XML msb clkc_mb clkc_m msbl vdda vss pg_latch
+
+* outcome decode
+* In the MSB cycle msbl stands in for cmpA's dp and cmpB's dn, so cmpM alone raises s3 or s0.
+* sb_k is one gate from the strobes, s_k two, so sb_k falls a little before s_k rises.
+XB3 dpa msbl dpm sb3 vdda vss pg_oai21 wn=8e-6 wp=3e-6 $ 8u nmos stack pulls 105 fF down in ~50 ps at ss_hot; the rise (reset) is not timed
+XB2 dpm dna sb2 vdda vss pg_nand2 wn=8e-6 wp=3e-6 $ as XB3
+XB1 dnm dpb sb1 vdda vss pg_nand2 wn=8e-6 wp=3e-6 $ as XB3
+XB0 dnb msbl dnm sb0 vdda vss pg_oai21 wn=8e-6 wp=3e-6 $ as XB3
+XN3 dpa msbl dpm n3 vdda vss pg_oai21 wn=3e-6 wp=1.5e-6 $ drives one 5u/14u inverter and two nand2 (~30 fF)
+XN2 dpm dna n2 vdda vss pg_nand2 wn=3e-6 wp=1.5e-6 $ as XN3
+XN1 dnm dpb n1 vdda vss pg_nand2 wn=3e-6 wp=1.5e-6 $ as XN3
+XN0 dnb msbl dnm n0 vdda vss pg_oai21 wn=3e-6 wp=1.5e-6 $ as XN3
+XS3 n3 s3 vdda vss pg_inv wn=5e-6 wp=14e-6 $ 14u pmos charges 105 fF in ~45 ps at ss_hot; the fall (reset) is not timed
+XS2 n2 s2 vdda vss pg_inv wn=8e-6 wp=14e-6 $ as XS3
+XS1 n1 s1 vdda vss pg_inv wn=8e-6 wp=14e-6 $ as XS3
+XS0 n0 s0 vdda vss pg_inv wn=8e-6 wp=14e-6 $ as XS3
+
+* outcome to the sequencer
+* k1 and k0 are one gate from n_k and dec two gates after k1, so the capture edge comes after its
+* data. More delay on dec pushed the capture past clk_b's rise at ss_cold.
+XK1 n3 n2 k1 vdda vss pg_nand2 wn=3e-6 wp=2e-6 $ s3 or s2 into the bridge and ~20 fF of wire; 3u nmos stack for a fast fall
+XK0 n3 n1 k0 vdda vss pg_nand2 wn=3e-6 wp=2e-6 $ s3 or s1: as XK1
+XD10 n1 n0 d10 vdda vss pg_nand2 wn=2e-6 wp=1e-6 $ s1 or s0: one nor2 input, fast fall
+XDN k1 d10 decb vdda vss pg_nor2 wn=2e-6 wp=6e-6 $ 6u pmos stack: decb rises fast; 2u nmos: the capture edge
+XDEC decb dec vdda vss pg_inv wn=2e-6 wp=4e-6 $ the bridge and ~20 fF of wire
 .ends phase_gen

@@ -2,9 +2,10 @@
 * boosted gate; cmpA decides on A, cmpB on B and cmpM on half A and half B; 18 drivers move the
 * bottom plates by the outcome that phase_gen decodes once from the strobes. A and B carry identical
 * loads. Supplies come in per group (comparators, drivers, clocks with the bootstraps) so that a
-* bench can measure each group's power.
+* bench can measure each group's power. vbst is a fixed 1.30 V rail for the drivers' vcm switch
+* gates, which must not follow vdda upward.
 
-.subckt sar_analog vinp vinn vref vcm clk_s clk_b track_en conv_en
+.subckt sar_analog vinp vinn vref vcm vbst clk_s clk_b track_en conv_en
 + cand0 cand1 cand2 cand3 cand4 cand5 cand6 cand7 cand8 cand9 cand10 cand11 cand12 cand13 cand14
 + cand15 cand16 cand17 cand18 cand19 cand20 cand21 cand22 cand23 cand24 cand25 cand26 cand27
 + cand28 cand29 cand30 cand31 cand32 cand33 cand34 cand35 cand36 cand37 cand38 cand39 cand40
@@ -17,11 +18,11 @@
 + cand118 cand119 cand120 cand121 cand122 cand123 cand124 cand125 cand126 cand127 cand128 cand129
 + cand130 cand131 cand132 cand133 cand134 cand135 cand136 cand137 cand138 cand139 cand140 cand141
 + cand142 cand143
-+ qa qm qb sel vdda_cmp vdda_drv vdda_clk vss
++ msb dec k1 k0 vdda_cmp vdda_drv vdda_clk vss
 
-* sampling; elements 20 and 30 sample with their bottom plates on the input
-XBP vinp tap tbp bap20 bap30 bbp20 bbp30 trk trkb vdda_clk vss bootstrap
-XBN vinn tan tbn ban20 ban30 bbn20 bbn30 trk trkb vdda_clk vss bootstrap
+* sampling; elements 20, 30, 31 and 32 sample with their bottom plates on the input
+XBP vinp tap tbp bap20 bap30 bap31 bap32 bbp20 bbp30 bbp31 bbp32 trk trkb vdda_clk vss bootstrap
+XBN vinn tan tbn ban20 ban30 ban31 ban32 bbn20 bbn30 bbn31 bbn32 trk trkb vdda_clk vss bootstrap
 
 * unit array
 XARR tap tan tbp tbn
@@ -31,51 +32,51 @@ XARR tap tan tbp tbn
 + vcm vss dac_array
 
 * comparators on the top plates
-XCMPA tap tan tap tan clkc dpa dna qa vdda_cmp vss strongarm
-XCMPM tap tan tbp tbn clkc dpm dnm qm vdda_cmp vss strongarm
-XCMPB tbp tbn tbp tbn clkc dpb dnb qb vdda_cmp vss strongarm
+XCMPA tap tan tap tan clkc_ab dpa dna qa vdda_cmp vss strongarm
+XCMPM tap tan tbp tbn clkc_m dpm dnm qm vdda_cmp vss strongarm
+XCMPB tbp tbn tbp tbn clkc_ab dpb dnb qb vdda_cmp vss strongarm
 
 * clocks and outcome decode
-XPG clk_s clk_b track_en conv_en dpa dna dpm dnm dpb dnb trk trkb clkc s0 s1 s2 s3 sb0 sb1 sb2
-+ sb3 sel vdda_clk vss phase_gen
+XPG clk_s clk_b track_en conv_en msb dpa dna dpm dnm dpb dnb trk trkb clkc_m clkc_ab s0 s1 s2 s3
++ sb0 sb1 sb2 sb3 dec k1 k0 vdda_clk vss phase_gen
 
-* element drivers; elements 20 and 30 are off (hz) while tracking
+* element drivers; elements 20, 30, 31 and 32 are off (hz) while tracking
 XDa10 cand0 cand2 cand4 cand6 cand1 cand3 cand5 cand7
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap10 ban10 vref vcm vdda_drv vss dac_driver seg=1
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap10 ban10 vref vcm vbst vdda_drv vss dac_driver seg=1
 XDa11 cand8 cand10 cand12 cand14 cand9 cand11 cand13 cand15
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap11 ban11 vref vcm vdda_drv vss dac_driver seg=1
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap11 ban11 vref vcm vbst vdda_drv vss dac_driver seg=1
 XDa12 cand16 cand18 cand20 cand22 cand17 cand19 cand21 cand23
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap12 ban12 vref vcm vdda_drv vss dac_driver seg=1
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap12 ban12 vref vcm vbst vdda_drv vss dac_driver seg=1
 XDa20 cand24 cand26 cand28 cand30 cand25 cand27 cand29 cand31
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bap20 ban20 vref vcm vdda_drv vss dac_driver seg=2
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bap20 ban20 vref vcm vbst vdda_drv vss dac_driver seg=2
 XDa21 cand32 cand34 cand36 cand38 cand33 cand35 cand37 cand39
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap21 ban21 vref vcm vdda_drv vss dac_driver seg=2
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap21 ban21 vref vcm vbst vdda_drv vss dac_driver seg=2
 XDa22 cand40 cand42 cand44 cand46 cand41 cand43 cand45 cand47
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap22 ban22 vref vcm vdda_drv vss dac_driver seg=2
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap22 ban22 vref vcm vbst vdda_drv vss dac_driver seg=2
 XDa30 cand48 cand50 cand52 cand54 cand49 cand51 cand53 cand55
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bap30 ban30 vref vcm vdda_drv vss dac_driver seg=3
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bap30 ban30 vref vcm vbst vdda_drv vss dac_driver seg=3
 XDa31 cand56 cand58 cand60 cand62 cand57 cand59 cand61 cand63
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap31 ban31 vref vcm vdda_drv vss dac_driver seg=3
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bap31 ban31 vref vcm vbst vdda_drv vss dac_driver seg=3
 XDa32 cand64 cand66 cand68 cand70 cand65 cand67 cand69 cand71
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bap32 ban32 vref vcm vdda_drv vss dac_driver seg=3
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bap32 ban32 vref vcm vbst vdda_drv vss dac_driver seg=3
 XDb10 cand72 cand74 cand76 cand78 cand73 cand75 cand77 cand79
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp10 bbn10 vref vcm vdda_drv vss dac_driver seg=1
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp10 bbn10 vref vcm vbst vdda_drv vss dac_driver seg=1
 XDb11 cand80 cand82 cand84 cand86 cand81 cand83 cand85 cand87
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp11 bbn11 vref vcm vdda_drv vss dac_driver seg=1
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp11 bbn11 vref vcm vbst vdda_drv vss dac_driver seg=1
 XDb12 cand88 cand90 cand92 cand94 cand89 cand91 cand93 cand95
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp12 bbn12 vref vcm vdda_drv vss dac_driver seg=1
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp12 bbn12 vref vcm vbst vdda_drv vss dac_driver seg=1
 XDb20 cand96 cand98 cand100 cand102 cand97 cand99 cand101 cand103
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bbp20 bbn20 vref vcm vdda_drv vss dac_driver seg=2
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bbp20 bbn20 vref vcm vbst vdda_drv vss dac_driver seg=2
 XDb21 cand104 cand106 cand108 cand110 cand105 cand107 cand109 cand111
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp21 bbn21 vref vcm vdda_drv vss dac_driver seg=2
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp21 bbn21 vref vcm vbst vdda_drv vss dac_driver seg=2
 XDb22 cand112 cand114 cand116 cand118 cand113 cand115 cand117 cand119
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp22 bbn22 vref vcm vdda_drv vss dac_driver seg=2
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp22 bbn22 vref vcm vbst vdda_drv vss dac_driver seg=2
 XDb30 cand120 cand122 cand124 cand126 cand121 cand123 cand125 cand127
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bbp30 bbn30 vref vcm vdda_drv vss dac_driver seg=3
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bbp30 bbn30 vref vcm vbst vdda_drv vss dac_driver seg=3
 XDb31 cand128 cand130 cand132 cand134 cand129 cand131 cand133 cand135
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp31 bbn31 vref vcm vdda_drv vss dac_driver seg=3
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bbp31 bbn31 vref vcm vbst vdda_drv vss dac_driver seg=3
 XDb32 cand136 cand138 cand140 cand142 cand137 cand139 cand141 cand143
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk vss bbp32 bbn32 vref vcm vdda_drv vss dac_driver seg=3
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk trk bbp32 bbn32 vref vcm vbst vdda_drv vss dac_driver seg=3
 
 * estimated wire loads
 * strobes from the comparators to phase_gen (about 60 um each)
@@ -97,47 +98,12 @@ XWSB3 sb3 vss cparasitic c=25f
 * trk to two bootstraps and 18 drivers (about 300 um)
 XWTRK trk vss cparasitic c=30f
 XWTRKB trkb vss cparasitic c=30f
-* comparator clock to three comparators (about 100 um)
-XWCLKC clkc vss cparasitic c=10f
-* the unit array's top-plate combs and bottom-plate routes (estimates; the drawn array's are larger)
-XWTap tap vss cparasitic c=30f
-XWTan tan vss cparasitic c=30f
-XWTbp tbp vss cparasitic c=30f
-XWTbn tbn vss cparasitic c=30f
-XWBap10 bap10 vss cparasitic c=30f
-XWBan10 ban10 vss cparasitic c=30f
-XWBap11 bap11 vss cparasitic c=30f
-XWBan11 ban11 vss cparasitic c=30f
-XWBap12 bap12 vss cparasitic c=30f
-XWBan12 ban12 vss cparasitic c=30f
-XWBap20 bap20 vss cparasitic c=10f
-XWBan20 ban20 vss cparasitic c=10f
-XWBap21 bap21 vss cparasitic c=10f
-XWBan21 ban21 vss cparasitic c=10f
-XWBap22 bap22 vss cparasitic c=10f
-XWBan22 ban22 vss cparasitic c=10f
-XWBap30 bap30 vss cparasitic c=4f
-XWBan30 ban30 vss cparasitic c=4f
-XWBap31 bap31 vss cparasitic c=4f
-XWBan31 ban31 vss cparasitic c=4f
-XWBap32 bap32 vss cparasitic c=4f
-XWBan32 ban32 vss cparasitic c=4f
-XWBbp10 bbp10 vss cparasitic c=30f
-XWBbn10 bbn10 vss cparasitic c=30f
-XWBbp11 bbp11 vss cparasitic c=30f
-XWBbn11 bbn11 vss cparasitic c=30f
-XWBbp12 bbp12 vss cparasitic c=30f
-XWBbn12 bbn12 vss cparasitic c=30f
-XWBbp20 bbp20 vss cparasitic c=10f
-XWBbn20 bbn20 vss cparasitic c=10f
-XWBbp21 bbp21 vss cparasitic c=10f
-XWBbn21 bbn21 vss cparasitic c=10f
-XWBbp22 bbp22 vss cparasitic c=10f
-XWBbn22 bbn22 vss cparasitic c=10f
-XWBbp30 bbp30 vss cparasitic c=4f
-XWBbn30 bbn30 vss cparasitic c=4f
-XWBbp31 bbp31 vss cparasitic c=4f
-XWBbn31 bbn31 vss cparasitic c=4f
-XWBbp32 bbp32 vss cparasitic c=4f
-XWBbn32 bbn32 vss cparasitic c=4f
+* comparator clocks (about 100 um)
+XWCLKM clkc_m vss cparasitic c=5f
+XWCLKAB clkc_ab vss cparasitic c=8f
+* outcome and msb between phase_gen and the sequencer (about 200 um)
+XWDEC dec vss cparasitic c=20f
+XWK1 k1 vss cparasitic c=20f
+XWK0 k0 vss cparasitic c=20f
+XWMSB msb vss cparasitic c=20f
 .ends sar_analog

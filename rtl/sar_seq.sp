@@ -1,32 +1,12 @@
-* sar_seq: the sequencer of rovlane-sar (rtl/sar_sequencer.sv, element table rtl/sar_table.sv)
-* in ngspice: input bridges, the d_cosim instance of build/rtl/sar_cosim.so (built by `make rtl`
-* with ngspice vlnggen from rtl/sar_cosim.sv), per-output path delays and output bridges.
-*
-* Ports: clk_s clk_b rst_n sel qa qm qb (inputs, thresholds at vdd/2, vdd = the corner's param),
-* track_en conv_en cand0..cand143 code0..code6 valid (outputs, 0 / vdd through dac_bridge, driven
-* against vss), vss. Meaning and timing of every port: rtl/sar_sequencer.sv and doc/design.md.
-*
-* Delays (no XSPICE default of 1 ns remains): every figure below is from the kit's stdcell Liberty,
-* chosen by the param vdd: vdd < 1.14 -> slow_1p08V_125C, vdd < 1.26 -> typ_1p20V_25C, else
-* fast_1p32V_m40C; read at table points, no interpolation; all at 23.4 fF load (index 0.0234 pF:
-* a routed net plus a driver's input), input transition 96.6 ps (index 0.0966 ns) for stages
-* inside the sequencer and 18.6 ps (index 0.0186) at its input pins (30 ps pin edges, 20-80 %).
-* Liberty slews are 20-80 %: a dac_bridge ramp (0-100 %) is transition / 0.6, and its 50 % point
-* comes half a ramp after the event, so each d_buffer delay = Liberty delay - ramp / 2 - 1 ps
-* (the d_cosim delay, the least it accepts). Worked figures: doc/notes/sequencer-bridge-delays.md.
-*   inputs:  sg13g2_buf_1 A->X (the port buffer): rise 176.7 / 115.3 / 78.1 ps,
-*            fall 168.3 / 107.9 / 74.3 ps (slow / typ / fast)
-*   track_en conv_en code valid: sg13g2_dfrbp_1 CLK->Q (clk_b rising): rise 429.1 / 286.6 / 194.9,
-*            fall 398.3 / 261.6 / 182.4 ps; transition rise 160.1 / 103.3 / 66.6, fall 130.1 /
-*            79.0 / 54.2 ps
-*   cand:    sg13g2_inv_1 (sel's falling edge to the capture flip-flops) rise 172.2 / 127.4 /
-*            93.8 + sg13g2_dfrbp_1 CLK->Q (larger edge) 429.1 / 286.6 / 194.9 + sg13g2_mux2_1
-*            S->X and A0->X (the outcome tree): output rise 1142.4 / 779.9 / 543.4 ps, fall
-*            1210.0 / 823.1 / 570.6 ps; transition (mux2_1) rise 165.2 / 106.8 / 70.6, fall
-*            150.0 / 93.0 / 64.2 ps
-* These stand in for the routed design's clock-to-output delays until the flow reports them.
+* sar_seq: the sequencer in ngspice, its d_cosim instance between input and output bridges
+* Every delay is the kit's stdcell Liberty at the corner's supply (vdd < 1.14 slow_1p08V_125C,
+* vdd < 1.26 typ_1p20V_25C, else fast_1p32V_m40C), read at table points: 23.4 fF load, 96.6 ps
+* input transition inside the sequencer and 18.6 ps at its pins. A dac_bridge ramp is the Liberty
+* 20-80 % transition / 0.6, so each d_buffer delay is the Liberty delay less half the ramp and
+* the 1 ps of the d_cosim instance (doc/notes/sequencer-bridge-delays.md). These stand in for the
+* routed design's delays until the flow reports them.
 
-.subckt sar_seq clk_s clk_b rst_n sel qa qm qb track_en conv_en cand0 cand1 cand2 cand3 cand4
+.subckt sar_seq clk_s clk_b rst_n dec k1 k0 track_en conv_en msb cand0 cand1 cand2 cand3 cand4
 + cand5 cand6 cand7 cand8 cand9 cand10 cand11 cand12 cand13 cand14 cand15 cand16 cand17 cand18
 + cand19 cand20 cand21 cand22 cand23 cand24 cand25 cand26 cand27 cand28 cand29 cand30 cand31
 + cand32 cand33 cand34 cand35 cand36 cand37 cand38 cand39 cand40 cand41 cand42 cand43 cand44
@@ -40,16 +20,14 @@
 + cand131 cand132 cand133 cand134 cand135 cand136 cand137 cand138 cand139 cand140 cand141
 + cand142 cand143 code0 code1 code2 code3 code4 code5 code6 valid vss
 
-* input bridges: threshold vdd/2; delay = sg13g2_buf_1 A->X
-Ain [ %vd(clk_s vss) %vd(clk_b vss) %vd(rst_n vss) %vd(sel vss) %vd(qa vss) %vd(qm vss)
-+ %vd(qb vss) ] [ d_clk_s d_clk_b d_rst_n d_sel d_qa d_qm d_qb ] seq_in
+* input bridges, sg13g2_buf_1 A->X
+Ain [ %vd(clk_s vss) %vd(clk_b vss) %vd(rst_n vss) %vd(dec vss) %vd(k1 vss) %vd(k0 vss) ]
++ [ d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ] seq_in
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2}
 + rise_delay={vdd < 1.14 ? 176.7p : vdd < 1.26 ? 115.3p : 78.1p}
 + fall_delay={vdd < 1.14 ? 168.3p : vdd < 1.26 ? 107.9p : 74.3p})
 
-* the sequencer: input and output order as rtl/sar_cosim.sv lists them; delay 1 ps (the least
-* d_cosim accepts), the paths' delays sit in the d_buffers below
-Aseq [ d_clk_s d_clk_b d_rst_n d_sel d_qa d_qm d_qb ] [ c_track_en c_conv_en c_valid c_code6
+Aseq [ d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ] [ c_track_en c_conv_en c_msb c_valid c_code6
 + c_code5 c_code4 c_code3 c_code2 c_code1 c_code0 c_cand143 c_cand142 c_cand141 c_cand140
 + c_cand139 c_cand138 c_cand137 c_cand136 c_cand135 c_cand134 c_cand133 c_cand132 c_cand131
 + c_cand130 c_cand129 c_cand128 c_cand127 c_cand126 c_cand125 c_cand124 c_cand123 c_cand122
@@ -65,10 +43,11 @@ Aseq [ d_clk_s d_clk_b d_rst_n d_sel d_qa d_qm d_qb ] [ c_track_en c_conv_en c_v
 + c_cand33 c_cand32 c_cand31 c_cand30 c_cand29 c_cand28 c_cand27 c_cand26 c_cand25 c_cand24
 + c_cand23 c_cand22 c_cand21 c_cand20 c_cand19 c_cand18 c_cand17 c_cand16 c_cand15 c_cand14
 + c_cand13 c_cand12 c_cand11 c_cand10 c_cand9 c_cand8 c_cand7 c_cand6 c_cand5 c_cand4 c_cand3
-+ c_cand2 c_cand1 c_cand0 c_spare ] seq_cosim
++ c_cand2 c_cand1 c_cand0 ] seq_cosim
 .model seq_cosim d_cosim(simulation="$ROOT/build/rtl/sar_cosim.so" delay=1p)
 
-* flip-flop outputs (clk_b rising): sg13g2_dfrbp_1 CLK->Q - ramp/2 - 1 ps
+* flip-flop outputs, sg13g2_dfrbp_1 CLK->Q from clk_b rising
+Ab_msb c_msb b_msb seq_ff
 Ab_track_en c_track_en b_track_en seq_ff
 Ab_conv_en c_conv_en b_conv_en seq_ff
 Ab_valid c_valid b_valid seq_ff
@@ -81,7 +60,10 @@ Ab_code5 c_code5 b_code5 seq_ff
 Ab_code6 c_code6 b_code6 seq_ff
 .model seq_ff d_buffer(rise_delay={vdd < 1.14 ? 294.7p : vdd < 1.26 ? 199.5p : 138.4p}
 + fall_delay={vdd < 1.14 ? 288.9p : vdd < 1.26 ? 194.8p : 136.2p} input_load=0)
-* candidate outputs: inv_1 + dfrbp_1 CLK->Q + mux2_1 S->X + mux2_1 A0->X - ramp/2 - 1 ps
+* candidate outputs, through the clock tree and the candidate latch from clk_b rising:
+* sg13g2_buf_16 A->X into 144 latch gates (0.374 pF) and sg13g2_dlhq_1 GATE->Q (input transition
+* 0.174 ns). A late decision's candidates reach the latch after clk_b rises, where the zero-delay
+* sequencer has already passed them: the bench capture prints that path's margin (cand_margin_ps).
 Ab_cand0 c_cand0 b_cand0 seq_mux
 Ab_cand1 c_cand1 b_cand1 seq_mux
 Ab_cand2 c_cand2 b_cand2 seq_mux
@@ -226,12 +208,12 @@ Ab_cand140 c_cand140 b_cand140 seq_mux
 Ab_cand141 c_cand141 b_cand141 seq_mux
 Ab_cand142 c_cand142 b_cand142 seq_mux
 Ab_cand143 c_cand143 b_cand143 seq_mux
-.model seq_mux d_buffer(rise_delay={vdd < 1.14 ? 1003.7p : vdd < 1.26 ? 689.9p : 483.6p}
-+ fall_delay={vdd < 1.14 ? 1084.0p : vdd < 1.26 ? 744.6p : 516.1p} input_load=0)
+.model seq_mux d_buffer(rise_delay={vdd < 1.14 ? 515.2p : vdd < 1.26 ? 354.7p : 251.2p}
++ fall_delay={vdd < 1.14 ? 546.4p : vdd < 1.26 ? 375.1p : 264.6p} input_load=0)
 
 * output bridges: 0 / vdd against vss; ramp = Liberty transition / 0.6
-Aout_ff [ b_track_en b_conv_en b_valid b_code0 b_code1 b_code2 b_code3 b_code4 b_code5 b_code6 ]
-+ [ %vd(track_en vss) %vd(conv_en vss) %vd(valid vss) %vd(code0 vss) %vd(code1 vss)
+Aout_ff [ b_track_en b_conv_en b_msb b_valid b_code0 b_code1 b_code2 b_code3 b_code4 b_code5 b_code6 ]
++ [ %vd(track_en vss) %vd(conv_en vss) %vd(msb vss) %vd(valid vss) %vd(code0 vss) %vd(code1 vss)
 + %vd(code2 vss) %vd(code3 vss) %vd(code4 vss) %vd(code5 vss) %vd(code6 vss) ] seq_out_ff
 .model seq_out_ff dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0
 + t_rise={vdd < 1.14 ? 266.8p : vdd < 1.26 ? 172.2p : 111.0p}
@@ -292,6 +274,6 @@ Aout_e17 [ b_cand136 b_cand137 b_cand138 b_cand139 b_cand140 b_cand141 b_cand142
 + %vd(cand136 vss) %vd(cand137 vss) %vd(cand138 vss) %vd(cand139 vss) %vd(cand140 vss)
 + %vd(cand141 vss) %vd(cand142 vss) %vd(cand143 vss) ] seq_out_mux
 .model seq_out_mux dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0
-+ t_rise={vdd < 1.14 ? 275.3p : vdd < 1.26 ? 178.0p : 117.7p}
-+ t_fall={vdd < 1.14 ? 250.0p : vdd < 1.26 ? 155.0p : 107.0p})
++ t_rise={vdd < 1.14 ? 265.0p : vdd < 1.26 ? 171.3p : 110.5p}
++ t_fall={vdd < 1.14 ? 215.3p : vdd < 1.26 ? 130.8p : 89.5p})
 .ends sar_seq

@@ -1,20 +1,8 @@
-cosim_seq: rtl/sar_seq.sp (sequencer in d_cosim with its bridges) at one fixed input level
-* Plain ngspice, no device models (the block needs none). Run by `make rtl-test` from build/rtl,
-* where the rule writes sar_seq_test.sp (rtl/sar_seq.sp with $ROOT replaced by the project root)
-* and sets the param vdd (1.08, 1.2, 1.32) to exercise each delay set of the bridges.
-* Stimulus: clk_b 480 MHz and clk_s 80 MHz, 30 ps edges, rising edges together at t = 0;
-* rst_n released at 7.3 ns (slot 3, off the clk_s phase). Comparators emulated by ideal sources
-* for one input level, code 77 = {1, 00, 11, 01}: decision 1 all three latches high (positive),
-* decision 2 outcome 0 (all low), decision 3 outcome 3 (all high), decision 4 outcome 1
-* (qb only). Each latch output changes 280 ps after clk_b falls; sel rises 300 ps after clk_b
-* falls while conv_en is high and falls 80 ps after clk_b rises.
-* Checks: no valid strobe in the first two sampling periods; in the eighth period code = 77 with
-* valid high in slot 5 and low in slot 4; conv_en high in slot 2 and low in slot 4, track_en the
-* reverse; late in slot 1 (1.95 bit periods into the frame's slot 1, before the next capture)
-* the candidates for decision 2 and outcome 0 put a10 DOWN (cand1), a22 UP (cand40) and b20 DOWN
-* (cand97), and a10 is not UP (cand0); late in slot 3 every candidate is MID. Also printed, not
-* judged: cosim_cand_after_clkb_ns, the time from clk_b's rise that starts slot 1 to cand1's rise
-* (sel falls 80 ps after that rise here), against the next firing 1.04 ns after it.
+cosim_seq: rtl/sar_seq.sp with its bridges at one input level, code 77 = {1, 00, 11, 01}
+* Plain ngspice, no device models. make rtl-test runs it at vdd = 1.08, 1.2 and 1.32 to use each
+* delay set of the bridges. Reset is released at 7.3 ns, off the clk_s phase. The outcome is set
+* 280 ps after clk_b falls and dec rises 20 ps later while conv_en is high. The candidates are
+* checked late in slot 1 and slot 3 of the eighth period, the code in its slot 5.
 .param vdd = 1.2
 .param tb = 2.0833333n
 .include sar_seq_test.sp
@@ -22,18 +10,16 @@ cosim_seq: rtl/sar_seq.sp (sequencer in d_cosim with its bridges) at one fixed i
 Vclkb clk_b 0 PULSE(0 {vdd} 0 30p 30p {tb/2 - 30p} {tb})
 Vclks clk_s 0 PULSE(0 {vdd} 0 30p 30p {3*tb - 30p} {6*tb})
 Vrst rst_n 0 PWL(0 0 7.3n 0 7.33n {vdd})
-* sel = (pulse train: up 300 ps after clk_b falls, down 80 ps after it rises) AND conv_en
-Vselp selp 0 PULSE(0 {vdd} {tb/2 + 300p} 30p 30p {tb/2 - 250p} {tb})
-Bsel sel 0 V = v(conv_en) > {vdd/2} ? v(selp) : 0
-* latch outputs, one frame repeated (slot s decision at s*tb + tb/2 + 280 ps)
-Vqa qa 0 PWL(0 0 {tb/2+280p} 0 {tb/2+310p} {vdd} {1.5*tb+280p} {vdd} {1.5*tb+310p} 0
+* dec: up 300 ps after clk_b falls while conv_en is high, down 80 ps after clk_b rises
+Vdecp decp 0 PULSE(0 {vdd} {tb/2 + 300p} 30p 30p {tb/2 - 250p} {tb})
+Bdec dec 0 V = v(conv_en) > {vdd/2} ? v(decp) : 0
+* outcomes 3, 0, 3, 1 of one frame, repeated
+Vk1 k1 0 PWL(0 0 {tb/2+280p} 0 {tb/2+310p} {vdd} {1.5*tb+280p} {vdd} {1.5*tb+310p} 0
 + {2.5*tb+280p} 0 {2.5*tb+310p} {vdd} {3.5*tb+280p} {vdd} {3.5*tb+310p} 0 {6*tb} 0) r=0
-Vqm qm 0 PWL(0 0 {tb/2+280p} 0 {tb/2+310p} {vdd} {1.5*tb+280p} {vdd} {1.5*tb+310p} 0
-+ {2.5*tb+280p} 0 {2.5*tb+310p} {vdd} {3.5*tb+280p} {vdd} {3.5*tb+310p} 0 {6*tb} 0) r=0
-Vqb qb 0 PWL(0 {vdd} {tb/2+280p} {vdd} {1.5*tb+280p} {vdd} {1.5*tb+310p} 0
+Vk0 k0 0 PWL(0 0 {tb/2+280p} 0 {tb/2+310p} {vdd} {1.5*tb+280p} {vdd} {1.5*tb+310p} 0
 + {2.5*tb+280p} 0 {2.5*tb+310p} {vdd} {6*tb} {vdd}) r=0
 
-Xseq clk_s clk_b rst_n sel qa qm qb track_en conv_en
+Xseq clk_s clk_b rst_n dec k1 k0 track_en conv_en msb
 + cand0 cand1 cand2 cand3 cand4 cand5 cand6 cand7 cand8 cand9 cand10 cand11 cand12 cand13 cand14
 + cand15 cand16 cand17 cand18 cand19 cand20 cand21 cand22 cand23 cand24 cand25 cand26 cand27
 + cand28 cand29 cand30 cand31 cand32 cand33 cand34 cand35 cand36 cand37 cand38 cand39 cand40
@@ -47,7 +33,7 @@ Xseq clk_s clk_b rst_n sel qa qm qb track_en conv_en
 + cand127 cand128 cand129 cand130 cand131 cand132 cand133 cand134 cand135 cand136 cand137
 + cand138 cand139 cand140 cand141 cand142 cand143
 + code0 code1 code2 code3 code4 code5 code6 valid 0 sar_seq
-* a small load on the outputs that are checked
+* loads
 Cl1 valid 0 5f
 Cl2 code0 0 5f
 

@@ -1,23 +1,7 @@
-// Self-checking test of rtl/sar_sequencer.sv in Icarus (4-state: an X on an output fails).
-//
-// Around the sequencer: clk_b (480 MHz) and clk_s (80 MHz, rising edges on clk_b's), ideal
-// drivers (at sel's rise every element takes cand's state for the outcome of the three latches)
-// and ideal comparators computed from the top-plate charge equation (Cp = 0, 64 Cu per side,
-// sampled at clk_s's rise). Comparators fire on clk_b's falling edges while conv_en is high,
-// decide after t_dec, raise sel 20 ps later and reset 80 ps after clk_b rises. Expected codes
-// come from the input level by arithmetic (floor(x) + 64), never from the table.
-//
-// Cases
-//   1. reset released at each of the six clk_b phases of clk_s: no X on any output in or after
-//      reset, no valid strobe before one whole aligned conversion, then a strobe every 12.5 ns
-//   2. every code centre and both edges (threshold +/- 1e-6 LSB), decisions 300 ps after firing
-//   3. late decisions (950 ps after firing: the review case of an input 1 mV from a threshold at
-//      ss_cold) for all codes' centres
-//   4. a decision with no sel pulse in each slot 0-3: captured decisions right, missing last
-//      decision read as k = 2; the next conversion right again
-//   plus, all along: frame timing (conv_en in slots 0-3, track_en in 4, 5, 0, valid in slot 5
-//   only, edges on clk_b rising edges only), cand changing only at a capture (sel falling) or
-//   at the start of slot 5, every element MID at each sampling edge, u = d = 1 never.
+// Self-checking test of rtl/sar_sequencer.sv in Icarus; an X on an output fails.
+// The comparators are ideal, from the top-plate charge equation with Cp = 0, and phase_gen's
+// decode is emulated: cmpA and cmpB are not fired while msb is high, and cmpM alone then gives
+// outcome 3 or 0. Expected codes come from the input level by arithmetic, never from the table.
 `timescale 1ps/1ps
 module tb_sequencer;
   import sar_table::*;
@@ -25,15 +9,16 @@ module tb_sequencer;
   localparam real VREF = 1.0, VCM = 0.5, VICM = 0.6;
   localparam int  TB2 = 1042;           // half clk_b period (ps); 6 periods = 12.504 ns
 
-  logic clk_b = 1'b0, clk_s = 1'b0, rst_n = 1'b0, sel = 1'b0;
+  logic clk_b = 1'b0, clk_s = 1'b0, rst_n = 1'b0, dec = 1'b0;
   logic qa = 1'b0, qm = 1'b0, qb = 1'b0;
-  logic track_en, conv_en, valid;
+  logic [1:0] k = 2'd0;
+  logic track_en, conv_en, msb, valid;
   logic [NCAND-1:0] cand;
   logic [6:0] code;
 
-  sar_sequencer dut (.clk_b(clk_b), .clk_s(clk_s), .rst_n(rst_n), .sel(sel), .qa(qa), .qm(qm),
-                     .qb(qb), .track_en(track_en), .conv_en(conv_en), .cand(cand), .code(code),
-                     .valid(valid));
+  sar_sequencer dut (.clk_b(clk_b), .clk_s(clk_s), .rst_n(rst_n), .dec(dec), .k1(k[1]),
+                     .k0(k[0]), .track_en(track_en), .conv_en(conv_en), .msb(msb), .cand(cand),
+                     .code(code), .valid(valid));
 
   int errors = 0;
   task automatic fail(input string msg);
@@ -41,7 +26,7 @@ module tb_sequencer;
     if (errors <= 30) $display("FAIL t=%0t: %s", $time, msg);
   endtask
 
-  // ---- clocks: clk_s high for three clk_b periods from phase 0 -------------------------------
+  // clocks
   int phase = 0;                       // clk_b rising edges since the last clk_s rise (0..5)
   int tb_slot = 0;                     // the slot the bench expects (clk_s rise = slot 0)
   always #TB2 clk_b = ~clk_b;
@@ -51,14 +36,14 @@ module tb_sequencer;
     tb_slot <= (phase == 5) ? 0 : phase + 1;
   end
 
-  // ---- analog side: sampled input, element states, comparators -------------------------------
+  // sampled input, element states, comparators
   real        x_now = 0.0;             // input level, LSB (vin_d = x / 64 V)
   real        x_held;                  // sampled at clk_s's rise
   logic [35:0] dac = '0;               // element states, A = [17:0], B = [35:18]
   int         t_dec = 300;             // decision time after firing (ps)
-  int         skip_slot = -1;          // slot whose comparators never decide (case 4)
+  int         skip_slot = -1;          // slot whose comparators never decide
   logic       skip_armed = 1'b0;
-  logic       skipped_frame = 1'b0;    // the current conversion had a missing sel
+  logic       skipped_frame = 1'b0;    // the current conversion missed a decision
 
   function automatic real vbot(input logic [1:0] st, input bit nside);
     if (st == ST_UP)   return nside ? 0.0 : VREF;
@@ -88,10 +73,12 @@ module tb_sequencer;
     if (conv_en) begin
       if (skip_armed && s == skip_slot) begin
         skip_armed    = 1'b0;
-        skipped_frame = 1'b1;          // no decision, no sel this slot
+        skipped_frame = 1'b1;          // no decision, no outcome line this slot
       end else begin
         fork begin
           real vip, vin, tap, tan_, tbp, tbn;
+          logic fired_ab;
+          fired_ab = !msb;
           #(t_dec);
           vip  = VICM + x_held / 128.0;
           vin  = VICM - x_held / 128.0;
@@ -99,36 +86,39 @@ module tb_sequencer;
           tan_ = vtop(vin, dac[17:0], 1'b1);
           tbp  = vtop(vip, dac[35:18], 1'b0);
           tbn  = vtop(vin, dac[35:18], 1'b1);
-          qa   = (tap > tan_);
-          qb   = (tbp > tbn);
           qm   = ((tap + tbp) > (tan_ + tbn));
-          #20 sel = 1'b1;
+          if (fired_ab) begin
+            qa = (tap > tan_);
+            qb = (tbp > tbn);
+            k  = outcome(qa, qm, qb);
+          end else begin
+            qa = ~qa;                  // stale latches must not matter
+            qb = ~qb;
+            k  = qm ? 2'd3 : 2'd0;
+          end
+          #20 dec = 1'b1;
         end join_none
       end
     end
   end
-  always @(posedge clk_b) if (sel) #80 sel = 1'b0;     // comparators reset
+  always @(posedge clk_b) if (dec) #80 dec = 1'b0;     // comparators reset
 
-  // ideal drivers: at sel's rise each element takes its candidate for the outcome
-  always @(posedge sel) begin : drive
-    logic [1:0] k;
-    k = outcome(qa, qm, qb);
+  // ideal drivers: at the outcome line's rise each element takes its candidate
+  always @(posedge dec) begin : drive
     for (int e = 0; e < NELEM; e++) begin
       if (cand[8*e + 2*k +: 2] == 2'b11) fail("u = d = 1 on a candidate");
       dac[2*e +: 2] = cand[8*e + 2*k +: 2];
     end
   end
 
-  // ---- monitors -----------------------------------------------------------------------------
-  time t_sel_fall = -1, t_b_rise = -1;
-  always @(negedge sel) t_sel_fall = $time;
+  // monitors
+  time t_b_rise = -1;
   always @(posedge clk_b) t_b_rise = $time;
 
-  always @(cand) if ($time > 0 && rst_n && !($time == t_sel_fall ||
-                     ($time == t_b_rise && tb_slot == 5)))
-    fail("cand changed neither at a capture nor at the start of slot 5");
-  always @(track_en or conv_en) if ($time > 0 && rst_n && $time != t_b_rise)
-    fail("track_en or conv_en changed off a clk_b rising edge");
+  always @(cand) if ($time > 0 && rst_n && !clk_b)
+    fail("cand changed while clk_b is low");
+  always @(track_en or conv_en or msb) if ($time > 0 && rst_n && $time != t_b_rise)
+    fail("track_en, conv_en or msb changed off a clk_b rising edge");
 
   // frame checks once the sequencer runs (checked half a slot after each rising edge)
   logic running = 1'b0;                // a conversion has started since reset
@@ -144,7 +134,9 @@ module tb_sequencer;
       if (track_en !== 1'b1) fail("track_en low while the frame is not found");
       if (conv_en !== 1'b0) fail("conv_en high while the frame is not found");
     end
-    if ((^{track_en, conv_en, valid, code, cand}) === 1'bx) fail("X on an output");
+    if (running && conv_en && msb !== (tb_slot == 0) && !skipped_frame)
+      fail($sformatf("msb = %b in slot %0d", msb, tb_slot));
+    if ((^{track_en, conv_en, msb, valid, code, cand}) === 1'bx) fail("X on an output");
   end
 
   // code checks at each valid strobe: the conversion sampled 12.5 ns ago
@@ -161,7 +153,7 @@ module tb_sequencer;
     return c;
   endfunction
 
-  // one conversion at level x, checked at its strobe; skip = slot with a missing sel, or -1
+  // one conversion at level x, checked at its strobe; skip = slot with a missing decision, or -1
   task automatic convert_check(input real x, input int skip);
     int   exp_c;
     do @(posedge clk_b); while (phase != 4);   // set the level a slot before a sampling edge
@@ -180,15 +172,15 @@ module tb_sequencer;
                      code, exp_c));
   endtask
 
-  // ---- stimulus -----------------------------------------------------------------------------
+  // stimulus
   initial begin
     int n_conv, first, t0;
-    // 1. reset released at each of the six phases
+    // reset released at each of the six phases
     for (int ph = 0; ph < 6; ph++) begin
       rst_n   = 1'b0;
       running = 1'b0;
       #(3 * TB2);
-      if ((^{track_en, conv_en, valid, code, cand}) === 1'bx) fail("X on an output in reset");
+      if ((^{track_en, conv_en, msb, valid, code, cand}) === 1'bx) fail("X on an output in reset");
       if (track_en !== 1'b1 || conv_en !== 1'b0 || valid !== 1'b0) fail("outputs in reset");
       if (cand !== cand_vec(1, 1'b0, 2'd0, TABLE_LEAST)) fail("cand in reset is not decision 1's");
       do @(posedge clk_b); while (phase != ph);
@@ -208,7 +200,7 @@ module tb_sequencer;
                     ph, first);
       if (code !== 7'd81) fail($sformatf("reset phase %0d: code %0d, expected 81", ph, code));
     end
-    // 2. every code, centre and both edges
+    // every code, centre and both edges
     t_dec = 300;
     for (int c = 0; c < 128; c++) begin
       convert_check(c - 64 + 0.5, -1);
@@ -218,12 +210,12 @@ module tb_sequencer;
     convert_check(-80.0, -1);
     convert_check(80.0, -1);
     $display("codes: %0d strobes so far", strobes);
-    // 3. late decisions
+    // late decisions, an input 1 mV from a threshold at ss_cold
     t_dec = 950;
     for (int c = 0; c < 128; c++) convert_check(c - 64 + 0.5, -1);
     convert_check(31 - 64 + 0.5 - 0.0625, -1);   // 1 mV below the 32-code threshold
     t_dec = 300;
-    // 4. a missing sel pulse in each slot, then a clean conversion
+    // a missing outcome line in each slot, then a clean conversion
     for (int s = 0; s < 4; s++) begin
       convert_check(-12.5, s);         // code 51: k3 = 3
       convert_check(-12.5, -1);

@@ -22,23 +22,21 @@ comparators (vdda_cmp), the drivers (vdda_drv), and phase_gen with the bootstrap
 
 While trk is high, each input pin reaches the top plates of A and B on its side through two
 bootstrapped nmos switches driven from one boosted gate node, so that A and B sample at the same
-instant. Every element's bottom plate sits at vcm, except elements 20 and 30 of each DAC, whose
+instant. Every element's bottom plate sits at vcm, except elements 20, 30, 31 and 32 of each DAC, whose
 drivers are off (hz) and whose bottom plates are tied to their own side's input through small
 switches on the same boosted node (see Full-scale compensation). The comparators are in reset
 with their tails precharged to vdda, so their idle input devices sit in depletion and load the
 top plates with a small, steady capacitance.
 
 Tracking ends at clk_s's rising edge, which reaches trk through one gate. The bootstraps then
-release the top plates, elements 20 and 30 return to vcm, and the charge on each top plate holds
+release the top plates, elements 20, 30, 31 and 32 return to vcm, and the charge on each top plate holds
 the sampled input.
 
 ### The MSB cycle
 
-On clk_b's first falling edge in the conversion, clkc rises and all three comparators decide on
-the sampled input, which A and B both hold. The sign is cmpM's decision, and the outcome decode
-(k = M ? (A ? 3 : 2) : (B ? 1 : 0)) gives k >= 2 for a positive input whatever cmpA and cmpB say,
-so the drivers and the sequencer read the same sign. Normally all three agree and s3 or s0
-rises.
+On clk_b's first falling edge in the conversion, clkc_m rises and cmpM alone decides the sign from
+the sampled input. cmpA and cmpB stay in reset, because msb holds clkc_ab low. With msb high,
+phase_gen decodes cmpM alone, so a positive input raises s3 and a negative one raises s0.
 
 The drivers then make the merged MSB transition. The upper DAC goes straight to 48 units (its
 three S1 elements against the sign) and the lower DAC to 16 units (one S1 element against the
@@ -48,7 +46,7 @@ the threshold elements go DOWN. For a negative input B is the upper DAC and they
 
 ### The 2-bit cycles
 
-Decisions 2, 3 and 4 fire the comparators on the next three falling edges of clk_b. Each
+Decisions 2, 3 and 4 fire all three comparators on the next three falling edges of clk_b. Each
 cycle works on a range [L, L+R) of the input's magnitude. The upper DAC sits at L + 3R/4, the
 lower at L + R/4, and cmpM, which sees their average, at L + R/2. Because A is the upper DAC for a
 positive input and the lower for a negative one, the three decisions form a thermometer for both
@@ -84,14 +82,14 @@ quarters q2, q3, q4 of decisions 2 to 4 and the magnitude m = 16 q2 + 4 q3 + q4,
 
 ### bootstrap
 
-One instance a side. It drives both pass devices and the two input-sampling switches of its side
+One instance a side. It drives both pass devices and the four input-sampling switches of its side
 from one boosted node, and keeps every gate-source and gate-drain voltage within 1.32 V.
 
 | port | dir | meaning |
 |---|---|---|
 | vin | in | input pin of this side |
 | topa, topb | inout | top plates of DAC A and DAC B on this side |
-| ba20, ba30, bb20, bb30 | inout | bottom plates of elements 20 and 30 of A and B, tied to vin while tracking |
+| ba20, ba30, ba31, ba32, bb20, bb30, bb31, bb32 | inout | bottom plates of elements 20, 30, 31 and 32 of A and B, tied to vin while tracking |
 | trk, trkb | in | high while tracking, and its complement |
 | vdda, vss | supply | vdda_clk in the slice |
 
@@ -100,8 +98,7 @@ from one boosted node, and keeps every gate-source and gate-drain voltage within
 Four halves (A and B, p and n), each of 63 switched units and one termination to vcm. Every unit
 is its own cap_cmim instance so that each draws its own mismatch, and the top plate is the MIM
 side. The layout places the halves in common-centroid rows with A and B interleaved and a ring of
-dummy units (layout/dac_array.py, checked on its own by signoff/dac_array.toml). The slice
-benches still simulate this schematic, with the array's wire loads estimated in sar_analog.
+dummy units, and the slice benches simulate its extracted netlist.
 
 | port | dir | meaning |
 |---|---|---|
@@ -121,9 +118,10 @@ which a break-before-make stage turns into the vref, vss and vcm switches of eac
 | u0..u3, d0..d3 | in | candidate of outcome k: u_k for UP, d_k for DOWN, neither for MID |
 | s0..s3, sb0..sb3 | in | outcome lines and their complements |
 | trk | in | resets the storage to MID while high |
-| hz | in | turns every output switch off (tied to trk for elements 20 and 30, to vss for the others) |
+| hz | in | turns every output switch off (tied to trk for elements 20, 30, 31 and 32, to vss for the others) |
 | botp, botn | out | bottom plates of the element |
 | vref, vcm | in | reference and common mode |
+| vbst | supply | 1.30 V boost rail for the vcm switch gates, fixed over supply (at most 1.32 V) |
 | vdda, vss | supply | vdda_drv in the slice |
 | seg (param) | | 1, 2 or 3 for an element of 16, 4 or 1 units |
 
@@ -135,7 +133,7 @@ which a break-before-make stage turns into the vref, vss and vcm switches of eac
 | inpb, innb | in | input half b, summed with half a on the same integration nodes |
 | clkc | in | high to evaluate, low to reset |
 | dp, dn | out | strobes, both low in reset, held until reset once one rises; dp rises if (inpa + inpb)/2 > (inna + innb)/2, dn otherwise |
-| q | out | SR latch output (1 for dp), the decision held through reset for the sequencer |
+| q | out | SR latch output (1 for dp), not read by the sequencer |
 | vdda, vss | supply | vdda_cmp in the slice |
 
 cmpA has both halves on A (tap, tan), cmpB both on B (tbp, tbn), and cmpM half a on A and half b
@@ -148,22 +146,36 @@ on B.
 | clk_s | in | sample clock, whose rising edge ends tracking |
 | clk_b | in | bit clock, on whose falling edges the comparators fire |
 | track_en, conv_en | in | frame from the sequencer |
+| msb | in | high in the MSB cycle |
 | dpa dna dpm dnm dpb dnb | in | strobes of cmpA, cmpM and cmpB |
 | trk, trkb | out | trk = track_en AND NOT clk_s, and its complement |
-| clkc | out | NOT clk_b AND conv_en, clocks the three comparators |
+| clkc_m | out | rises with clk_b's fall while conv_en is high, falls once clk_b is high and cmpM has decided; clocks cmpM |
+| clkc_ab | out | as clkc_m for cmpA and cmpB together, and low while msb is high |
 | s0..s3, sb0..sb3 | out | outcome lines and their complements |
-| sel | out | all three comparators have decided, for the sequencer's capture |
+| k1, k0 | out | the outcome as two bits |
+| dec | out | a decision has been made, the sequencer's capture clock |
 | vdda, vss | supply | vdda_clk in the slice |
 
 The outcome decode is
 
-    s3 = dpm AND dpa      s2 = dpm AND dna
-    s1 = dnm AND dpb      s0 = dnm AND dnb
+    s3 = dpm AND (dpa OR msb)      s2 = dpm AND dna
+    s1 = dnm AND dpb               s0 = dnm AND (dnb OR msb)
+    k1 = s3 OR s2                  k0 = s3 OR s1
+    dec = s3 OR s2 OR s1 OR s0
 
 so that k = M ? (A ? 3 : 2) : (B ? 1 : 0) for the comparators' decisions M, A and B. Each s_k
 rises as soon as the two comparators it needs have decided, and all four are low while the
-comparators reset. sb_k is one gate from the strobes and s_k two, so sb_k falls a little before
-s_k rises.
+comparators reset. k1 and k0 come one gate after the decode and dec two gates after k1, so the
+capture edge follows its data. msb enters the decode through a latch that is held while cmpM
+evaluates.
+
+A comparator clock falls at clk_b's rise only if its comparators have decided. A flag for each
+clock is set once they have (or while the clock is low), held while clk_b is high and cleared
+while it is low. A comparator that is still undecided when clk_b rises goes on evaluating and is
+reset about one gate after it decides. Its outcome line then rises fully, and the drivers and the
+sequencer both act on it. Resetting it at clk_b's rise instead left a short pulse that moved some
+drivers while the sequencer captured nothing, which happened about once in a hundred conversions
+at ss_cold.
 
 ### sar_analog
 
@@ -174,10 +186,11 @@ DAC B carry identical loads.
 |---|---|---|
 | vinp, vinn | in | input |
 | vref, vcm | in | reference and common mode |
+| vbst | supply | 1.30 V boost rail of the drivers' vcm switches, fixed over supply |
 | clk_s, clk_b | in | sample clock (80 MHz) and bit clock (480 MHz), rising edges aligned |
-| track_en, conv_en | in | frame from the sequencer |
+| track_en, conv_en, msb | in | frame from the sequencer |
 | cand0..cand143 | in | candidate states from the sequencer |
-| qa, qm, qb, sel | out | the comparators' held decisions and all-decided, for the sequencer |
+| dec, k1, k0 | out | capture clock and outcome for the sequencer |
 | vdda_cmp, vdda_drv, vdda_clk | supply | comparators, drivers, phase_gen with the bootstraps |
 | vss | supply | ground |
 
@@ -191,8 +204,9 @@ Synthesisable on sg13g2_stdcell, and run in ngspice through d_cosim with Verilat
 | clk_b | in | bit clock, on whose rising edges the frame changes |
 | clk_s | in | sample clock, sampled on clk_b's falling edges |
 | rst_n | in | active-low reset, asserted asynchronously and released synchronously |
-| sel, qa, qm, qb | in | all-decided from phase_gen and the comparators' SR latches |
+| dec, k1, k0 | in | capture clock and outcome from phase_gen |
 | track_en, conv_en | out | frame |
+| msb | out | high in slot 0, the MSB cycle, and changed only on clk_b's rising edges |
 | cand[143:0] | out | candidate states of the next decision |
 | code[6:0] | out | {sign, k2, k3, k4}, offset binary |
 | valid | out | high in slot 5 after a whole conversion |
@@ -212,12 +226,12 @@ Synthesisable on sg13g2_stdcell, and run in ngspice through d_cosim with Verilat
 | signal | from | to | meaning |
 |---|---|---|---|
 | trk, trkb | phase_gen | bootstraps, drivers | tracking (trk is also hz of elements 20 and 30) |
-| clkc | phase_gen | comparators | fires in the four cycles of a conversion |
+| clkc_m | phase_gen | cmpM | fires in every cycle |
+| clkc_ab | phase_gen | cmpA, cmpB | fires in the three 2-bit cycles only |
 | dpX, dnX | comparator X | phase_gen | decision strobes |
 | s_k, sb_k | phase_gen | 18 drivers | outcome k, one-hot once decided, all low in reset |
-| qX | comparator X | sequencer | the decision, held through reset |
-| sel | phase_gen | sequencer | all three comparators decided |
-| track_en, conv_en | sequencer | phase_gen | frame |
+| k1, k0, dec | phase_gen | sequencer | outcome and its capture clock |
+| track_en, conv_en, msb | sequencer | phase_gen | frame and MSB cycle |
 | cand | sequencer | drivers | next state of every element for each outcome |
 | code, valid | sequencer | slice pins | result |
 
@@ -228,9 +242,9 @@ sampling edge, without gate delays.
 
 | t (ns) | slot | event |
 |---|---|---|
-| 0 | 0 | clk_s and clk_b rise, trk falls at the sampling instant, conv_en rises |
-| 1.04 | 0 | clk_b falls and the comparators fire for decision 1 (the sign), and the drivers make the MSB transition |
-| 2.08 | 1 | clk_b rises, the comparators reset, sel falls and the sequencer captures decision 1, and track_en falls |
+| 0 | 0 | clk_s and clk_b rise, trk falls at the sampling instant, conv_en rises and msb is high |
+| 1.04 | 0 | clk_b falls and cmpM fires for decision 1 (the sign), the drivers make the MSB transition and dec captures it |
+| 2.08 | 1 | clk_b rises, the comparators reset, the outcome lines and then dec fall, the candidates of decision 2 pass the latch, and msb and track_en fall |
 | 3.13, 5.21, 7.29 | 1, 2, 3 | decisions 2, 3 and 4, each followed by its moves and capture |
 | 8.33 | 4 | conv_en falls and track_en and trk rise, with every element at MID |
 | 10.42 | 5 | code changes and valid rises for one bit-clock period |
@@ -300,14 +314,16 @@ With top-plate sampling the input is stored on every capacitance whose bottom pl
 while tracking, plus the top plate's parasitic Cp (comparator inputs, switch junctions, wiring),
 while each unit moves only Cu. Left alone, Cp would be a gain error of Cp / 64 Cu.
 
-Elements 20 and 30 (5 units) therefore sample with their bottom plates on their own side's input
-and go to vcm after the sampling edge. The input then sees 58 Cu + Ct + Cp, which equals 64 Cu
-when the termination is Ct = 6 Cu - Cp. After the sampling edge each top plate carries the input
-times 64 / (63 + Ct/Cu + Cp/Cu), and each unit moves it by vref times Cu over the same total, so
-the thresholds fall at the ideal input levels. A unit then moves the differential top plate by
-about 0.93 LSB. The termination (6.75 um square, 69 fF) is sized for the comparators' idle inputs
-and the estimated wiring. Because Cp (MOS and wiring) and Cu (MIM) do not track over corners, the
-full scale must be checked at every corner, and it must stay within 1.5% of 2 Vppd. The voltage-dependent part of Cp is distortion, so the comparators are
+Elements 20, 30, 31 and 32 (7 units) therefore sample with their bottom plates on their own side's
+input and go to vcm after the sampling edge. The input then sees 56 Cu + Ct + Cp, which equals
+64 Cu when the termination is Ct = 8 Cu - Cp. After the sampling edge each top plate carries the
+input times 64 / (63 + Ct/Cu + Cp/Cu), and each unit moves it by vref times Cu over the same
+total, so the thresholds fall at the ideal input levels. On the drawn array Cp is about 5.9 Cu
+(comparator inputs 120 fF, the pass device about 15 fF and 89 fF of wiring that does not move with
+the elements), and the termination is 5.6 um square (48 fF). A unit then moves the differential
+top plate by about 0.9 LSB. Because Cp (MOS and wiring)
+and Cu (MIM) do not track over corners, the full scale must be checked at every corner, and it must
+stay within 1.5% of 2 Vppd. The voltage-dependent part of Cp is distortion, so the comparators are
 in the same reset state at every sampling edge.
 
 ## Decision capture
@@ -318,19 +334,21 @@ therefore change only while every outcome line is low. They must also be valid b
 decision's earliest outcome line rises, which is the next firing plus the fastest decision and the
 decode (about 0.25 ns).
 
-The sequencer captures the comparators' SR latch outputs qa, qm and qb on sel's falling edge, that
-is when the comparators reset after all three have decided, straight into flip-flops. For the next
-decision it has already computed the candidates of all four outcomes, so only a multiplexer
-follows the capture, and the candidates change while every outcome line is low. The history and
-the code read those flip-flops only, and k comes from the same tree as in phase_gen, so driver and
-sequencer read one outcome.
+The sequencer captures {k1, k0} on dec's rising edge. dec is raised by the outcome lines themselves,
+which is the drivers' own condition, so the driver and the sequencer cannot disagree on an outcome.
+For the next decision the sequencer has already computed the candidates of all four outcomes, so
+only one 4:1 multiplexer follows the capture. The outcome is captured in 36 copies of a two-bit
+register, each driving the selects of four multiplexers, so that no buffer tree lies between the
+capture and the multiplexers; the copies must survive synthesis. The multiplexers' output passes a latch that is open only while
+clk_b is high and closes on clk_b's falling edge, before any outcome line can rise. New candidates
+leave the latch through the clock tree after clk_b rises, and the comparators' reset ends the
+outcome lines before that, so the candidates do not change under a raised outcome line. This hold
+margin is thin at the fast corner, and the capture bench prints it (cand_hold_ps).
 
-At 1.08 V the candidates arrive 1.41 ns after clk_b rises (0.98 ns at 1.2 V), which is after the
-next firing. A next decision faster than about 0.37 ns therefore first selects the previous
-cycle's state, and the driver, which follows its candidate line while the outcome line is high,
-moves again when the right candidates arrive. A capture on the outcome line itself, with the
-candidates held in a latch, is the revision that removes this; it is described with its timing in
-doc/notes/sequencer-capture-timing.md and is not yet in the slice.
+The setup case is a 1 mV decision at ss_hot followed by a large-input decision, which must still
+find its candidates valid. The hold case is at ff_hot, where no candidate may reach a driver while
+its outcome line is high. Both are paths of the sequencer's timing constraints, and the capture
+bench measures them on transistors with the bridges' delays.
 
 ## Budgets
 
@@ -354,16 +372,25 @@ either clk_s edge, and realigns its mod-6 slot counter at every clk_s rise. The 
 slot counter are released straight by rst_n, so a release in any slot still finds the next clk_s
 rise. The sampler resets high, so only a genuine low-then-high pair of samples counts as a rise.
 
-In reset track_en is high, conv_en low, valid low and the candidates are those of
+In reset track_en is high, conv_en low, msb high, valid low and the candidates are those of
 decision 1. No valid strobe comes before a whole aligned conversion has run, and the first one
 comes within two sampling periods of the release at any phase. A clk_s rise seen outside slot 0
 realigns the counter, and the conversion then in progress ends without a strobe.
 
-### A decision that does not come
+### A late decision
 
-A comparator that has not resolved by the end of its evaluation phase raises neither strobe, so
-sel does not rise. The drivers move only on an outcome line, so an outcome that needs that
-comparator moves nothing, and the sequencer captures nothing. It counts captures rather than
-firings, so the next firing repeats the same decision against the same thresholds. A decision still not captured when the
-conversion ends reads as k = 2 in the code. Every pattern of three decisions has a defined outcome,
-so a bubble between the comparators is resolved by cmpM first.
+A comparator whose input is within a fraction of a millivolt of its threshold decides late, and at
+ss_cold it can still be deciding when clk_b rises. Its clock then stays high until it decides (see
+phase_gen), so its outcome rises late but fully, the drivers move and dec captures. Its candidates
+for the next decision come correspondingly late, which a fast next decision can meet first; the
+capture bench's cand_margin_ps covers a 1 mV decision. Since the input then sits at the threshold,
+either outcome is right to within that fraction of a millivolt.
+
+If a decision does not come before the next firing at all, no outcome line rises, the drivers hold
+their state and dec does not capture. The sequencer counts captures rather than firings, so the
+next firing repeats the same decision against the same thresholds. msb is high in slot 0 only,
+because at the slow corners dec rises after clk_b does and the capture of decision 1 comes too late
+to hold it. A first firing repeated in slot 1 still gives the sign, since all three comparators
+then see the unmoved DACs and agree. A decision still not captured when the conversion ends reads
+as k = 2 in the code. Every pattern of three decisions has a defined outcome, so a bubble between
+the comparators is resolved by cmpM first.

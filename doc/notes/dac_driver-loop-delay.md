@@ -66,3 +66,10 @@ From s_k the vcm gate is two stages deep (storage, then am's NOR on the boost ra
 gate two (storage, inverter). t_loop_s_ns, counted from s_k, is 0.979 at ss_cold, 0.956 at ss_hot,
 0.821 at tt and 0.684 at ff_hot, with six S1 elements moving together. The budget is 1.0 ns. The
 runs are in doc/notes/dac_driver-boost-rail.md.
+
+## Fourth round (MSB move from the outcome line)
+
+The bench now also times the top-plate residue from s_k (t_res_msb_ns for the 48-unit MSB move,
+t_res_s_ns for the worst move). With 2u selection gates at S1 and wider S1 and S2 switches and gate
+drivers, t_res_msb_ns is 0.702 ns at ss_hot and 0.695 ns at ss_cold (0.942 and 0.912 before), and
+t_loop_s_ns 0.697 and 0.778. The runs and the attempts are in doc/notes/dac_driver-msb-move.md.
