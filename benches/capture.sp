@@ -7,8 +7,12 @@ capture: decision to the sequencer's capture edge, and the candidate latch's set
 * A decision's candidates are ready through one of the capture flip-flops (each drives the selects
 * of four mux4 cells, 0.039 pF with wire), the mux4 and the latch, or, if later, when the latch
 * opens (clk_b high, through a buf_16 tree). cand_margin_ps: they must be ready before the next
-* firing's fastest outcome line rises (firing 3 is the fastest here). cand_hold_ps: the latch must not open before
-* the outcome line of the decision and its complement have ended.
+* firing's fastest outcome line rises (firing 3 is the fastest here). cand_hold_ps: the candidates
+* must not change, when the latch opens or the capture passes it, before the outcome line of the
+* decision and its complement have ended. A slow decision's outcome can rise after clk_b, since
+* the comparators then stay in evaluation until the outcome is decided, and its line can end just
+* after the next firing; the search for an outcome line starts 0.2 ns after the firing, before
+* which no decision reaches the decode.
 .include cells/strongarm.sp
 .include cells/phase_gen.sp
 
@@ -109,7 +113,7 @@ Vpg lib_gate 0 {tree_rise + t_gate_q}
 * are held at their common mode for it
 .ic v(tap)=0.6 v(tan)=0.6 v(tbp)=0.6 v(tbn)=0.6
 
-.tran 5p {5*tper+1.2n}
+.tran 5p {5*tper+2n}
 .control
 run
 let half = v(vdda_cmp)[0]/2
@@ -165,12 +169,14 @@ foreach n 1 2 3 4 5
   * the outcome line that rose: its rise after the firing, and when it and its complement end
   foreach k 0 1 2 3
     let m_hi = 0
-    meas tran m_hi max v(s$k) from=$&m_tb to=$&m_tr
+    let m_from = m_tb + 0.2e-9
+    let m_nx = m_tb + 2.06e-9
+    meas tran m_hi max v(s$k) from=$&m_from to=$&m_nx
     if m_hi gt half
       let m_sr = -1
       let m_sf = -1
       let m_bf = -1
-      meas tran m_sr when v(s$k)=$&half rise=1 td=$&m_tb
+      meas tran m_sr when v(s$k)=$&half rise=1 td=$&m_from
       meas tran m_sf when v(s$k)=$&half fall=1 td=$&m_sr
       meas tran m_bf when v(sb$k)=$&half rise=1 td=$&m_sr
       if m_sr lt m_tb
@@ -190,7 +196,7 @@ foreach n 1 2 3 4 5
       if m_bf gt off
         let off = m_bf
       end
-      let hold = opens - (off - m_tb) * 1e12
+      let hold = ready[$n - 1] - (off - m_tb) * 1e12
       if hold lt cand_hold_ps
         let cand_hold_ps = hold
       end

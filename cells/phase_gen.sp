@@ -70,18 +70,6 @@ XP2 y b vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps
 XP3 y c vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
 .ends pg_nand3
 
-* oai211: y = not((a1 or a2) and b and c)
-.subckt pg_oai211 a1 a2 b c y vdda vss wn=1e-6 wp=1e-6
-XNA1 m1 a1 vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
-XNA2 m1 a2 vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
-XNB m2 b m1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
-XNC y c m2 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
-XPA1 pa a1 vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ stack device, size from caller
-XPA2 y a2 pa vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ stack device, size from caller
-XPB y b vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
-XPC y c vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
-.ends pg_oai211
-
 * d latch, transparent while en is high (enb its complement)
 .subckt pg_latch d en enb q vdda vss
 XP1 f1 d vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum drive, not timed
@@ -106,9 +94,9 @@ XTB1 teb clk_s trkn vdda vss pg_nor2 wn=1e-6 wp=3e-6 $ copy of trk for the trkb 
 XTB2 trkn trkb vdda vss pg_inv wn=3e-6 wp=6e-6 $ drives 100 fF (bootstraps) in ~30 ps
 
 * comparator clocks, one gate from clk_b
-* A comparator clock falls at clk_b's rise only once its comparators have decided; an undecided
-* comparator goes on evaluating and is reset one latch after it decides. Reset at clk_b's rise,
-* a late decision left a short outcome pulse that moved some drivers and not the sequencer's
+* A comparator clock falls at clk_b's rise only once an outcome has been decided; an undecided
+* comparator goes on evaluating and is reset a few gates after the outcome rises. Reset at clk_b's
+* rise, a late decision left a short outcome pulse that moved some drivers and not the sequencer's
 * capture (doc/notes/phase_gen-late-decision.md).
 XCE conv_en ceb vdda vss pg_inv wn=1e-6 wp=2e-6 $ one aoi21 input; conv_en moves while clk_b is high
 XCM clk_b donem ceb clkc_m vdda vss pg_aoi21 wn=8e-6 wp=12e-6 wph=2e-6 $ 12u pmos stack: one comparator clock and wire (~45 fF) in ~40 ps at tt
@@ -117,15 +105,13 @@ XEN conv_en msbb enab vdda vss pg_nand2 wn=1e-6 wp=1e-6 $ one aoi21 input, not t
 XCAB clk_b doneab enab clkc_ab vdda vss pg_aoi21 wn=11e-6 wp=16e-6 wph=2e-6 $ two comparator clocks and wire (~85 fF)
 
 * decided flags
-* A flag is set once its comparators have decided, or while their clock is low, so a clock that
-* was not fired (cmpA and cmpB in the MSB cycle) cannot rise during clk_b's high phase. It clears
-* while clk_b is low.
-XOM dpm dnm om vdda vss pg_nor2 wn=0.5e-6 wp=1e-6 $ low once cmpM has decided
-XOA dpa dna oa vdda vss pg_nor2 wn=0.5e-6 wp=1e-6 $ as XOM, cmpA
-XOB dpb dnb ob vdda vss pg_nor2 wn=0.5e-6 wp=1e-6 $ as XOM, cmpB
-XDM om clkc_m hm donem vdda vss pg_nand3 wn=1.5e-6 wp=1e-6 $ set side of cmpM's flag
+* A flag is set once an outcome line has risen (decb low), or while its clock is low, so a clock
+* that was not fired (cmpA and cmpB in the MSB cycle) cannot rise during clk_b's high phase. It
+* clears while clk_b is low. Both clocks wait for the outcome rather than for their own
+* comparator: cmpM reset on its own decision cut short an outcome that still waited for cmpA.
+XDM decb clkc_m hm donem vdda vss pg_nand3 wn=1.5e-6 wp=4e-6 $ 4u pmos: sets the flag into the aoi21 (~25 fF) in ~60 ps at ss_cold; 1u took 0.5 ns
 XHM clk_b donem hm vdda vss pg_nand2 wn=0.5e-6 wp=0.5e-6 $ holds the flag while clk_b is high
-XDAB oa ob clkc_ab hab doneab vdda vss pg_oai211 wn=1.5e-6 wp=1e-6 $ set once cmpA and cmpB have both decided
+XDAB decb clkc_ab hab doneab vdda vss pg_nand3 wn=1.5e-6 wp=4e-6 $ as XDM, for the cmpA and cmpB clock
 XHAB clk_b doneab hab vdda vss pg_nand2 wn=0.5e-6 wp=0.5e-6 $ as XHM
 
 * msb as the decode sees it, held while cmpM evaluates
@@ -136,14 +122,14 @@ XML msb clkc_mb clkc_m msbl vdda vss pg_latch
 * outcome decode
 * In the MSB cycle msbl stands in for cmpA's dp and cmpB's dn, so cmpM alone raises s3 or s0.
 * sb_k is one gate from the strobes, s_k two, so sb_k falls a little before s_k rises.
-XB3 dpa msbl dpm sb3 vdda vss pg_oai21 wn=8e-6 wp=3e-6 $ 8u nmos stack pulls 105 fF down in ~50 ps at ss_hot; the rise (reset) is not timed
-XB2 dpm dna sb2 vdda vss pg_nand2 wn=8e-6 wp=3e-6 $ as XB3
-XB1 dnm dpb sb1 vdda vss pg_nand2 wn=8e-6 wp=3e-6 $ as XB3
-XB0 dnb msbl dnm sb0 vdda vss pg_oai21 wn=8e-6 wp=3e-6 $ as XB3
-XN3 dpa msbl dpm n3 vdda vss pg_oai21 wn=3e-6 wp=1.5e-6 $ drives one 5u/14u inverter and two nand2 (~30 fF)
-XN2 dpm dna n2 vdda vss pg_nand2 wn=3e-6 wp=1.5e-6 $ as XN3
-XN1 dnm dpb n1 vdda vss pg_nand2 wn=3e-6 wp=1.5e-6 $ as XN3
-XN0 dnb msbl dnm n0 vdda vss pg_oai21 wn=3e-6 wp=1.5e-6 $ as XN3
+XB3 dpa msbl dpm sb3 vdda vss pg_oai21 wn=8e-6 wp=5e-6 $ 8u nmos stack pulls 105 fF down in ~50 ps at ss_hot; 5u pmos ends the line after a late decision
+XB2 dpm dna sb2 vdda vss pg_nand2 wn=8e-6 wp=5e-6 $ as XB3
+XB1 dnm dpb sb1 vdda vss pg_nand2 wn=8e-6 wp=5e-6 $ as XB3
+XB0 dnb msbl dnm sb0 vdda vss pg_oai21 wn=8e-6 wp=5e-6 $ as XB3
+XN3 dpa msbl dpm n3 vdda vss pg_oai21 wn=3e-6 wp=2.5e-6 $ drives one 5u/14u inverter and two nand2 (~30 fF); 2.5u pmos for the reset after a late decision
+XN2 dpm dna n2 vdda vss pg_nand2 wn=3e-6 wp=2.5e-6 $ as XN3
+XN1 dnm dpb n1 vdda vss pg_nand2 wn=3e-6 wp=2.5e-6 $ as XN3
+XN0 dnb msbl dnm n0 vdda vss pg_oai21 wn=3e-6 wp=2.5e-6 $ as XN3
 XS3 n3 s3 vdda vss pg_inv wn=5e-6 wp=14e-6 $ 14u pmos charges 105 fF in ~45 ps at ss_hot; the fall (reset) is not timed
 XS2 n2 s2 vdda vss pg_inv wn=8e-6 wp=14e-6 $ as XS3
 XS1 n1 s1 vdda vss pg_inv wn=8e-6 wp=14e-6 $ as XS3

@@ -169,9 +169,9 @@ comparators reset. k1 and k0 come one gate after the decode and dec two gates af
 capture edge follows its data. msb enters the decode through a latch that is held while cmpM
 evaluates.
 
-A comparator clock falls at clk_b's rise only if its comparators have decided. A flag for each
-clock is set once they have (or while the clock is low), held while clk_b is high and cleared
-while it is low. A comparator that is still undecided when clk_b rises goes on evaluating and is
+A comparator clock falls at clk_b's rise only if an outcome has been decided. A flag for each
+clock is set once an outcome line has risen (or while the clock is low), held while clk_b is high
+and cleared while it is low. A comparator that is still undecided when clk_b rises goes on evaluating and is
 reset about one gate after it decides. Its outcome line then rises fully, and the drivers and the
 sequencer both act on it. Resetting it at clk_b's rise instead left a short pulse that moved some
 drivers while the sequencer captured nothing, which happened about once in a hundred conversions

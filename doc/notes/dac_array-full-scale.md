@@ -24,3 +24,18 @@ couples to their own top plate differently. The spread of 3.2 % between ss_cold'
 ff_hot's negative side is over the budget's 3 %, and the project row fullscale stays in
 signoff/pending. Less fixed parasitic on the top plates (shorter spines, comparators with less
 idle input capacitance) is the lever, and no termination trim at one corner can close it.
+
+## The reading of the full scale
+
+The function judge reads the full scale from DAC A's residue before and after the MSB move, a
+48-unit move of three S1 elements for a positive input and a 16-unit move for a negative one. In
+the function run at ss_hot with the comparators reset once decided, that reading gave 2.031 Vppd on
+the positive side, yet the four highest positive levels converted to the ideal line's codes (100,
+109, 118, 127), each of which that full scale places 0.06 to 0.47 LSB lower; those four are the
+row off_centre's misses there. Read instead from both DACs' residues just before the last firing,
+with the units in place that the code implies, the full scale came to 2.026-2.028 Vppd on both
+signs at ss_hot, 1.984-1.987 at ff_hot and 2.002-2.009 at tt, with no difference between the signs.
+So part of the sign difference, and of the off-centre count, belongs to the reading of the S1
+elements alone rather than to the conversion. The judge has not been changed; a reading that uses
+the elements in place at the last firing, with its own tests, is the next step, and the rows
+fullscale and off_centre stay open until then.

@@ -29,3 +29,24 @@ msb falls one flip-flop after clk_b rises and would otherwise cut short a late M
 The aoi21's series nmos first had the nor2's width, which delayed the comparators' reset and cut
 cand_hold_ps at ff_hot from 17 to -14 ps (capture bench). Twice the nor2's width in each series
 device brought it back.
+
+## Waiting for the outcome, not for the comparator
+
+The first version of the flags set each clock's flag once its own comparators had decided. In the
+sine run at ss_hot (42.4 dB before, 39.5 dB with those flags) one conversion came out 2.4 codes
+off the fitted sine. In its last decision cmpA was metastable for 0.8 ns, both of its strobes
+rising slowly together, while cmpM had decided; cmpM's clock fell at clk_b's rise, cmpM reset, and
+s2, which needed cmpM and cmpA, fell 0.4 ns after it rose. dec then rose after k1 had started to
+fall, and the sequencer captured k = 0 where the drivers had taken k = 2. Both flags are now set
+by decb, that is once an outcome line has risen, so no comparator that an outcome needs is reset
+before that outcome.
+
+That made the reset after a late decision slower, because the flag's nand3 had a 1u pmos into the
+aoi21's 16u nmos (0.5 ns at ss_cold), and the outcome lines of a late decision then lasted past the
+next firing (capture bench, ss_cold and ss_hot). The nand3 pmos went to 4u, the n-line pmos of the
+decode from 1.5u to 2.5u and the sb-line pmos from 3u to 5u. The capture bench now searches for a
+decision's outcome line from 0.2 ns after its firing, because a late outcome can end a few
+picoseconds after the next firing, and it takes the hold margin against the time the candidates
+actually change (the latch opening or, after a late decision, the capture's own path). The
+third-round change of the comparator's reset pmos to 0.2 um was undone, since it slowed this reset
+for 0.05 mV of offset.

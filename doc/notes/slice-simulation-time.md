@@ -29,3 +29,24 @@ ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices such 
 bridges are present ("Reducing trtol to 1 for xspice 'A' devices"), and `set xtrtol=7` keeps the
 default. On a 40 ns slice of the function deck that took 4,025 Newton iterations against 6,626.
 The run times after both changes are in doc/design_review.rst and the README.
+
+## Third round: faster solver settings
+
+The revised slice on the extracted array was run with other solver settings on the same decks, all
+on one core at tt while six to seven other runs shared the machine's eight cores, so the times
+compare only roughly (`signoff sim signoff/rovlane_sar.toml function|sine --corner tt -j 1`,
+wall time from /usr/bin/time).
+
+| setting | function (s) | sine (s) | codes and SNDR |
+|---|---|---|---|
+| trap, reltol 1e-3 (the decks' own) | 595 | 2202 | 42.69 dB |
+| trap, reltol 2e-3 | 468 | | the same function figures within 0.01 mV |
+| trap, reltol 1e-3, vntol 1e-5, abstol 1e-10 | 560 | | |
+| trap, reltol 2e-3, vntol 1e-5, abstol 1e-10 | 448 | 1727 | 5 of 64 codes differ by one, 42.96 dB |
+| the same with a 200 ps TMAX | 573 | | |
+| gear, maxord 2, reltol 2e-3, vntol 1e-5, abstol 1e-10 | 768 | | |
+
+The fastest setting cut the sine run by about a fifth, but it moved five codes and the SNDR by
+0.27 dB, more than the 0.2 dB allowed, so the decks keep trap at reltol 1e-3. Gear was slower than
+trap and a longer TMAX gained nothing. The run budgets (function 5 minutes, sine 20) therefore
+stay open; the device count, mostly the 18 drivers, is the lever left.

@@ -47,3 +47,8 @@ does not save. Two cuts seen in the scratch decision-time runs at ss_cold, where
 0.571 pJ, were not kept: cascodes of 5/0.13 um gave 0.528 pJ but 9 % more offset, and a 6/0.13 um
 tail gave 0.549 pJ but 0.786 ns. The budget of 0.5 pJ at tt stays missed after the three attempts
 above and these two, and the best figure of the cell that keeps the other budgets is 0.79 pJ.
+
+**Fourth round.** Input devices of 42/0.7 um (twice the area, for the offset at ff_hot, see
+strongarm-offset-sources.md) raised the energy to 1.01 pJ a firing at tt
+(`signoff sim signoff/rovlane_sar.toml comparator --corner tt`, schematic), from 0.79 pJ. The
+extra charge is that of the larger input channels, drawn every firing.
