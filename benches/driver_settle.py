@@ -152,6 +152,18 @@ def settle_time(time, values, target, band, start, stop):
     return (stop, False) if not inside else (last_out, True)
 
 
+
+def settle_or_note(time, wave, target, band, start, stop, notes, already, late):
+    """settle_time's answer, or stop with a note when the wave never moved or never settled."""
+    try:
+        t, settled = settle_time(time, wave, target, band, start, stop)
+    except NoMove:
+        notes.append(already)
+        t, settled = stop, False
+    if not settled:
+        notes.append(late)
+    return t
+
 def value_at(time, values, t):
     """values at time t (linear interpolation inside the table)."""
     for i in range(1, len(time)):
@@ -241,15 +253,11 @@ def figures(columns):
             high, low = targets(state, vref, vcm)
             target = high - low
             difference = [a - b for a, b in zip(columns[f"v(botp{seg})"], columns[f"v(botn{seg})"])]
-            try:
-                t, settled = settle_time(time, difference, target, BANDS[seg], t_ref, stop)
-            except NoMove:
-                notes.append(f"botp{seg} - botn{seg} already sat within {BANDS[seg] * 1e3:g} mV of {target:g} V "
-                             f"when decision {n + 1} came: the move before it failed")
-                t, settled = stop, False
-            if not settled:
-                notes.append(f"botp{seg} - botn{seg} is not within {BANDS[seg] * 1e3:g} mV of {target:g} V "
-                             f"by the end of decision {n + 1}'s window")
+            t = settle_or_note(time, difference, target, BANDS[seg], t_ref, stop, notes,
+                               f"botp{seg} - botn{seg} already sat within {BANDS[seg] * 1e3:g} mV of {target:g} V "
+                               f"when decision {n + 1} came: the move before it failed",
+                               f"botp{seg} - botn{seg} is not within {BANDS[seg] * 1e3:g} mV of {target:g} V "
+                               f"by the end of decision {n + 1}'s window")
             times.append(t - t_ref)
             value = max(times)
             worst = max(worst, value)
@@ -257,15 +265,11 @@ def figures(columns):
             out.append((f"{name}_s{seg}_ns", value * 1e9))
         for dac, residue in residues.items():
             final = value_at(time, residue, stop)
-            try:
-                t, settled = settle_time(time, residue, final, RESIDUE_BAND, t_s, stop)
-            except NoMove:
-                notes.append(f"DAC {dac.upper()}'s residue already sat within {RESIDUE_BAND * 1e3:g} mV of its "
-                             f"final value when s_k of decision {n + 1} rose")
-                t, settled = stop, False
-            if not settled:
-                notes.append(f"DAC {dac.upper()}'s residue is not within {RESIDUE_BAND * 1e3:g} mV of its final "
-                             f"value by the end of decision {n + 1}'s window")
+            t = settle_or_note(time, residue, final, RESIDUE_BAND, t_s, stop, notes,
+                               f"DAC {dac.upper()}'s residue already sat within {RESIDUE_BAND * 1e3:g} mV of its "
+                               f"final value when s_k of decision {n + 1} rose",
+                               f"DAC {dac.upper()}'s residue is not within {RESIDUE_BAND * 1e3:g} mV of its final "
+                               f"value by the end of decision {n + 1}'s window")
             res_worst = max(res_worst, t - t_s)
             if n == 0 and dac == "b":
                 res_msb = t - t_s

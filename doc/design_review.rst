@@ -7,9 +7,13 @@ or run that covers it, with the result. Severity is *high* where the case breaks
 locked row, *medium* where it spends a budget's margin or misses a limit, and *low* otherwise.
 
 "Schematic" means the transistor schematic with junction areas and estimated wire loads. The
-block benches run through ``signoff sim signoff/rovlane_sar.toml BENCH --corner C``; ``make
-review`` runs the track, driver and comparator benches at every corner into build/review/. The
-whole-slice rows (function, sine, offset) are made anew by ``signoff run`` in CI.
+slice benches (function, sine) simulate the blocks from their schematics and the DAC unit array
+from its drawn layout, extracted. The block benches run through ``signoff sim
+signoff/rovlane_sar.toml BENCH --corner C``; ``make review`` runs the track, driver and comparator
+benches at every corner into build/review/, and ``make crossings`` runs the blocks' shortest
+benches at the crossings. Figures marked "CI" come from the run of ``.ci/run`` on a clean clone of
+commit f4d1483; the whole-slice rows (function, sine, offset) are made anew by ``signoff run`` in
+every CI run.
 
 Review of the plan
 ------------------
@@ -36,8 +40,9 @@ Review of the plan
    * - R2
      - Top-plate parasitic is a gain error: Cp of 7 % puts the centre of code 120 at 124-125.
      - high
-     - Elements 20 and 30 sample with their bottom plates on the input and the termination is
-       sized for the rest (design, "Full scale").
+     - Elements sample with their bottom plates on the input and the termination is sized for
+       the rest (design, "Full-scale compensation"); elements 20 and 30 at first, 20, 30, 31 and
+       32 on the drawn array (R15).
      - fullscale_err_pct from bench function at every corner; since the revision it is the
        project row fullscale (R15).
      - See R15.
@@ -108,20 +113,22 @@ Cases from the second review of the plan
      - At ss_cold an input 1 mV below a threshold decides 0.14 ns before clk_b rises; a flip-flop
        on clk_b could take cmpM's old value while the DAC follows the new one (44 for 31).
      - high
-     - Each decision is held once, in the comparator's SR latch. The sequencer captures the three
-       latches on sel's fall, after all three have decided, and only a multiplexer follows, so
-       driver and sequencer read one decision. The capture on the outcome line (R12) is in the
-       revision.
+     - The sequencer captures on dec, which the outcome lines themselves raise (R12), so driver
+       and sequencer act on one outcome. A comparator that is still undecided when clk_b rises
+       keeps evaluating, and every comparator waits for the outcome before it resets, so a late
+       decision still raises a whole outcome line (doc/notes/phase_gen-late-decision.md).
      - tests/rtl/tb_sequencer.sv, decisions 950 ps after firing for every code centre; bench
-       function at the slow corners.
-     - Every code right with late decisions (make rtl-test); function rows met at every corner in
-       CI.
+       capture (1 mV decisions whose outcome comes after clk_b's rise at the slow corners); bench
+       sine at ss_cold, whose first conversion has a 20 uV input at cmpM.
+     - Checked again on the changed circuit: make rtl-test passes; capture outcome_errors 0 at
+       every corner; sine at ss_cold 42.82 dB (CI), where resetting at clk_b's rise gave 34.4 dB.
    * - C2
      - The offset bench tested cmpM at half its A-B spacing and one sign only.
      - medium
      - cmpM is measured at A-B spacings 0, +-2, +-8 and +-32 LSB, every result in max_pair_mv.
      - Bench offset.
-     - Built. The model's offsets per cycle and sign come with the model (signoff/pending).
+     - Built, and unchanged by the revision; the offset row itself is R14's. The model's offsets
+       per cycle and sign come with the model (signoff/pending).
    * - C3
      - Driver and sequencer could read different signs from three differing comparators.
      - high
@@ -129,17 +136,15 @@ Cases from the second review of the plan
        the sequencer's table package, with the sign = M. For a negative input A holds the lower
        threshold and B the upper, so the same tree is a thermometer decode for both signs.
      - tests/rtl/tb_table.sv checks code = {sign, k2, k3, k4}; the slice benches.
-     - Passes. The logic bench's test of the eight MSB patterns comes with the logic bench
-       (signoff/pending).
+     - Checked again on the changed circuit: tb_table passes and the function rows are met at
+       every corner (CI). The logic bench's test of the eight MSB patterns comes with the logic
+       bench (signoff/pending).
 
 Review of the first circuit
 ---------------------------
 
-The fixes below were built and run as a revision of the slice on the extracted array. The revision
-holds every locked row but the sine at ss_cold (34.4 dB against 38), so the slice still uses the
-first circuit's comparator, drivers, phase_gen and sequencer, and the revised blocks stay in the
-project's history (doc/notes/slice-revision-ss_cold.md). Results marked "revision" come from those
-blocks; the slice's own figures are in the README.
+The fixes below are in the slice as it stands, with the DAC unit array drawn and extracted. The
+crossings column of each block is in doc/notes/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -155,75 +160,105 @@ blocks; the slice's own figures are in the README.
      - Kickback on the shared top plates: at tt, vin = +0.852 V, DAC A's residue jumps from
        -7.1 mV to +4.2 mV within 0.2 ns of the last firing and the code is 119 for 118.
      - high
-     - A cascode on each of the four input half devices, its drain precharged to vdda in reset, so that one half's large drain swing no longer reaches the other half's gate-drain capacitance (doc/notes/strongarm-kickback.md). The latch stays a StrongARM.
-     - Bench comparator, kick_mv (budget 1.8 mV at the gates) at every corner; project row
-       off_centre (0 at every corner).
-     - Revision: kick_mv 1.13 tt, 1.19 ss_cold, 0.69 ss_hot, 0.82 ff_hot (schematic, bench comparator); the first cell gave 3.51, 3.52, 2.78 and 3.53. off_centre_codes 0 tt, 3 ss_cold, 3 ss_hot, 3 ff_hot on the extracted array: the row off_centre is not met and stays pending.
+     - A cascode on each of the four input half devices, its drain precharged to vdda in reset,
+       so that one half's drain swing no longer reaches the other half's gate-drain capacitance
+       (doc/notes/strongarm-kickback.md). The latch stays a StrongARM.
+     - Bench comparator, kick_mv (project row kick, 1.8 mV at the gates) at every corner;
+       project row off_centre.
+     - kick_mv 1.13 tt, 1.19 ss_cold, 0.69 ss_hot, 0.82 ff_hot (CI, schematic); the first cell gave
+       3.5 mV. off_centre_codes 0 tt, 3 ss_cold, 5 ss_hot, 3 ff_hot (CI, extracted array): not met
+       and pending. At ss_hot the misses are the four highest positive levels, which convert to
+       the ideal line's codes while the full scale read from the MSB move places them lower, so
+       the reading of the full scale is part of the cause (doc/notes/dac_array-full-scale.md).
    * - R11
      - At ss_cold DAC A's residue is still 6 mV from its final value, and moving, when decision 4
        fires.
      - high
-     - The time was split first (V3): the vcm nmos had only 0.8 V of gate drive with body bias. The driver's vcm gate now comes from a fixed 1.30 V rail (vbst), the cell has 38 devices instead of 50, and the vcm switch is sized for the drawn array's bottom-plate wiring (doc/notes/dac_driver-settling-split.md, dac_driver-boost-rail.md, dac_driver-array-loads.md).
-     - Project row settle (settle_err_mv at most 1.8 mV at every corner); bench driver.
-     - Revision: Bench driver, the plates' difference in its 1/8 LSB band: t_loop_s_ns 0.843 ss_cold, 0.860 ss_hot (budget 1.0), 0.599 tt, 0.460 ff_hot. settle_err_mv 0.32 tt, 1.51 ss_cold, 2.32 ss_hot, 0.20 ff_hot on the extracted array: missed at ss_hot, pending.
+     - The time was split first (V3). The vcm gate comes from a fixed 1.30 V rail (vbst), the
+       driver has 38 devices, and its S1 selection gates and output switches were widened for the
+       48-unit MSB move (doc/notes/dac_driver-settling-split.md, dac_driver-boost-rail.md,
+       dac_driver-msb-move.md).
+     - Project row settle (settle_err_mv at most 1.8 mV at every corner); bench driver
+       (t_res_msb_ns, t_loop_s_ns).
+     - settle_err_mv 0.41 tt, 1.21 ss_cold, 0.73 ss_hot, 0.24 ff_hot (CI, extracted array): met.
+       Bench driver: t_res_msb_ns 0.695 ss_cold, 0.702 ss_hot (0.912 and 0.942 before);
+       t_loop_s_ns 0.778 ss_cold, 0.697 ss_hot, 0.548 tt, 0.403 ff_hot (schematic).
    * - R12
      - Candidates arrive 1.41 ns after clk_b rises at 1.08 V, after the next firing: a fast
        decision selects the previous cycle's state and is corrected later.
      - high
-     - Capture on the outcome line's rise (dec, two gates after k1 and k0), precomputed candidates
-       for all four outcomes, one 4:1 mux, and a candidate latch open only while clk_b is high.
-     - tests/rtl/tb_sequencer.sv (candidates change only while clk_b is high);
-       tests/rtl/cosim_seq.sp (candidates after clk_b's rise); bench capture (cand_margin_ps,
-       cand_hold_ps).
-     - Revision: tb_sequencer and cosim_seq pass; the slice converts every code-centre input at every corner (function rows met). cand_hold_ps 66 tt, 134 ss_cold, 108 ss_hot, 17 ff_hot; cand_margin_ps 701 tt, -82 ss_cold, -45 ss_hot, 1082 ff_hot for a 1 mV decision: the setup side stays pending (doc/notes/sequencer-capture-timing.md, slice-revision-ss_cold.md).
+     - Capture on the outcome line's rise (dec, two gates after k1 and k0) into 36 copies of the
+       outcome, each driving four mux4 selects with no buffer tree; precomputed candidates for all
+       four outcomes, one 4:1 mux, and a candidate latch open only while clk_b is high. The
+       comparators reset only once the outcome is decided (C1).
+     - tests/rtl/tb_sequencer.sv and tests/rtl/cosim_seq.sp; bench capture (project rows
+       cand_setup and cand_hold, Liberty paths of the sequencer).
+     - cand_margin_ps 807 tt, 61 ss_cold, 95 ss_hot, 1122 ff_hot; cand_hold_ps 373, 828, 806, 74
+       (CI, schematic): met. The copies of the capture must survive synthesis; yosys merges them
+       as the RTL stands, and the flow that must keep them is not built yet (signoff/pending).
    * - R13
      - Power 1.59 mW against 0.9 mW at typical.
      - medium
      - Per-group supplies; cmpA and cmpB not fired in the MSB cycle; strobe buffers for their real
        load; drivers without a ratioed fight.
      - Bench sine: power_mw with p_cmp_mw, p_drv_mw, p_clk_mw, p_ref_mw, p_vcm_mw.
-     - Revision: power_mw 1.26 at tt: comparators 0.60, phase_gen and bootstraps 0.36, drivers 0.17, vref 0.16, vcm -0.03 (sine bench, extracted array): not met, pending. The comparators fire 10 times a conversion instead of 12; the comparator's 0.79 pJ and phase_gen's clocks are the open parts.
+     - power_mw 1.415 at tt: comparators 0.60, drivers 0.20, phase_gen and bootstraps 0.48, vref
+       0.17, vcm -0.03 (CI, extracted array): not met after three recorded attempts, pending
+       (doc/notes/slice-power.md).
    * - R14
      - max_pair_mv 9.12 mV at ff_hot over 40 seeds; two ss_cold seeds out of the search's reach.
      - medium
-     - Strobe loads made real (28/48 fF) and cascoded inputs; more pre-latch gain is the open lever (doc/notes/strongarm-offset-energy.md).
-     - Bench offset, 40 seeds at every corner (row offset).
-     - Revision: max_pair_mv over 40 seeds 6.74 ss_cold, 7.38 ss_hot, 9.21 ff_hot (one seed over 7.8): pending (doc/notes/strongarm-offset-sources.md).
+     - Real strobe loads, cascoded inputs, a wider cmpM search; four rounds of attempts at the
+       pre-latch gain, the latch and reset devices and the input area
+       (doc/notes/strongarm-offset-sources.md).
+     - Bench offset, 40 seeds at every corner (locked row offset).
+     - max_pair_mv 7.05 tt, 6.74 ss_cold, 7.38 ss_hot, 9.21 ff_hot (CI, seed 14 at ff_hot): not
+       met, pending. Twice the input area gave 8.17 mV at ff_hot but 75 fF more on each top plate,
+       which the full-scale compensation cannot absorb.
    * - R15
      - Full scale 2.028 / 2.068 Vppd at ss_cold (3.4 %) with the termination trimmed at tt.
      - medium
-     - On the drawn array the top plate carries 224 fF that does not move with the elements. Elements 20, 30, 31 and 32 (7 units) now sample with their bottom plates on the input, and the termination is 5.6 um square (doc/notes/dac_array-full-scale.md).
+     - On the drawn array the top plate carries 224 fF that does not move with the elements.
+       Elements 20, 30, 31 and 32 (7 units) sample with their bottom plates on the input, and the
+       termination is 5.6 um square (doc/notes/dac_array-full-scale.md).
      - Project row fullscale (fullscale_err_pct at most 1.5 at every corner).
-     - Revision: fullscale_err_pct 0.55 tt, 1.57 ss_cold, 1.56 ss_hot, 1.67 ff_hot on the extracted array: the corner spread of the fixed parasitic against the MIM exceeds the budget, pending (doc/notes/dac_array-full-scale.md).
+     - fullscale_err_pct 0.56 tt, 1.57 ss_cold, 1.56 ss_hot, 1.62 ff_hot (CI, extracted array):
+       not met, pending. The fixed parasitic does not track the MIM's 10 % over corners.
    * - R16
      - About 1,090 PSP devices: sine 33 minutes a corner, CI 205 core-minutes.
      - medium
-     - The driver went from 50 to 38 devices (874 PSP devices in the slice instead of about 1,090); the comparators gained 8 each for their cascodes.
+     - The driver went from 50 to 38 devices; faster solver settings were tried on the same decks
+       (doc/notes/slice-simulation-time.md).
      - Run times of the slice benches; CI wall time (README).
-     - The slice (first circuit's blocks): CI of this state took 37.8 minutes and about 178 core-minutes on 8 cores, within 180; a function run 6.7-7.5 and a sine run 22-27 minutes a corner, over 5 and 20: pending (run_budgets). Revision: function 7.1-7.9 and sine 26-30 minutes a corner with eight runs sharing the machine.
+     - CI took 42.9 minutes and about 229 core-minutes on 8 cores; a function run 8 to 9 and a
+       sine run about 31 minutes a corner with eight runs at a time, over 5 and 20: pending
+       (run_budgets). The fastest setting tried saved a fifth of a sine run but moved five codes
+       and the SNDR by 0.27 dB, over the 0.2 dB allowed, and is not used.
    * - V1
      - With cmpA and cmpB idle in the MSB cycle no outcome line would rise.
      - high
      - An msb input to phase_gen, changed only while clk_b is high, lets cmpM alone raise s3 or
-       s0.
-     - tests/rtl/tb_sequencer.sv (msb only on clk_b's rising edges, high in slot 0); the slice
-       benches.
-     - Revision: tb_sequencer passes with cmpA and cmpB idle in slot 0; the driver bench's decision 1 raises s3 from dpm alone; the slice converts at every corner.
+       s0; the decode takes msb through a latch held while cmpM evaluates.
+     - tests/rtl/tb_sequencer.sv (msb only on clk_b's rising edges, high in slot 0); bench driver
+       (decision 1 raises s3 from dpm alone); the slice benches.
+     - tb_sequencer passes; the function rows are met at every corner (CI).
    * - V2
      - Capturing on sel's rise races the drivers' selection: the drivers take the next cycle's
        candidate.
      - high
-     - The candidate latch is open only while clk_b is high; its candidates leave through the
-       clock tree after the comparators' reset has ended the outcome lines.
-     - As R12.
+     - The candidate latch is open only while clk_b is high, and the candidates change only after
+       the decision's outcome line has ended.
+     - As R12 (cand_hold_ps).
      - As R12.
    * - V3
      - The settling cure aimed at the wrong part of the transient: the tail near vcm, time
        constant about 0.4 ns.
      - medium
-     - The time is split first (doc/notes/dac_driver-settling-split.md).
+     - The time is split first (doc/notes/dac_driver-settling-split.md, dac_driver-msb-move.md).
      - Bench driver.
-     - Revision: The split at ss_cold: decode 137 ps, driver stages 673 ps, slew from vref 505 ps, tail 600 ps, of which rcm about 0.3 ns (doc/notes/dac_driver-settling-split.md).
+     - The split at ss_cold: decode 137 ps, driver stages 673 ps, slew from vref 505 ps, tail
+       600 ps, of which rcm about 0.3 ns; at ss_hot the storage write took 103 ps of the MSB
+       move before the widened selection gates (schematic).
    * - V4
      - A neighbour-code row judged against ideal codes fails perfect comparators beyond 33 LSB at
        a 1.5 % gain error.

@@ -11,54 +11,59 @@ array. Its input is 2 Vppd differential at 0.6 V common mode from 100 ohm, with 
 0.5 V, a supply of 1.08 to 1.32 V and -40 to 85 C. doc/design.md is its reference manual.
 
 ```
- clk_s 80 MHz ─► phase_gen ─► trk, trkb ─────────┐    clk_b 480 MHz ─► phase_gen ─► clkc
+ clk_s 80 MHz ─► phase_gen ─► trk, trkb ─────────┐    clk_b 480 MHz ─► phase_gen ─► clkc_m, clkc_ab
  vinp ─[bootstrap p]═╤═ tap ─┬─ cmpA (A, A) ─┐ dp, dn
                      ╘═ tbp ─┼─ cmpM (A, B) ─┼─► phase_gen: outcome s0..s3 ─► 18 drivers
- vinn ─[bootstrap n]═╤═ tan ─┤   cmpB (B, B) ─┘   qa, qm, qb, sel ─► sequencer (SV, d_cosim)
-                     ╘═ tbn ─┘                                 │ candidates of the next decision
-   dac_array: A, B × p, n; 63 units + termination each,        │ for all four outcomes
-   drawn common-centroid with a dummy ring ◄── dac_driver ×18 ◄┘        code[6:0], valid
-   elements 20 and 30 of each DAC sample on the input (full-scale compensation)
+ vinn ─[bootstrap n]═╤═ tan ─┤   cmpB (B, B) ─┘   dec, k1, k0 ─► sequencer (SV, d_cosim)
+                     ╘═ tbn ─┘                      ▲ msb            │ candidates of the next decision
+   dac_array: A, B × p, n; 63 units + termination each,              │ for all four outcomes
+   drawn common-centroid with a dummy ring ◄── dac_driver ×18 ◄──────┘        code[6:0], valid
+   elements 20, 30, 31 and 32 of each DAC sample on the input (full-scale compensation)
 ```
 
 ## Results
 
-Every figure below was made by a run of `.ci/run` (`make check`) on a clean clone of the code as
-it stands, and comes from the transistor schematic with junction areas and estimated wire loads,
-in ngspice with the sequencer in d_cosim. The DAC unit array is drawn and extracted, but the slice
-benches do not simulate the extraction yet, and no figure comes from a model, which does not exist
-yet. The limits are the specification's, the budgets the plan's.
+Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit
+f4d1483, in ngspice with the sequencer in d_cosim. The slice benches (function, sine) simulate the
+bootstrap, comparators, phase_gen and drivers from their transistor schematics with junction areas
+and estimated wire loads, and the DAC unit array from its drawn layout, extracted (capacitance
+only). The comparator, offset and capture benches are schematic. No figure comes from a model,
+which does not exist yet. The limits are the specification's, the budgets the plan's, and the rows
+marked "project" are the project's own.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | bench |
 |---|---|---|---|---|---|---|
 | bad codes of the 16-level staircase at code centres | 0 | 0 | 0 | 0 | 0 | function |
 | conversion periods from reset release to right codes | 1 | 1 | 1 | 1 | 2 | function |
-| code-centre inputs on a neighbouring code (own full-scale line) | 4 | 10 | 0 | 6 | 0, project row: **not met** | function |
-| settling bound before a firing (mV) | 0.35 | 23.7 | 33.8 | 0.23 | 1.8, project row: **not met** | function |
-| full scale, positive / negative side (Vppd) | 2.000 / 1.999 | 2.028 / 2.068 | 2.011 / 2.015 | 1.989 / 1.989 | 2 within 1.5 %, project row: **not met** | function |
-| SNDR, 38.75 MHz, -1 dBFS, 64 points (dB) | 43.75 | 41.93 | 41.78 | 43.73 | 40 at tt, 38 at every corner | sine |
-| power: analog supplies, vref and vcm (mW) | 1.58 | 1.27 | 1.30 | 1.98 | 0.9 at tt: **not met** | sine |
-| of which comparators / drivers / phase_gen and bootstraps (mW) | 0.61 / 0.57 / 0.29 | 0.44 / 0.48 / 0.23 | 0.48 / 0.47 / 0.23 | 0.79 / 0.72 / 0.37 | | sine |
-| of which vref / vcm (mW) | 0.15 / -0.03 | 0.15 / -0.03 | 0.15 / -0.03 | 0.14 / -0.04 | | sine |
-| comparator offsets, largest pairwise difference, 40 seeds (mV) | 7.28 | 6.14 | 7.83 | 9.33 | 7.8: **not met** | offset |
-| trip-point shift from a neighbour's decision (mV) | 3.49 | 3.47 | 2.76 | 3.58 | 1.8, project row: **not met** | comparator |
-| comparator energy a firing (pJ) | 0.72 | 0.50 | 0.57 | 1.08 | 0.5 (budget) | comparator |
-| comparator idle input capacitance, one top plate (fF) | 120.7 | 119.7 | 119.8 | 121.7 | | comparator |
+| SNDR, 38.75 MHz, -1 dBFS, 64 points (dB) | 42.71 | 42.82 | 42.65 | 43.64 | 40 at tt, 38 at every corner | sine |
+| power: analog supplies, boost rail, vref and vcm (mW) | 1.415 | 1.148 | 1.185 | 1.733 | 0.9 at tt: **not met** | sine |
+| of which comparators / drivers / phase_gen and bootstraps (mW) | 0.604 / 0.195 / 0.477 | 0.452 / 0.170 / 0.380 | 0.484 / 0.174 / 0.383 | 0.765 / 0.231 / 0.604 | | sine |
+| of which vref / vcm (mW) | 0.168 / -0.030 | 0.169 / -0.023 | 0.169 / -0.024 | 0.166 / -0.034 | | sine |
+| comparator offsets, largest pairwise difference, 40 seeds (mV) | 7.05 | 6.74 | 7.38 | 9.21 | 7.8: **not met** at ff_hot | offset |
+| settling bound before a firing (mV) | 0.41 | 1.21 | 0.73 | 0.24 | 1.8, project | function |
+| trip-point shift from a neighbour's decision (mV) | 1.13 | 1.19 | 0.69 | 0.82 | 1.8, project | comparator |
+| candidates ready before the next fast decision (ps) | 807 | 61 | 95 | 1122 | 0, project | capture |
+| candidates held until the outcome line has ended (ps) | 373 | 828 | 806 | 74 | 0, project | capture |
+| code-centre inputs on a neighbouring code (own full-scale line) | 0 | 3 | 5 | 3 | 0, project: **not met** | function |
+| full scale, positive / negative side (Vppd) | 2.011 / 1.990 | 2.031 / 2.017 | 2.031 / 2.016 | 1.990 / 1.968 | 2 within 1.5 %, project: **not met** | function |
+| comparator energy a firing (pJ) | 0.79 | 0.57 | 0.62 | 1.13 | 0.5 at tt (budget) | comparator |
+| comparator idle input capacitance, one top plate (fF) | 120.8 | 119.7 | 119.8 | 121.7 | | comparator |
 
 vcm's power is negative because the drivers return more charge to vcm than they draw from it; a
 vcm buffer would have to sink it. The ideal-capacitor vref charge of the element table is 22.73 Cu·V
 a conversion (`make rtl-test`, model/charge_count.py); the conventional sequence is not counted
-yet. That CI run took 37.8 minutes on this machine's 8 cores and about 178 core-minutes (a function
-run 6.7 to 7.5 minutes and a sine run 22 to 27 minutes at each corner, eight at a time).
+yet. That CI run took 42.9 minutes on this machine's 8 cores and about 229 core-minutes (user time),
+against an aim of 180: a function run took 8 to 9 minutes and a sine run about 31 minutes at each
+corner, eight runs at a time (doc/notes/slice-simulation-time.md).
 
-The DAC unit array on its own (`signoff run signoff/dac_array.toml`, extracted layout): DRC and LVS
-clean, a top-plate match of 0.051 % at tt (0.046 to 0.056 % at the other corners, limit 0.5 %), 149 x 177 um, and about 137 fF of wiring on each top plate and 15 to 126 fF on each bottom-plate net, several times the schematic's estimates (doc/notes/dac_array-layout.md); its missing-via fault fails LVS as it must.
+The DAC unit array on its own (`signoff run signoff/dac_array.toml`, same CI run, extracted
+layout): SIGNOFF PASS, DRC and LVS clean, a top-plate match of 0.052 % at tt (0.048 to 0.058 % at
+the other corners, limit 0.5 %), 149 x 177 um (26,373 um²), about 137 fF of wiring on each top plate
+and 15 to 126 fF on each bottom-plate net (doc/notes/dac_array-layout.md); its missing-via fault
+fails LVS as it must, and the slice's bootstrap fault fails the typical function row.
 
-A revision of the slice is in the project's history: the array extracted with four compensation
-elements, a 38-device driver on a fixed 1.30 V boost rail, a cascoded comparator that meets the
-kick budget, cmpM alone in the MSB cycle and a capture on the outcome line. It meets every locked
-row at tt, ss_hot and ff_hot on the extracted array but gives 34.4 dB at ss_cold, so it is not the
-slice yet (doc/notes/slice-revision-ss_cold.md). The rows not met, and the parts not built, are
+The blocks' shortest benches ran once more outside CI at the crossings of supply, temperature and
+passives (`make crossings`, doc/notes/crossings.md). The rows not met, and the parts not built, are
 in signoff/pending, which CI prints.
 
 ## Set-up and the two commands
@@ -87,7 +92,9 @@ signoff/pending, the state of a design that is still being built.
 - `rtl/` the sequencer (sar_sequencer.sv), its element table (sar_table.sv), the d_cosim wrapper
   (sar_cosim.sv) and its bridges (sar_seq.sp); `make rtl` builds build/rtl/sar_cosim.so.
 - `benches/` plain ngspice decks and their measurement scripts (function, sine, offset,
-  comparator, capture, driver, track).
+  comparator, capture, driver, track), and crossings.toml, the typical corners with the MIM at
+  either end that `make crossings` adds (scripts/crossings.sh runs each block's shortest bench at
+  the crossings, outside CI).
 - `signoff/` the configurations (rovlane_sar.toml for the slice, dac_array.toml for the drawn
   array), an equal copy of the locked limits, and the pending list.
 - `tests/` tests of the project's measurement scripts, element table, sequencer, cells and
