@@ -1,9 +1,5 @@
-* sar_analog: analog top of the slice. One bootstrap a side samples onto DAC A and DAC B from one
-* boosted gate; cmpA decides on A, cmpB on B and cmpM on half A and half B; 18 drivers move the
-* bottom plates by the outcome that phase_gen decodes once from the strobes. A and B carry identical
-* loads. Supplies come in per group (comparators, drivers, clocks with the bootstraps) so that a
-* bench can measure each group's power. vbst is a fixed 1.30 V rail for the drivers' vcm switch
-* gates, which must not follow vdda upward.
+* sar_analog: analog top of the rovlane-sar slice
+* vbst is a fixed 1.30 V rail for the drivers' vcm switch gates; it must not follow vdda upward.
 
 .subckt sar_analog vinp vinn vref vcm vbst clk_s clk_b track_en conv_en
 + cand0 cand1 cand2 cand3 cand4 cand5 cand6 cand7 cand8 cand9 cand10 cand11 cand12 cand13 cand14

@@ -274,3 +274,14 @@ crossings column of each block is in doc/notes/crossings.md.
      - See R10.
      - Bench comparator, kick_mv.
      - See R10.
+   * - crossings
+     - The corners count as closed only where a block still works at the crossings of supply,
+       temperature and passives, not only at the four locked corners.
+     - medium
+     - Each block's shortest bench runs once at five crossings outside CI (slow, -40 C, 1.08 V,
+       worst passives; fast, 85 C, 1.08 V; slow, -40 C, 1.32 V; typical with the MIM at either
+       end).
+     - ``make crossings`` (scripts/crossings.sh, benches/crossings.toml; doc/notes/crossings.md).
+     - 24 of 25 met on the final blocks (schematic). Offset 7.96 mV at fast, 85 C, 1.08 V in one
+       seed of ten, the weakness of R14. The capture figures at the two mixed crossings use the
+       other process's Liberty and wait for the flow.

@@ -1,10 +1,7 @@
 * sar_seq: the sequencer in ngspice, its d_cosim instance between input and output bridges
-* Every delay is the kit's stdcell Liberty at the corner's supply (vdd < 1.14 slow_1p08V_125C,
-* vdd < 1.26 typ_1p20V_25C, else fast_1p32V_m40C), read at table points: 23.4 fF load, 96.6 ps
-* input transition inside the sequencer and 18.6 ps at its pins. A dac_bridge ramp is the Liberty
-* 20-80 % transition / 0.6, so each d_buffer delay is the Liberty delay less half the ramp and
-* the 1 ps of the d_cosim instance (doc/notes/sequencer-bridge-delays.md). These stand in for the
-* routed design's delays until the flow reports them.
+* The delays are the kit's stdcell Liberty at the corner's supply, each d_buffer less half its
+* bridge's ramp and the 1 ps of the d_cosim instance (doc/notes/sequencer-bridge-delays.md). They
+* stand in for the routed design's delays until the flow reports them.
 
 .subckt sar_seq clk_s clk_b rst_n dec k1 k0 track_en conv_en msb cand0 cand1 cand2 cand3 cand4
 + cand5 cand6 cand7 cand8 cand9 cand10 cand11 cand12 cand13 cand14 cand15 cand16 cand17 cand18

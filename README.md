@@ -62,9 +62,11 @@ the other corners, limit 0.5 %), 149 x 177 um (26,373 um²), about 137 fF of wir
 and 15 to 126 fF on each bottom-plate net (doc/notes/dac_array-layout.md); its missing-via fault
 fails LVS as it must, and the slice's bootstrap fault fails the typical function row.
 
-The blocks' shortest benches ran once more outside CI at the crossings of supply, temperature and
-passives (`make crossings`, doc/notes/crossings.md). The rows not met, and the parts not built, are
-in signoff/pending, which CI prints.
+The blocks' shortest benches (comparator, offset with 10 seeds, capture, driver, track) ran once
+outside CI at five crossings of supply, temperature and passives on the same blocks (`make
+crossings`, schematic): 24 of 25 met, and the offset reached 7.96 mV in one seed of ten with fast
+devices at 85 C and 1.08 V (doc/notes/crossings.md). The rows not met, and the parts not built,
+are in signoff/pending, which CI prints.
 
 ## Set-up and the two commands
 
