@@ -2,7 +2,9 @@
 #   make            build what the benches need (sequencer library, generated array netlist)
 #   make sine       the main job: the slice converts a sine at typical (prints SNDR and power)
 #   make test       the project's own tests (measurement scripts, element table, sequencer, cells)
-#   make check      all that CI does: set-up, build, tests, the whole sign-off, the pending list
+#   make check      all that CI does: set-up, build, tests, the flow, the whole sign-off, the pending list
+#   make flow       the sequencer through the kit's OpenROAD flow into build/flow/ (about 5 minutes)
+#   make plots      the datasheet's plots from the last sign-off run's model outputs at typical
 #   make review     the design-review runs (extra benches at every corner), into build/review/
 #   make crossings  each block's shortest bench at the crossings, outside CI, into build/crossings/
 SHELL := /bin/bash
@@ -10,7 +12,7 @@ PYTHON ?= python3
 CONFIG := signoff/rovlane_sar.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all setup sine test test-python test-cells check signoff review crossings clean
+.PHONY: all setup sine test test-python test-cells check signoff review crossings flow plots clean
 all: build/setup.stamp rtl cells/dac_array.sp layout
 
 build/setup.stamp: scripts/setup.sh
@@ -34,7 +36,19 @@ test-python: build/setup.stamp
 	$(PYTHON) -m pytest -q tests
 	scripts/crossings.sh --self-test
 
-check: test
+# The bridges of rtl/sar_seq.sp carry the routed delays: the check fails if the flow's timing
+# reports no longer give the numbers in the deck.
+flow: build/flow/flow.stamp
+
+build/flow/flow.stamp: build/setup.stamp rtl/sar_table.sv rtl/sar_sequencer.sv $(wildcard flow/*)
+	flow/run.sh build/flow
+	$(PYTHON) flow/bridge_delays.py build/flow --check
+	touch $@
+
+plots: build/setup.stamp
+	$(PYTHON) doc/plots.py build/signoff/rovlane_sar/spec/model/tt doc/plots
+
+check: test flow
 	signoff run $(CONFIG)
 	signoff run signoff/dac_array.toml
 	@echo "---- signoff/pending: what is not met or not built yet ----"

@@ -3,10 +3,10 @@ capture: decision to the sequencer's capture edge, and the candidate latch's set
 * slice on the outcome lines. The bottom plates step in the reset phase before each firing to
 * give the gates about 1 mV (slow) or 50 mV (fast). Firings 1 and 5 are MSB cycles (msb high),
 * where cmpM alone decides at 1 mV; in firing 2 cmpA and in firing 4 cmpB decide last at 1 mV.
-* The sequencer's paths are the kit's stdcell Liberty at the corner's supply, as in rtl/sar_seq.sp.
-* A decision's candidates are ready through one of the capture flip-flops (each drives the selects
-* of four mux4 cells, 0.039 pF with wire), the mux4 and the latch, or, if later, when the latch
-* opens (clk_b high, through a buf_16 tree). cand_margin_ps: they must be ready before the next
+* The sequencer's paths are the routed design's at the slow, typical and fast Liberty, from the
+* timing reports of flow/run.sh without derate, as in rtl/sar_seq.sp. A decision's candidates are
+* ready through dec's tree, a capture flip-flop, the mux and the open latch, or, if later, when the
+* latch opens (clk_b high, through clk_b's tree and the latch enable's gate). cand_margin_ps: they must be ready before the next
 * firing's fastest outcome line rises (firing 3 is the fastest here). cand_hold_ps: the candidates
 * must not change, when the latch opens or the capture passes it, before the outcome line of the
 * decision and its complement have ended. A slow decision's outcome can rise after clk_b, since
@@ -18,13 +18,12 @@ capture: decision to the sequencer's capture edge, and the candidate latch's set
 
 .param tper=2.08333n small=0.525m large=26.25m
 .param slow={vdd < 1.14} typ={vdd >= 1.14 && vdd < 1.26}
-.param buf1_rise={slow ? 176.7 : typ ? 115.3 : 78.1}
-.param buf1_fall={slow ? 168.3 : typ ? 107.9 : 74.3}
-.param tree_rise={slow ? 242.1 : typ ? 168.8 : 120.5}
-.param t_flop={slow ? 496.6 : typ ? 329.8 : 222.3}
-.param t_mux={slow ? 397.5 : typ ? 263.1 : 179.2}
-.param t_gate_q={slow ? 406.6 : typ ? 272.6 : 186.9}
-.param t_latch={slow ? 417.1 : typ ? 276.8 : 186.6}
+* routed paths (ps): input port buffer; dec's pin to the latest candidate pin through the open
+* latch, input buffer included; clk_b's pin to the candidate pins through the latch opening, less
+* the input buffer (mean)
+.param buf_in={slow ? 164.4 : typ ? 104.6 : 71.0}
+.param dec_to_cand={slow ? 1995.0 : typ ? 1277.5 : 854.8}
+.param gate_to_cand={slow ? 1294.6 : typ ? 832.7 : 565.5}
 
 * supplies
 Vcmp vdda_cmp 0 {vdd}
@@ -103,11 +102,11 @@ XWDEC dec 0 cparasitic c=20f
 XWK1 k1 0 cparasitic c=20f
 XWK0 k0 0 cparasitic c=20f
 
-* the Liberty paths as node voltages (ps), for the read-out
-Vpd lib_data 0 {buf1_rise + t_flop + t_mux + t_latch}
-Vpr lib_clk 0 {buf1_rise}
-Vpf lib_dec 0 {buf1_fall}
-Vpg lib_gate 0 {tree_rise + t_gate_q}
+* the routed paths as node voltages (ps), for the read-out
+Vpd lib_data 0 {dec_to_cand}
+Vpr lib_clk 0 {buf_in}
+Vpf lib_dec 0 {buf_in}
+Vpg lib_gate 0 {gate_to_cand}
 
 * the operating point fails with the comparators in reset on floating plates unless the plates
 * are held at their common mode for it

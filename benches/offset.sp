@@ -82,9 +82,11 @@ Bwin win 0 V=(((time+6.213333e-9)*1e9-2.08333333*floor((time+6.213333e-9)/2.0833
 * and positive spacings, stpn for spacing 0 (again) and the negative spacings
 * selab, selp, seln: which commands the DACs carry; spl: the spacing in LSB (changed in the window
 * after a search's last firing)
-Bstpa stpa 0 V=(time*1e9 < 3.5833 ? 6.4 : (time*1e9 < 5.6667 ? 3.2 : (time*1e9 < 7.7500 ? 1.6 :
+* No step before the first firing: the window before it would read the latches' operating point
+* as a decision and start cmpA's and cmpB's searches from -6.4 mV.
+Bstpa stpa 0 V=(time*1e9 < 1.0 ? 0 : (time*1e9 < 3.5833 ? 6.4 : (time*1e9 < 5.6667 ? 3.2 : (time*1e9 < 7.7500 ? 1.6 :
 + (time*1e9 < 9.8333 ? 0.8 : (time*1e9 < 11.9167 ? 0.4 : (time*1e9 < 14.0000 ? 0.2 : (time*1e9 <
-+ 16.0833 ? 0.1 : 0)))))))
++ 16.0833 ? 0.1 : 0))))))))
 Rstpa stpa 0 1e6
 Bstpp stpp 0 V=(time*1e9 < 16.0833 ? 0 : (time*1e9 < 18.1667 ? 6.4 : (time*1e9 < 20.2500 ? 3.2 :
 + (time*1e9 < 22.3333 ? 1.6 : (time*1e9 < 24.4167 ? 0.8 : (time*1e9 < 26.5000 ? 0.4 : (time*1e9 <

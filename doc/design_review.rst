@@ -52,18 +52,21 @@ Review of the plan
      - high
      - The sequencer registers clk_s on clk_b's falling edges and realigns its slot counter every
        conversion.
-     - tests/rtl/tb_sequencer.sv releases reset at each of the six phases; bench function
-       releases it 2.5 bit cycles off phase after a supply ramp.
+     - tests/rtl/tb_sequencer.sv and the logic bench (tests/logic/tb_logic.sv, around the model)
+       release reset at each of the six phases; bench function releases it 2.5 bit cycles off
+       phase after a supply ramp; the reset test runs the routed netlist.
      - First strobe within 2 sampling periods at every phase; startup_conversions 1 at every
-       corner (schematic).
+       corner (schematic); logic failures 0 and reset_unknowns 0 (CI).
    * - R4
      - A flip-flop in the comparator-to-DAC loop leaves the DAC ready 0.6 ns after the next
        firing at the slow Liberty corner.
      - high
      - The outcome is decoded once in phase_gen and selects, inside each driver, among next states
        that the sequencer precomputed for the four outcomes.
-     - Bench driver (t_loop_ns) and the slice benches at the slow corners.
-     - Function and SNDR rows met at every corner; the loop time itself is R11's.
+     - Bench driver (t_loop_ns), the slice benches at the slow corners, and the flow's slack with
+       the ports' delays from the transistor side (flow/sar_sequencer.sdc).
+     - Function and SNDR rows met at every corner with the routed delays in the bridges (CI); the
+       loop time itself is R11's, the candidate path R12's.
    * - R5
      - Offset budget fails 40 fixed seeds once cmpM's spacing counts.
      - medium
@@ -88,7 +91,10 @@ Review of the plan
      - medium
      - Faults aimed at short rows; run budgets per bench.
      - The faults check of ``signoff run``; CI time in the README.
-     - The bootstrap fault fails spec:function_tt (faults check of `signoff run`). CI time: see R16.
+     - The bootstrap fault fails spec:function_tt, the driver fault (vcm switches on vss)
+       spec:charge_ratio at every corner (0.6003 to 0.6063 against 0.6, a thin margin:
+       doc/notes/model-circuit-fault.md), the table swap spec:logic_bench (349 failures), and the
+       missing via the array's LVS (faults check of `signoff run`, CI). CI time: see R16.
    * - R9
      - No slow corner at 85 C, where drivers, selection logic and sampling switch are slowest.
      - medium
@@ -127,8 +133,9 @@ Cases from the second review of the plan
      - medium
      - cmpM is measured at A-B spacings 0, +-2, +-8 and +-32 LSB, every result in max_pair_mv.
      - Bench offset.
-     - Built, and unchanged by the revision; the offset row itself is R14's. The model's offsets
-       per cycle and sign come with the model (signoff/pending).
+     - Built; the offset row itself is R14's. The model reads cmpM's trip point at each spacing
+       and sign from the same search (model/decks/comparator.sp, kept equal to the offset bench
+       by a test) and uses the one of the cycle it decides in.
    * - C3
      - Driver and sequencer could read different signs from three differing comparators.
      - high
@@ -137,8 +144,8 @@ Cases from the second review of the plan
        threshold and B the upper, so the same tree is a thermometer decode for both signs.
      - tests/rtl/tb_table.sv checks code = {sign, k2, k3, k4}; the slice benches.
      - Checked again on the changed circuit: tb_table passes and the function rows are met at
-       every corner (CI). The logic bench's test of the eight MSB patterns comes with the logic
-       bench (signoff/pending).
+       every corner (CI). The logic bench drives the eight MSB-cycle patterns of the three
+       comparators: failures 0 (CI).
 
 Review of the first circuit
 ---------------------------
@@ -193,9 +200,11 @@ crossings column of each block is in doc/notes/crossings.md.
        comparators reset only once the outcome is decided (C1).
      - tests/rtl/tb_sequencer.sv and tests/rtl/cosim_seq.sp; bench capture (project rows
        cand_setup and cand_hold, Liberty paths of the sequencer).
-     - cand_margin_ps 807 tt, 61 ss_cold, 95 ss_hot, 1122 ff_hot; cand_hold_ps 373, 828, 806, 74
-       (CI, schematic): met. The copies of the capture must survive synthesis; yosys merges them
-       as the RTL stands, and the flow that must keep them is not built yet (signoff/pending).
+     - With the kit's Liberty paths cand_margin_ps was 807 tt, 61 ss_cold, 95 ss_hot, 1122 ff_hot.
+       The 36 copies survive the flow (the keep sits on their process). With the routed paths the
+       candidates of a 1 mV decision leave the latch 2.0 ns after dec at the slow Liberty:
+       cand_margin_ps -446 ss_cold, -412 ss_hot, met at tt and ff_hot (capture bench, schematic),
+       flow setup slack -0.650 ns: not met, see F1.
    * - R13
      - Power 1.59 mW against 0.9 mW at typical.
      - medium
@@ -285,3 +294,53 @@ crossings column of each block is in doc/notes/crossings.md.
      - 24 of 25 met on the final blocks (schematic). Offset 7.96 mV at fast, 85 C, 1.08 V in one
        seed of ten, the weakness of R14. The capture figures at the two mixed crossings use the
        other process's Liberty and wait for the flow.
+
+Review of the model, the logic and the flow
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 20 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - F1
+     - The routed sequencer's candidate path after a late decision: dec 1.437 ns after the firing
+       (1 mV at ss_cold), then dec's tree, a precomputed-candidate register, the mux, the open
+       latch and the port buffer take 2.0 ns at the slow Liberty, against 1.43 ns before a 700 mV
+       next decision's outcome line rises.
+     - high
+     - None yet. Five flow attempts (doc/notes/flow-candidate-setup.md) moved it by at most
+       0.07 ns. The cure is in the capture architecture: a capture latch instead of flip-flops,
+       or the candidates registered before the decision so that only the select path follows dec.
+     - Bench flow (setup_slack_ns), bench capture (cand_margin_ps, routed paths), the slice benches
+       with the routed bridges.
+     - Not met: setup -0.650 ns, cand_margin_ps -446 ss_cold and -412 ss_hot (signoff/pending).
+       The function and sine rows still hold at the slow corners, since neither bench meets a
+       1 mV decision followed by a fast one.
+   * - F2
+     - k1 and k0 settle only 90 ps before dec at ff_hot, because phase_gen places dec two gates
+       after them, and the flow fans each out to 37 flip-flops.
+     - medium
+     - dec's clock tree at 75 um between buffers, so that its root drives 8 branches, within
+       Liberty's fanout limit.
+     - Bench flow.
+     - Met by 0.1 ps at the fast Liberty: no margin; a longer lead in phase_gen is the real cure.
+   * - M1
+     - The offset bench's first update window came before the first firing and read the latches'
+       operating point as a decision, so cmpA's and cmpB's searches started at -6.4 mV and an
+       offset above +6.4 mV would have printed about 6.5 mV with the range check passing.
+     - medium
+     - No step before the first firing, in the offset bench and in the model's copy of it.
+     - Bench offset; model/params.py checks each search's decisions.
+     - ff_hot max_pair_mv 9.207 mV after the fix against 9.21 before (schematic).
+   * - M2
+     - The model's full scale is about 1.5 % high at tt against 0.56 % on transistors.
+     - low
+     - None yet (doc/notes/model-fullscale.md).
+     - Bench model.
+     - Listed in signoff/pending; the model rows and the agreement with the transistors are met.

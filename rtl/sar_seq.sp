@@ -1,7 +1,9 @@
 * sar_seq: the sequencer in ngspice, its d_cosim instance between input and output bridges
-* The delays are the kit's stdcell Liberty at the corner's supply, each d_buffer less half its
-* bridge's ramp and the 1 ps of the d_cosim instance (doc/notes/sequencer-bridge-delays.md). They
-* stand in for the routed design's delays until the flow reports them.
+* The delays are the routed sequencer's, at the slow (1.08 V), typical and fast (1.32 V) Liberty
+* with the flow's extracted parasitics. flow/bridge_delays.py writes them from the timing reports
+* of flow/run.sh, and --check compares them. Each d_buffer is the delay from clk_b's rise at the
+* pin, less the input bridge, the 1 ps of the d_cosim instance and half its output ramp
+* (doc/notes/flow-bridge-delays.md).
 
 .subckt sar_seq clk_s clk_b rst_n dec k1 k0 track_en conv_en msb cand0 cand1 cand2 cand3 cand4
 + cand5 cand6 cand7 cand8 cand9 cand10 cand11 cand12 cand13 cand14 cand15 cand16 cand17 cand18
@@ -17,12 +19,12 @@
 + cand131 cand132 cand133 cand134 cand135 cand136 cand137 cand138 cand139 cand140 cand141
 + cand142 cand143 code0 code1 code2 code3 code4 code5 code6 valid vss
 
-* input bridges, sg13g2_buf_1 A->X
+* input bridges: the port buffers of k1, k0 and clk_s, one delay for both edges
 Ain [ %vd(clk_s vss) %vd(clk_b vss) %vd(rst_n vss) %vd(dec vss) %vd(k1 vss) %vd(k0 vss) ]
 + [ d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ] seq_in
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2}
-+ rise_delay={vdd < 1.14 ? 176.7p : vdd < 1.26 ? 115.3p : 78.1p}
-+ fall_delay={vdd < 1.14 ? 168.3p : vdd < 1.26 ? 107.9p : 74.3p})
++ rise_delay={vdd < 1.14 ? 164.4p : vdd < 1.26 ? 104.6p : 71.0p}
++ fall_delay={vdd < 1.14 ? 164.4p : vdd < 1.26 ? 104.6p : 71.0p})
 
 Aseq [ d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ] [ c_track_en c_conv_en c_msb c_valid c_code6
 + c_code5 c_code4 c_code3 c_code2 c_code1 c_code0 c_cand143 c_cand142 c_cand141 c_cand140
@@ -43,7 +45,7 @@ Aseq [ d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ] [ c_track_en c_conv_en c_msb c_
 + c_cand2 c_cand1 c_cand0 ] seq_cosim
 .model seq_cosim d_cosim(simulation="$ROOT/build/rtl/sar_cosim.so" delay=1p)
 
-* flip-flop outputs, sg13g2_dfrbp_1 CLK->Q from clk_b rising
+* flip-flop outputs from clk_b's rise: clock tree, CLK->Q and port buffer
 Ab_msb c_msb b_msb seq_ff
 Ab_track_en c_track_en b_track_en seq_ff
 Ab_conv_en c_conv_en b_conv_en seq_ff
@@ -55,11 +57,10 @@ Ab_code3 c_code3 b_code3 seq_ff
 Ab_code4 c_code4 b_code4 seq_ff
 Ab_code5 c_code5 b_code5 seq_ff
 Ab_code6 c_code6 b_code6 seq_ff
-.model seq_ff d_buffer(rise_delay={vdd < 1.14 ? 294.7p : vdd < 1.26 ? 199.5p : 138.4p}
-+ fall_delay={vdd < 1.14 ? 288.9p : vdd < 1.26 ? 194.8p : 136.2p} input_load=0)
-* candidate outputs, through the clock tree and the candidate latch from clk_b rising:
-* sg13g2_buf_16 A->X into 144 latch gates (0.374 pF) and sg13g2_dlhq_1 GATE->Q (input transition
-* 0.174 ns). A late decision's candidates reach the latch after clk_b rises, where the zero-delay
+.model seq_ff d_buffer(rise_delay={vdd < 1.14 ? 441.5p : vdd < 1.26 ? 281.6p : 191.2p}
++ fall_delay={vdd < 1.14 ? 440.3p : vdd < 1.26 ? 280.4p : 191.6p} input_load=0)
+* candidate outputs from clk_b's rise: clock tree, the latch enable's gate, GATE->Q and port
+* buffer. A late decision's candidates reach the latch after clk_b rises, where the zero-delay
 * sequencer has already passed them: the bench capture prints that path's margin (cand_margin_ps).
 Ab_cand0 c_cand0 b_cand0 seq_mux
 Ab_cand1 c_cand1 b_cand1 seq_mux
@@ -205,16 +206,16 @@ Ab_cand140 c_cand140 b_cand140 seq_mux
 Ab_cand141 c_cand141 b_cand141 seq_mux
 Ab_cand142 c_cand142 b_cand142 seq_mux
 Ab_cand143 c_cand143 b_cand143 seq_mux
-.model seq_mux d_buffer(rise_delay={vdd < 1.14 ? 515.2p : vdd < 1.26 ? 354.7p : 251.2p}
-+ fall_delay={vdd < 1.14 ? 546.4p : vdd < 1.26 ? 375.1p : 264.6p} input_load=0)
+.model seq_mux d_buffer(rise_delay={vdd < 1.14 ? 1237.8p : vdd < 1.26 ? 795.5p : 540.4p}
++ fall_delay={vdd < 1.14 ? 1248.4p : vdd < 1.26 ? 800.0p : 546.8p} input_load=0)
 
-* output bridges: 0 / vdd against vss; ramp = Liberty transition / 0.6
+* output bridges: 0 / vdd against vss; ramp = the port's 20 to 80 % transition / 0.6
 Aout_ff [ b_track_en b_conv_en b_msb b_valid b_code0 b_code1 b_code2 b_code3 b_code4 b_code5 b_code6 ]
 + [ %vd(track_en vss) %vd(conv_en vss) %vd(msb vss) %vd(valid vss) %vd(code0 vss) %vd(code1 vss)
 + %vd(code2 vss) %vd(code3 vss) %vd(code4 vss) %vd(code5 vss) %vd(code6 vss) ] seq_out_ff
 .model seq_out_ff dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0
-+ t_rise={vdd < 1.14 ? 266.8p : vdd < 1.26 ? 172.2p : 111.0p}
-+ t_fall={vdd < 1.14 ? 216.8p : vdd < 1.26 ? 131.7p : 90.3p})
++ t_rise={vdd < 1.14 ? 149.3p : vdd < 1.26 ? 96.4p : 62.5p}
++ t_fall={vdd < 1.14 ? 125.9p : vdd < 1.26 ? 77.2p : 52.4p})
 * (one bridge per element: a single 144-wide dac_bridge crashes ngspice-45 while parsing)
 Aout_e0 [ b_cand0 b_cand1 b_cand2 b_cand3 b_cand4 b_cand5 b_cand6 b_cand7 ] [ %vd(cand0 vss)
 + %vd(cand1 vss) %vd(cand2 vss) %vd(cand3 vss) %vd(cand4 vss) %vd(cand5 vss) %vd(cand6 vss)
@@ -271,6 +272,6 @@ Aout_e17 [ b_cand136 b_cand137 b_cand138 b_cand139 b_cand140 b_cand141 b_cand142
 + %vd(cand136 vss) %vd(cand137 vss) %vd(cand138 vss) %vd(cand139 vss) %vd(cand140 vss)
 + %vd(cand141 vss) %vd(cand142 vss) %vd(cand143 vss) ] seq_out_mux
 .model seq_out_mux dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0
-+ t_rise={vdd < 1.14 ? 265.0p : vdd < 1.26 ? 171.3p : 110.5p}
-+ t_fall={vdd < 1.14 ? 215.3p : vdd < 1.26 ? 130.8p : 89.5p})
++ t_rise={vdd < 1.14 ? 111.6p : vdd < 1.26 ? 72.5p : 48.1p}
++ t_fall={vdd < 1.14 ? 98.8p : vdd < 1.26 ? 62.1p : 42.5p})
 .ends sar_seq

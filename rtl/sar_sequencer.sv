@@ -70,7 +70,7 @@ module sar_sequencer
   // with no decision is repeated in the next slot against the same thresholds.
   logic             cap_clr_n;
   logic [1:0]       k_c;
-  (* keep *) logic [1:0] k_sel [NSEL];
+  logic [1:0]       k_sel [NSEL];
   logic [2:0]       latest;
   logic [1:0]       hk1, hk2, hk3;
   logic [NCAND-1:0] pre0, pre1, pre2, pre3;
@@ -119,7 +119,9 @@ module sar_sequencer
   // one 4:1 mux, then the candidate latch
   // Each select copy drives four mux4 cells, so that no buffer tree sits between the capture and
   // the mux: at the slow corner a 1 mV decision left no time for a buf_16 fan-out to 144 selects.
-  // The copies must not be merged.
+  // The copies must not be merged. The keep sits on the process, because yosys merges equal
+  // flip-flops and a keep on the signal only saves the wire.
+  (* keep *)
   always_ff @(posedge dec or negedge cap_clr_n)
     if (!cap_clr_n)
       for (int i = 0; i < NSEL; i++) k_sel[i] <= 2'd0;

@@ -15,7 +15,7 @@ if ((${#need_apt[@]})); then
 fi
 
 # tools of the machine
-for tool in ngspice verilator iverilog signoff; do
+for tool in ngspice verilator iverilog yosys openroad signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH; this project needs it" >&2; exit 1; }
 done
 
@@ -24,6 +24,7 @@ need_pip=()
 python3 -c "import numpy" 2>/dev/null || need_pip+=(numpy)
 python3 -c "import pytest" 2>/dev/null || need_pip+=(pytest)
 python3 -c "import klayout.db" 2>/dev/null || need_pip+=(klayout)
+python3 -c "import matplotlib" 2>/dev/null || need_pip+=(matplotlib)
 if ((${#need_pip[@]})); then
   pip_options=(-q --disable-pip-version-check --no-cache-dir --root-user-action=ignore)
   # A Debian python refuses installs into its own tree unless told to go ahead.

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# the deck picks slow below 1.14 V, typical below 1.26 V and fast above
+CORNERS = ("slow", "typ", "fast")
+COSIM_PS = 1.0          # the d_cosim instance's own delay
+RAMP_PER_SLEW = 1 / 0.6  # Liberty slews are 20 to 80 %, a dac_bridge ramp is 0 to 100 %
+
+# (model, parameter) in rtl/sar_seq.sp and the figure that fills it
+FIELDS = [
+    ("seq_in", "rise_delay", "in_rise"),
+    ("seq_in", "fall_delay", "in_fall"),
+    ("seq_ff", "rise_delay", "frame_rise"),
+    ("seq_ff", "fall_delay", "frame_fall"),
+    ("seq_mux", "rise_delay", "candidate_rise"),
+    ("seq_mux", "fall_delay", "candidate_fall"),
+    ("seq_out_ff", "t_rise", "frame_ramp_rise"),
+    ("seq_out_ff", "t_fall", "frame_ramp_fall"),
+    ("seq_out_mux", "t_rise", "candidate_ramp_rise"),
+    ("seq_out_mux", "t_fall", "candidate_ramp_fall"),
+]
+
+
+class BadReport(Exception):
+    pass
+
+
+def parse(path, corner):
+    path = Path(path)
+    if not path.is_file():
+        raise BadReport(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != f"corner {corner}":
+        raise BadReport(f"{path}: not the bridge report of corner {corner}")
+    inputs, outputs = [], {"frame": [], "candidate": []}
+    constants = 0
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "input":
+            match = re.fullmatch(rf"input \S+ rise ({NUMBER}) fall ({NUMBER})", line.strip())
+            if not match:
+                raise BadReport(f"{path}: garbled line: {line.strip()}")
+            inputs.append((float(match.group(1)), float(match.group(2))))
+        elif fields[0] in outputs:
+            match = re.fullmatch(rf"\S+ \S+ rise ({NUMBER}) slew ({NUMBER}) fall ({NUMBER}) slew ({NUMBER})",
+                                 line.strip())
+            if not match:
+                raise BadReport(f"{path}: garbled line: {line.strip()}")
+            outputs[fields[0]].append(tuple(float(value) for value in match.groups()))
+        elif fields[0] == "constant" and len(fields) == 2:
+            constants += 1
+        else:
+            raise BadReport(f"{path}: unexpected line: {line.strip()}")
+    if not inputs or not outputs["frame"] or not outputs["candidate"]:
+        raise BadReport(f"{path}: inputs, frame outputs and candidates are not all there")
+    if len(outputs["frame"]) != 11 or len(outputs["candidate"]) + constants != 144:
+        raise BadReport(f"{path}: {len(outputs['frame'])} frame outputs and "
+                        f"{len(outputs['candidate'])} + {constants} candidates")
+    return inputs, outputs
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def delays(path, corner):
+    """Bridge delays in ps: the input buffer, and each output class's delay from clk_b's rise at
+    the pin, less the input bridge, the d_cosim instance and half the output ramp."""
+    inputs, outputs = parse(path, corner)
+    # One delay serves both edges of every input. The sequencer samples k1 and k0 on dec's rise,
+    # and a bridge slower to fall than to rise would move a falling k1 past a rising dec.
+    both = 1000 * mean([(rise + fall) / 2 for rise, fall in inputs])
+    result = {"in_rise": both, "in_fall": both}
+    for kind, ports in outputs.items():
+        ramp_rise = [1000 * slew * RAMP_PER_SLEW for _, slew, _, _ in ports]
+        ramp_fall = [1000 * slew * RAMP_PER_SLEW for _, _, _, slew in ports]
+        rise = [1000 * arrival - result["in_rise"] - COSIM_PS - ramp / 2
+                for (arrival, _, _, _), ramp in zip(ports, ramp_rise)]
+        fall = [1000 * arrival - result["in_rise"] - COSIM_PS - ramp / 2
+                for (_, _, arrival, _), ramp in zip(ports, ramp_fall)]
+        if min(rise + fall) < 1:
+            raise BadReport(f"{path}: a {kind} output comes before its input bridge and ramp")
+        result[f"{kind}_rise"] = mean(rise)
+        result[f"{kind}_fall"] = mean(fall)
+        result[f"{kind}_ramp_rise"] = mean(ramp_rise)
+        result[f"{kind}_ramp_fall"] = mean(ramp_fall)
+        result[f"{kind}_spread"] = max(rise + fall) - min(rise + fall)
+    return result
+
+
+def selector(values):
+    slow, typ, fast = (f"{value:.1f}p" for value in values)
+    return f"{{vdd < 1.14 ? {slow} : vdd < 1.26 ? {typ} : {fast}}}"
+
+
+def write_deck(deck_text, table):
+    """Replace each bridge parameter's selector in the deck, which must hold each exactly once."""
+    lines = deck_text.split("\n")
+    for model, parameter, key in FIELDS:
+        starts = [i for i, line in enumerate(lines) if line.startswith(f".model {model} ")]
+        if len(starts) != 1:
+            raise BadReport(f"deck: {len(starts)} definitions of {model}")
+        end = starts[0] + 1
+        while end < len(lines) and lines[end].startswith("+"):
+            end += 1
+        pattern = re.compile(rf"\b{parameter}=\{{vdd < 1\.14 \? [^{{}}]* : vdd < 1\.26 \? [^{{}}]* : [^{{}}]*\}}")
+        hits = [i for i in range(starts[0], end) if pattern.search(lines[i])]
+        if len(hits) != 1:
+            raise BadReport(f"deck: {parameter} of {model} found {len(hits)} times")
+        values = [table[corner][key] for corner in CORNERS]
+        lines[hits[0]] = pattern.sub(f"{parameter}={selector(values)}", lines[hits[0]])
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("outdir", help="folder of flow/run.sh")
+    parser.add_argument("--deck", default=str(ROOT / "rtl" / "sar_seq.sp"))
+    parser.add_argument("--check", action="store_true", help="fail if the deck differs")
+    args = parser.parse_args(argv)
+    try:
+        table = {corner: delays(Path(args.outdir) / "sta" / corner / "bridges.rpt", corner)
+                 for corner in CORNERS}
+        deck = Path(args.deck)
+        old = deck.read_text()
+        new = write_deck(old, table)
+    except (BadReport, OSError) as error:
+        print(f"bridge_delays.py: {error}", file=sys.stderr)
+        return 1
+    for key in [key for _, _, key in FIELDS] + ["frame_spread", "candidate_spread"]:
+        print(f"{key}: " + " ".join(f"{table[corner][key]:.1f}" for corner in CORNERS) + " ps")
+    if args.check:
+        if new != old:
+            print(f"bridge_delays.py: {deck} differs from the timing reports", file=sys.stderr)
+            return 1
+        return 0
+    deck.write_text(new)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

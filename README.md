@@ -8,7 +8,10 @@ threshold set-up are merged, only one unit ever goes to the negative reference, 
 moving back toward zero return to common mode. The slice serves the DSP receiver of an
 optical-link chip, alone on slow lanes and later as the unit of an eight-way time-interleaved
 array. Its input is 2 Vppd differential at 0.6 V common mode from 100 ohm, with vref 1.0 V, vcm
-0.5 V, a supply of 1.08 to 1.32 V and -40 to 85 C. doc/design.md is its reference manual.
+0.5 V, a supply of 1.08 to 1.32 V and -40 to 85 C. A timed real-number SystemVerilog model,
+whose parameters come from block simulations at each corner and seed, carries the records that
+are too long for transistors. doc/design.md is the slice's reference manual and
+doc/datasheet.rst its datasheet.
 
 ```
  clk_s 80 MHz ─► phase_gen ─► trk, trkb ─────────┐    clk_b 480 MHz ─► phase_gen ─► clkc_m, clkc_ab
@@ -71,14 +74,16 @@ are in signoff/pending, which CI prints.
 ## Set-up and the two commands
 
 The machine needs the EDA tools of an IHP SG13G2 open flow on PATH (ngspice 45 with d_cosim,
-Verilator, Icarus, KLayout, Magic, Netgen, the kit under $PDK_ROOT) and **signoff**, the project's
+Verilator, Icarus, Yosys, OpenROAD with the stock flow under $FLOW_HOME, KLayout, Magic, Netgen,
+the kit under $PDK_ROOT) and **signoff**, the project's
 sign-off tool. Each command below does the rest of the set-up itself (Debian and Python packages,
 builds):
 
     make sine     # the main job: the slice converts a -1 dBFS sine near Nyquist at typical,
                   # and prints sndr_db, power_mw and the power of each supply group
-    make check    # passes the tests: builds, runs the project's tests, then `signoff run` on
-                  # signoff/rovlane_sar.toml and signoff/dac_array.toml, and prints signoff/pending
+    make check    # passes the tests: builds, runs the project's tests, takes the sequencer
+                  # through the flow, then `signoff run` on signoff/rovlane_sar.toml and
+                  # signoff/dac_array.toml, and prints signoff/pending
 
 `make check` is what CI runs (.ci/run). The last line of each `signoff run` is its verdict, and
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure is a row of
@@ -99,8 +104,17 @@ signoff/pending, the state of a design that is still being built.
   the crossings, outside CI).
 - `signoff/` the configurations (rovlane_sar.toml for the slice, dac_array.toml for the drawn
   array), an equal copy of the locked limits, and the pending list.
-- `tests/` tests of the project's measurement scripts, element table, sequencer, cells and
-  layout; `tests/cases/` inputs they use; `tests/faults/` planted faults.
-- `model/` the vref charge count on ideal capacitors that chose the element table.
-- `doc/design.md` the slice's reference manual, `doc/design_review.rst` the design-review findings
+- `tests/` tests of the project's measurement scripts, element table, sequencer, model, cells and
+  layout; `tests/logic/` the logic bench of the sequencer around the model; `tests/rtl/` the
+  sequencer's own tests and the reset test of its routed netlist; `tests/cases/` inputs they use;
+  `tests/faults/` planted faults.
+- `model/` the real-number model (sar_model.sv) and its bench top (tb_model.sv); params.py
+  simulates the blocks at the corner and seed (decks in model/decks/, keys in params.md) and
+  measure.py gives DNL, INL, SNDR and the charge ratio; bench.sh is the model bench; and
+  charge_count.py, the vref charge count on ideal capacitors that chose the element table.
+- `flow/` the sequencer through the kit's stock OpenROAD flow (run.sh, config.mk, the SDC, the
+  timing script), its figures (figures.py) and the generator of the bridges' delays
+  (bridge_delays.py).
+- `doc/design.md` the slice's reference manual, `doc/datasheet.rst` the datasheet (its tables
+  written by doc/datasheet_figures.py from a sign-off run, its plots by doc/plots.py), `doc/design_review.rst` the design-review findings
   with the runs that cover them, `doc/notes/` one note per design failure with its cause and fix.

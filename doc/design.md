@@ -197,7 +197,9 @@ DAC B carry identical loads.
 ### sequencer
 
 Synthesisable on sg13g2_stdcell, and run in ngspice through d_cosim with Verilator. Its bridges
-(rtl/sar_seq.sp) carry the standard cells' delays at the corner's supply.
+(rtl/sar_seq.sp) carry the routed design's delays at the corner's supply (slow Liberty below
+1.14 V, typical below 1.26 V, fast above), which flow/bridge_delays.py writes from the timing
+reports of the flow (see Routed sequencer).
 
 | port | dir | meaning |
 |---|---|---|
@@ -361,6 +363,55 @@ bench measures them on transistors with the bridges' delays.
 | trip-point shift when a neighbouring comparator decides a large input | at most 1.8 mV at the gate nodes |
 | device voltages | every gate-source and gate-drain at most 1.32 V at vdd = 1.32 V |
 | power at typical (mW) | comparators 0.40, phase_gen 0.12, drivers 0.18, bootstraps 0.03, vref and vcm 0.07, margin 0.10 |
+
+## Real-number model
+
+model/sar_model.sv is a timed real-number model of the slice for the chip's simulations and for
+the records that are too long for transistors: code density, long spectra and the reference charge
+of every code. Its analog part (sar_analog_model) has the transistor slice's ports toward the
+sequencer, so the RTL sequencer can drive it, and it follows these equations:
+
+- Each top plate holds its sampled charge. Its voltage is that charge plus the sum over the
+  elements of C_e times the bottom-plate level, over the sum of the element, termination and fixed
+  top-plate capacitances.
+- A comparator decides the sign of its gate differential less its trip point. cmpM's trip point
+  is taken at the present A-B spacing and sign. A decision takes t(v) = t1mV - tau ln(|v| / 1 mV)
+  after the firing, and each neighbour's decision shifts the trip point by its measured kick.
+- A bottom plate moves to its state's measured level, starting tdel after the outcome line and
+  settling with its class's time constant. The charge drawn from vref is the driver's own charge
+  for that move with the top plate held, plus C_e times the change of bottom less top for every
+  element whose bottom sits at vref while the top plate moves.
+- Tracking settles through the bootstrapped switch's on-resistance and the source resistance.
+
+model/params.py makes the parameter file at one corner and mismatch seed from five block decks
+(model/decks/): the extracted array's capacitances by charge, the comparators' trip points with
+the offset bench's own search, their decision times and kick, each driver class into its real
+load, and phase_gen's decode and tracking times. model/params.md lists every key. The model bench
+(model/bench.sh, bench model) then runs model/tb_model.sv in Icarus: a ramp with at least 64 hits
+a code for DNL and INL, the transistor sine bench's 64-point record, a 4096-point record, and every
+code centre once with the pre-charge-free sequence and once with the conventional one on the same
+array and sampled state. model/measure.py gives dnl_lsb, inl_lsb, sndr_db and charge_ratio.
+
+In the conventional sequence each cycle both DACs step to the middle threshold of the new range,
+then a pre-charge step sets A a quarter range beyond it and B a quarter range short of it. An
+element that must move back switches to the opposite reference instead of returning to vcm, and
+elements return to vcm only at the next sample. charge_ratio is the mean vref charge over all 128
+codes of the pre-charge-free sequence over that of the conventional one.
+
+## Routed sequencer
+
+flow/run.sh takes the sequencer through the kit's stock OpenROAD flow for sg13g2_stdcell with the
+slow and fast Liberty (CORNERS slow fast), then times the routed design with OpenSTA at the slow,
+typical and fast Liberty with a 5% derate, and reports its power at typical from the activity of
+the reset test at 80 MS/s. flow/sar_sequencer.sdc constrains the real paths: clk_b, dec as the
+capture clock with k1 and k0 against it, the candidates against the next firing's earliest outcome
+line, and the ports' delays and loads from the transistor side. The 36 copies of the captured
+outcome keep their own flip-flops, because the keep attribute sits on their process. The logic
+bench (tests/logic/) runs the RTL around the model with ideal parameters. It checks every code
+centre, both edges of every code, seeded random inputs, the eight MSB patterns and reset released
+in each of the six slots, with expected codes from the input level. tests/rtl/tb_reset.sv runs the
+routed netlist in Icarus with the kit's cell models and counts every output that is unknown after
+reset.
 
 ## Special cases
 

@@ -1,0 +1,39 @@
+# Flow: bridge delays from the routed sequencer
+
+rtl/sar_seq.sp now carries the routed sequencer's delays. flow/sta.tcl reports, at the slow,
+typical and fast Liberty with the flow's parasitics and without derates, the delay of the port
+buffers of k1, k0 and clk_s, and the arrival and 20 to 80 % transition of every output after
+clk_b's rise at its pin. For the candidates the latch's D to Q arcs and dec's launches are cut,
+so that the report shows the latch opening, as the zero-delay sequencer sees it.
+flow/bridge_delays.py turns the reports into the deck's numbers: one input delay for both
+edges, each d_buffer as the mean output arrival less the input bridge, the 1 ps of the d_cosim
+instance and half the output ramp, and the ramp as the transition divided by 0.6.
+
+| parameter (ps) | Liberty estimate, 1.08 / 1.2 / 1.32 V | routed, 1.08 / 1.2 / 1.32 V |
+|---|---|---|
+| input bridge, rise | 176.7 / 115.3 / 78.1 | 164.4 / 104.6 / 71.0 |
+| input bridge, fall | 168.3 / 107.9 / 74.3 | 164.4 / 104.6 / 71.0 |
+| flip-flop outputs, rise | 294.7 / 199.5 / 138.4 | 441.5 / 281.6 / 191.2 |
+| flip-flop outputs, fall | 288.9 / 194.8 / 136.2 | 440.3 / 280.4 / 191.6 |
+| candidates, rise | 515.2 / 354.7 / 251.2 | 1237.8 / 795.5 / 540.4 |
+| candidates, fall | 546.4 / 375.1 / 264.6 | 1248.4 / 800.0 / 546.8 |
+| flip-flop output ramp, rise | 266.8 / 172.2 / 111.0 | 149.3 / 96.4 / 62.5 |
+| flip-flop output ramp, fall | 216.8 / 131.7 / 90.3 | 125.9 / 77.2 / 52.4 |
+| candidate ramp, rise | 265.0 / 171.3 / 110.5 | 111.6 / 72.5 / 48.1 |
+| candidate ramp, fall | 215.3 / 130.8 / 89.5 | 98.8 / 62.1 / 42.5 |
+
+The routed numbers are from the fourth run of flow/run.sh, and `flow/bridge_delays.py --check`
+finds the deck equal to a later run from a copy of the project with an empty HOME. The candidates' delays spread over
+208, 134 and 85 ps between ports and edges at the three supplies, and the flip-flop outputs'
+over 79, 49 and 30 ps, so each d_buffer carries the mean. The candidates come later than the
+Liberty estimate because the latch enable passes an inverter, the nand2 with the synchronised
+reset and four levels of clock buffers for 119 latches, about 0.89 ns at the slow corner. The
+ramps are shorter because the flow puts a port buffer, mostly a buf_8, before every output.
+
+The first deck written this way failed `make rtl-test` at 1.08 V (code 127 for 77): the port
+buffers fall 28 ps slower than they rise, and that moved a falling k1 past dec's rise, which the
+d_cosim test places 20 ps after the outcome. The input bridge now carries the mean of both
+edges, so it keeps the lead that phase_gen gives k1 and k0 over dec. With the routed numbers the
+test's candidates settle 1.47, 0.95 and 0.65 ns after clk_b rises at 1.08, 1.2 and 1.32 V,
+against 0.84, 0.57 and 0.40 ns with the Liberty estimate. At 1.08 V that is 0.43 ns after the
+next firing, before the earliest outcome line at 0.78 ns.

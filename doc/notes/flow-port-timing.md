@@ -1,0 +1,32 @@
+# Flow: the transistor side of the sequencer's ports
+
+The constraints in flow/sar_sequencer.sdc take the times at the sequencer's pins from the
+comparators and phase_gen on the schematic. They were measured on the capture bench's deck as
+`signoff sim signoff/rovlane_sar.toml capture --corner C` writes it (ss_cold, ss_hot, tt and
+ff_hot), run again in plain ngspice with extra measures of dec, k1, k0 and the outcome lines,
+and once more with the bench's large input raised from 26.25 mV to 0.35 V a side (700 mV
+differential, the largest residue that a decision after a near-zero sign decision meets). That
+measurement deck is not part of the project.
+
+| time (ps) | ss_cold | ss_hot | tt | ff_hot |
+|---|---|---|---|---|
+| dec's rise after clk_b's fall, earliest | 1039 | 1063 | 683 | 512 |
+| dec's rise after clk_b's fall, latest (1 mV) | 1437 | 1410 | 897 | 663 |
+| earliest outcome line after clk_b's fall (700 mV) | 784 | 804 | 515 | 388 |
+| earliest outcome line after clk_b's fall (52 mV) | 903 | 910 | 606 | 466 |
+| k1 and k0 settled before dec's rise, least | 217 | 216 | 132 | 90 |
+| k1 and k0 held after dec's rise, least | 597 | 624 | 507 | 647 |
+| outcome line ended after clk_b's rise, latest | 1029 | 1054 | 424 | 311 |
+| the same for the fastest decision | 597 | 646 | 368 | 264 |
+| dec high, shortest | 732 | 754 | 612 | 712 |
+
+The slow Liberty is paired with the worse of ss_cold and ss_hot, the fast Liberty with ff_hot.
+The estimate of about 0.25 ns for the earliest outcome line in doc/design.md (Decision capture)
+is not reached in any of these runs. At ss_cold the largest input brings the next outcome line 119 ps earlier than the capture
+bench's own 52 mV step, so the bench's cand_margin_ps of 61 ps at ss_cold would be about -58 ps
+against a 700 mV decision with the bench's own Liberty paths.
+
+At the slow corners every dec edge comes after clk_b's rise or within 3 ps of it, and the
+candidates then reach the latch about 1 ns later, so no candidate waits at the closed latch.
+The hold check on the latch opening therefore uses the fastest decision's line end at slow and
+the latest line end at fast, where every decision is captured before clk_b rises.
