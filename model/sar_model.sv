@@ -1021,3 +1021,35 @@ module sar_behavioural_slice_model
                            .precharge(precharge), .precharge_state(precharge_state), .dec(dec),
                            .k1(k1), .k0(k0), .vref_charge(vref_charge));
 endmodule
+
+// bench clocks: clk_b's edges at round(n x 12500 / 12) ps from START, clk_s rising with every
+// sixth rise
+module sar_model_clocks #(
+  parameter int START = 12500
+) (
+  output logic clk_s,
+  output logic clk_b
+);
+  initial begin
+    clk_s = 1'b0;
+    clk_b = 1'b0;
+    #(START);
+    forever begin
+      clk_s = 1'b1;
+      clk_b = 1'b1;
+      #1042 clk_b = 1'b0;
+      #1041 clk_b = 1'b1;
+      #1042 clk_b = 1'b0;
+      #1042 clk_b = 1'b1;
+      #1041 clk_b = 1'b0;
+      #1042 clk_b = 1'b1;
+      clk_s = 1'b0;
+      #1042 clk_b = 1'b0;
+      #1041 clk_b = 1'b1;
+      #1042 clk_b = 1'b0;
+      #1042 clk_b = 1'b1;
+      #1041 clk_b = 1'b0;
+      #1042;
+    end
+  end
+endmodule

@@ -19,28 +19,9 @@ module tb_model;
   localparam int    GRID = 250;                    // input updates while tracking (ps)
   localparam int    GRID_SPAN = 4500;
 
-  // clocks: clk_b edges at round(n x 12500 / 12) ps from T0, clk_s rising with every sixth rise
-  logic clk_s = 1'b0, clk_b = 1'b0, rst_n = 1'b0;
-  initial begin
-    #(T0);
-    forever begin
-      clk_s = 1'b1;
-      clk_b = 1'b1;
-      #1042 clk_b = 1'b0;
-      #1041 clk_b = 1'b1;
-      #1042 clk_b = 1'b0;
-      #1042 clk_b = 1'b1;
-      #1041 clk_b = 1'b0;
-      #1042 clk_b = 1'b1;
-      clk_s = 1'b0;
-      #1042 clk_b = 1'b0;
-      #1041 clk_b = 1'b1;
-      #1042 clk_b = 1'b0;
-      #1042 clk_b = 1'b1;
-      #1041 clk_b = 1'b0;
-      #1042;
-    end
-  end
+  logic clk_s, clk_b;
+  logic rst_n = 1'b0;
+  sar_model_clocks #(.START(T0)) clocks (.clk_s, .clk_b);
 
   // the conventional slice is clocked only for its own record
   logic conv_on = 1'b0, conv_rst_n = 1'b0;

@@ -9,28 +9,9 @@ module tb_logic;
   localparam real INSIDE = 0.02;             // LSB inside a code edge
   localparam int  RANDOM_INPUTS = 300;
 
-  // clocks: clk_b's edges at round(n x 12500 / 12) ps, clk_s rising with every sixth rise
-  logic clk_s = 1'b0, clk_b = 1'b0, rst_n = 1'b0;
-  initial begin
-    #(T0);
-    forever begin
-      clk_s = 1'b1;
-      clk_b = 1'b1;
-      #1042 clk_b = 1'b0;
-      #1041 clk_b = 1'b1;
-      #1042 clk_b = 1'b0;
-      #1042 clk_b = 1'b1;
-      #1041 clk_b = 1'b0;
-      #1042 clk_b = 1'b1;
-      clk_s = 1'b0;
-      #1042 clk_b = 1'b0;
-      #1041 clk_b = 1'b1;
-      #1042 clk_b = 1'b0;
-      #1042 clk_b = 1'b1;
-      #1041 clk_b = 1'b0;
-      #1042;
-    end
-  end
+  logic clk_s, clk_b;
+  logic rst_n = 1'b0;
+  sar_model_clocks #(.START(T0)) clocks (.clk_s, .clk_b);
 
   real        vinp = 0.6 + 0.25 / 64.0, vinn = 0.6 - 0.25 / 64.0;
   logic [6:0] code;

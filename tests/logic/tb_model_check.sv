@@ -7,27 +7,9 @@ module tb_model_check;
   localparam real LSB = 2.0 / 128.0;
   localparam real INSIDE = 0.02;             // LSB inside a code edge
 
-  logic clk_s = 1'b0, clk_b = 1'b0, rst_n = 1'b0;
-  initial begin
-    #(T0);
-    forever begin
-      clk_s = 1'b1;
-      clk_b = 1'b1;
-      #1042 clk_b = 1'b0;
-      #1041 clk_b = 1'b1;
-      #1042 clk_b = 1'b0;
-      #1042 clk_b = 1'b1;
-      #1041 clk_b = 1'b0;
-      #1042 clk_b = 1'b1;
-      clk_s = 1'b0;
-      #1042 clk_b = 1'b0;
-      #1041 clk_b = 1'b1;
-      #1042 clk_b = 1'b0;
-      #1042 clk_b = 1'b1;
-      #1041 clk_b = 1'b0;
-      #1042;
-    end
-  end
+  logic clk_s, clk_b;
+  logic rst_n = 1'b0;
+  sar_model_clocks #(.START(T0)) clocks (.clk_s, .clk_b);
 
   real        vinp, vinn, vin_cm;
   logic [6:0] code, conv_code;
