@@ -451,6 +451,16 @@ def render(template, tokens):
     return text
 
 
+def complaints_of(text):
+    """ngspice's lines that void a run. A failed gmin stepping does not, when source stepping then
+    finds the operating point."""
+    lines = [line.strip() for line in text.splitlines()
+             if re.search(r"error|too small|fail", line, re.IGNORECASE)]
+    if re.search(r"source stepping completed", text, re.IGNORECASE):
+        lines = [line for line in lines if not re.search(r"gmin stepping failed", line, re.IGNORECASE)]
+    return lines
+
+
 def run_deck(name, folder, tokens, data):
     """Runs model/decks/<name>.sp in folder and returns its table and run time."""
     deck = Path(folder) / f"{name}.sp"
@@ -465,8 +475,7 @@ def run_deck(name, folder, tokens, data):
     elapsed = time.monotonic() - started
     if done.returncode != 0:
         raise ParamsError(f"{name}: ngspice exited with {done.returncode}, see {log}")
-    complaints = [line.strip() for line in log.read_text(errors="replace").splitlines()
-                  if re.search(r"error|too small|fail", line, re.IGNORECASE)]
+    complaints = complaints_of(log.read_text(errors="replace"))
     if complaints:
         raise ParamsError(f"{name}: {complaints[0]} (see {log})")
     return table, elapsed

@@ -51,3 +51,12 @@ def test_printed_figures(tmp_path):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("p_cmp_mw = 0.604\nnoise line\np_ref_mw=0.168\n")
     assert datasheet_figures.printed(tmp_path, "sine", "tt") == {"p_cmp_mw": 0.604, "p_ref_mw": 0.168}
+
+
+def test_measure_lines_and_post_log(tmp_path):
+    folder = tmp_path / "spec" / "sine" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("p_ref_mw            =  1.680432e-01 from=  8.75e-08 to=  8.875e-07\n")
+    (folder / "post.log").write_text("sndr_db = 42.7072\n")
+    found = datasheet_figures.printed(tmp_path, "sine", "tt")
+    assert found == {"p_ref_mw": 0.1680432, "sndr_db": 42.7072}

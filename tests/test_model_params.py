@@ -446,3 +446,21 @@ class Runs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ComplaintTest(unittest.TestCase):
+    LOG = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+           "Note: Starting source stepping\n")
+
+    def test_source_stepping_rescues_gmin(self):
+        self.assertEqual(params.complaints_of(self.LOG + "Note: Source stepping completed\n"), [])
+
+    def test_failed_source_stepping_voids(self):
+        found = params.complaints_of(self.LOG + "Warning: source stepping failed\n")
+        self.assertEqual(len(found), 3)
+
+    def test_timestep_too_small_voids_even_after_stepping(self):
+        found = params.complaints_of(self.LOG + "Note: Source stepping completed\n"
+                                     "Error: timestep too small; time = 1e-9\n")
+        self.assertEqual(found, ["Error: timestep too small; time = 1e-9"])
