@@ -12,7 +12,7 @@ from its drawn layout, extracted. The block benches run through ``signoff sim
 signoff/rovlane_sar.toml BENCH --corner C``; ``make review`` runs the track, driver and comparator
 benches at every corner into build/review/, and ``make crossings`` runs the blocks' shortest
 benches at the crossings. Figures marked "CI" come from the run of ``.ci/run`` on a clean clone of
-commit f4d1483; the whole-slice rows (function, sine, offset) are made anew by ``signoff run`` in
+commit c3e9bdd, where the bridges and the capture bench carry the routed delays; the whole-slice rows (function, sine, offset) are made anew by ``signoff run`` in
 every CI run.
 
 Review of the plan
@@ -173,7 +173,7 @@ crossings column of each block is in doc/notes/crossings.md.
      - Bench comparator, kick_mv (project row kick, 1.8 mV at the gates) at every corner;
        project row off_centre.
      - kick_mv 1.13 tt, 1.19 ss_cold, 0.69 ss_hot, 0.82 ff_hot (CI, schematic); the first cell gave
-       3.5 mV. off_centre_codes 0 tt, 3 ss_cold, 5 ss_hot, 3 ff_hot (CI, extracted array): not met
+       3.5 mV. off_centre_codes 0 tt, 3 ss_cold, 4 ss_hot, 3 ff_hot (CI, extracted array): not met
        and pending. At ss_hot the misses are the four highest positive levels, which convert to
        the ideal line's codes while the full scale read from the MSB move places them lower, so
        the reading of the full scale is part of the cause (doc/notes/dac_array-full-scale.md).
@@ -187,7 +187,7 @@ crossings column of each block is in doc/notes/crossings.md.
        dac_driver-msb-move.md).
      - Project row settle (settle_err_mv at most 1.8 mV at every corner); bench driver
        (t_res_msb_ns, t_loop_s_ns).
-     - settle_err_mv 0.41 tt, 1.21 ss_cold, 0.73 ss_hot, 0.24 ff_hot (CI, extracted array): met.
+     - settle_err_mv 0.40 tt, 1.25 ss_cold, 0.70 ss_hot, 0.25 ff_hot (CI, extracted array): met.
        Bench driver: t_res_msb_ns 0.695 ss_cold, 0.702 ss_hot (0.912 and 0.942 before);
        t_loop_s_ns 0.778 ss_cold, 0.697 ss_hot, 0.548 tt, 0.403 ff_hot (schematic).
    * - R12
@@ -221,7 +221,7 @@ crossings column of each block is in doc/notes/crossings.md.
        pre-latch gain, the latch and reset devices and the input area
        (doc/notes/strongarm-offset-sources.md).
      - Bench offset, 40 seeds at every corner (locked row offset).
-     - max_pair_mv 7.05 tt, 6.74 ss_cold, 7.38 ss_hot, 9.21 ff_hot (CI, seed 14 at ff_hot): not
+     - max_pair_mv 7.05 tt, 6.63 ss_cold, 7.31 ss_hot, 9.21 ff_hot (CI, seed 14 at ff_hot): not
        met, pending. Twice the input area gave 8.17 mV at ff_hot but 75 fF more on each top plate,
        which the full-scale compensation cannot absorb.
    * - R15
@@ -231,7 +231,7 @@ crossings column of each block is in doc/notes/crossings.md.
        Elements 20, 30, 31 and 32 (7 units) sample with their bottom plates on the input, and the
        termination is 5.6 um square (doc/notes/dac_array-full-scale.md).
      - Project row fullscale (fullscale_err_pct at most 1.5 at every corner).
-     - fullscale_err_pct 0.56 tt, 1.57 ss_cold, 1.56 ss_hot, 1.62 ff_hot (CI, extracted array):
+     - fullscale_err_pct 0.56 tt, 1.59 ss_cold, 1.56 ss_hot, 1.66 ff_hot (CI, extracted array):
        not met, pending. The fixed parasitic does not track the MIM's 10 % over corners.
    * - R16
      - About 1,090 PSP devices: sine 33 minutes a corner, CI 205 core-minutes.
@@ -239,8 +239,9 @@ crossings column of each block is in doc/notes/crossings.md.
      - The driver went from 50 to 38 devices; faster solver settings were tried on the same decks
        (doc/notes/slice-simulation-time.md).
      - Run times of the slice benches; CI wall time (README).
-     - CI took 42.9 minutes and about 229 core-minutes on 8 cores; a function run 8 to 9 and a
-       sine run about 31 minutes a corner with eight runs at a time, over 5 and 20: pending
+     - CI took 69.5 minutes and about 419 core-minutes on 8 cores with the model, the flow and
+       the logic benches; a function run 8 to 9 and a sine run over 30 minutes a corner with eight
+       runs at a time, over 5 and 20, and a model run about 33 s against 25: pending
        (run_budgets). The fastest setting tried saved a fifth of a sine run but moved five codes
        and the SNDR by 0.27 dB, over the 0.2 dB allowed, and is not used.
    * - V1

@@ -27,49 +27,76 @@ doc/datasheet.rst its datasheet.
 ## Results
 
 Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit
-f4d1483, in ngspice with the sequencer in d_cosim. The slice benches (function, sine) simulate the
-bootstrap, comparators, phase_gen and drivers from their transistor schematics with junction areas
-and estimated wire loads, and the DAC unit array from its drawn layout, extracted (capacitance
-only). The comparator, offset and capture benches are schematic. No figure comes from a model,
-which does not exist yet. The limits are the specification's, the budgets the plan's, and the rows
-marked "project" are the project's own.
+c3e9bdd. The slice benches (function, sine) run in ngspice with the sequencer in d_cosim, its
+bridges carrying the routed design's delays. They simulate the bootstrap, comparators, phase_gen
+and drivers from their transistor schematics with junction areas and estimated wire loads, and the
+DAC unit array from its drawn layout, extracted (capacitance only). The comparator, offset and
+capture benches are schematic. The model figures come from the real-number model with every
+block's parameters simulated at the same corner and seed (capacitances from the extracted array,
+the rest from the schematics). The logic figures come from the sequencer's RTL around the model
+and from its routed design at the flow's slow and fast Liberty. The limits are the
+specification's, the budgets the plan's, and the rows marked "project" are the project's own.
+doc/datasheet.rst lists every row with its source.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | bench |
 |---|---|---|---|---|---|---|
 | bad codes of the 16-level staircase at code centres | 0 | 0 | 0 | 0 | 0 | function |
 | conversion periods from reset release to right codes | 1 | 1 | 1 | 1 | 2 | function |
-| SNDR, 38.75 MHz, -1 dBFS, 64 points (dB) | 42.71 | 42.82 | 42.65 | 43.64 | 40 at tt, 38 at every corner | sine |
+| SNDR, 38.75 MHz, -1 dBFS, 64 points (dB) | 42.71 | 42.82 | 42.59 | 43.16 | 40 at tt, 38 at every corner | sine |
 | power: analog supplies, boost rail, vref and vcm (mW) | 1.415 | 1.148 | 1.185 | 1.733 | 0.9 at tt: **not met** | sine |
-| of which comparators / drivers / phase_gen and bootstraps (mW) | 0.604 / 0.195 / 0.477 | 0.452 / 0.170 / 0.380 | 0.484 / 0.174 / 0.383 | 0.765 / 0.231 / 0.604 | | sine |
-| of which vref / vcm (mW) | 0.168 / -0.030 | 0.169 / -0.023 | 0.169 / -0.024 | 0.166 / -0.034 | | sine |
-| comparator offsets, largest pairwise difference, 40 seeds (mV) | 7.05 | 6.74 | 7.38 | 9.21 | 7.8: **not met** at ff_hot | offset |
-| settling bound before a firing (mV) | 0.41 | 1.21 | 0.73 | 0.24 | 1.8, project | function |
+| of which comparators / drivers / phase_gen and bootstraps (mW) | 0.604 / 0.195 / 0.477 | 0.452 / 0.170 / 0.381 | 0.484 / 0.174 / 0.383 | 0.766 / 0.231 / 0.605 | | sine |
+| of which vref / vcm (mW) | 0.168 / -0.030 | 0.169 / -0.024 | 0.169 / -0.025 | 0.166 / -0.034 | | sine |
+| comparator offsets, largest pairwise difference, 40 seeds (mV) | 7.05 | 6.63 | 7.31 | 9.21 | 7.8: **not met** at ff_hot | offset |
+| DNL, code density, worst of 40 seeds (LSB) | 0.49 | 0.46 | 0.43 | 0.56 | 0.8 | model |
+| INL, worst of 40 seeds (LSB) | 0.48 | 0.42 | 0.39 | 0.52 | 0.5, stretch: not met at ff_hot | model |
+| vref charge, pre-charge-free over conventional | 0.483 | 0.476 | 0.476 | 0.491 | 0.6 | model |
+| SNDR on the sine bench's conditions, 64 / 4096 points (dB) | 42.52 / 42.47 | 40.58 / 42.34 | 41.38 / 42.55 | 42.29 / 42.89 | within 1.5 dB of the transistors at tt | model |
+| settling bound before a firing (mV) | 0.40 | 1.25 | 0.70 | 0.25 | 1.8, project | function |
 | trip-point shift from a neighbour's decision (mV) | 1.13 | 1.19 | 0.69 | 0.82 | 1.8, project | comparator |
-| candidates ready before the next fast decision (ps) | 807 | 61 | 95 | 1122 | 0, project | capture |
-| candidates held until the outcome line has ended (ps) | 373 | 828 | 806 | 74 | 0, project | capture |
-| code-centre inputs on a neighbouring code (own full-scale line) | 0 | 3 | 5 | 3 | 0, project: **not met** | function |
-| full scale, positive / negative side (Vppd) | 2.011 / 1.990 | 2.031 / 2.017 | 2.031 / 2.016 | 1.990 / 1.968 | 2 within 1.5 %, project: **not met** | function |
-| comparator energy a firing (pJ) | 0.79 | 0.57 | 0.62 | 1.13 | 0.5 at tt (budget) | comparator |
-| comparator idle input capacitance, one top plate (fF) | 120.8 | 119.7 | 119.8 | 121.7 | | comparator |
+| candidates ready before the next fast decision, routed paths (ps) | 515 | -446 | -412 | 871 | 0, project: **not met** | capture |
+| candidates held until the outcome line has ended, routed paths (ps) | 665 | 1335 | 1313 | 325 | 0, project | capture |
+| code-centre inputs on a neighbouring code (own full-scale line) | 0 | 3 | 4 | 3 | 0, project: **not met** | function |
+| full scale, positive / negative side (Vppd) | 2.011 / 1.990 | 2.032 / 2.017 | 2.031 / 2.016 | 1.991 / 1.967 | 2 within 1.5 %, project: **not met** | function |
+
+The sequencer, from its own benches (no corners):
+
+| figure | value | limit | bench |
+|---|---|---|---|
+| mismatching codes and strobes of the RTL around the model | 0 | 0 | logic |
+| outputs unknown after reset, routed netlist in Icarus | 0 | 0 | logic |
+| route DRC markers and antenna violations | 0 | 0 | flow |
+| worst setup slack, slow and fast Liberty, 5 % derate (ns) | -0.650 | 0: **not met** | flow |
+| worst hold slack, slow and fast Liberty, 5 % derate (ns) | 0.116 | 0 | flow |
+| power of the routed design at 80 MS/s, typical (uW) | 12193 | reported | flow |
 
 vcm's power is negative because the drivers return more charge to vcm than they draw from it; a
-vcm buffer would have to sink it. The ideal-capacitor vref charge of the element table is 22.73 Cu·V
-a conversion (`make rtl-test`, model/charge_count.py); the conventional sequence is not counted
-yet. That CI run took 42.9 minutes on this machine's 8 cores and about 229 core-minutes (user time),
-against an aim of 180: a function run took 8 to 9 minutes and a sine run about 31 minutes at each
-corner, eight runs at a time (doc/notes/slice-simulation-time.md).
+vcm buffer would have to sink it. The model's SNDR at tt is 0.19 dB below the transistors' (goal
+1.5 dB). The model's vref charge under the sine's conditions is 0.152 mW
+at tt against the transistors' 0.168 mW (doc/notes/model-reference-charge.md). The setup miss is
+the candidate path after a 1 mV decision, which takes 2.0 ns from dec through the routed
+sequencer at the slow Liberty against a window of 1.43 ns (doc/notes/flow-candidate-setup.md).
+The function and sine rows still hold at the slow corners with the routed delays, because neither
+bench meets a 1 mV decision followed by a fast one.
 
 The DAC unit array on its own (`signoff run signoff/dac_array.toml`, same CI run, extracted
 layout): SIGNOFF PASS, DRC and LVS clean, a top-plate match of 0.052 % at tt (0.048 to 0.058 % at
 the other corners, limit 0.5 %), 149 x 177 um (26,373 um²), about 137 fF of wiring on each top plate
-and 15 to 126 fF on each bottom-plate net (doc/notes/dac_array-layout.md); its missing-via fault
-fails LVS as it must, and the slice's bootstrap fault fails the typical function row.
+and 15 to 126 fF on each bottom-plate net (doc/notes/dac_array-layout.md). The planted faults are
+caught: the bootstrap fault fails the typical function row, the driver fault (vcm switches on vss)
+fails charge_ratio at every corner (0.6003 to 0.6063, a thin margin: doc/notes/model-circuit-fault.md),
+the element-table swap fails the logic bench (349 failures), and the missing via fails the array's
+LVS.
+
+That CI run took 69.5 minutes on this machine's 8 cores and about 419 core-minutes (user time),
+against an aim of 180: the 164 model runs, the four sine runs (about 35 minutes a corner, eight
+runs at a time), the four function runs, the 160 offset runs, the flow and the fault reruns
+(doc/notes/slice-simulation-time.md, signoff/pending run_budgets).
 
 The blocks' shortest benches (comparator, offset with 10 seeds, capture, driver, track) ran once
-outside CI at five crossings of supply, temperature and passives on the same blocks (`make
-crossings`, schematic): 24 of 25 met, and the offset reached 7.96 mV in one seed of ten with fast
-devices at 85 C and 1.08 V (doc/notes/crossings.md). The rows not met, and the parts not built,
-are in signoff/pending, which CI prints.
+outside CI at five crossings of supply, temperature and passives (`make crossings`, schematic, on
+the blocks before the flow's delays): 24 of 25 met, and the offset reached 7.96 mV in one seed of
+ten with fast devices at 85 C and 1.08 V (doc/notes/crossings.md). The rows not met, and the parts
+not built, are in signoff/pending, which CI prints.
 
 ## Set-up and the two commands
 
