@@ -6,13 +6,13 @@ capture: decision to the sequencer's capture edge, and the candidate latch's set
 * The sequencer's paths are the routed design's at the slow, typical and fast Liberty, from the
 * timing reports of flow/run.sh without derate, as in rtl/sar_seq.sp. A decision's candidates are
 * ready through dec's tree, a capture flip-flop, the mux and the open latch, or, if later, when the
-* latch opens (clk_b high, through clk_b's tree and the latch enable's gate). cand_margin_ps: they must be ready before the next
-* firing's fastest outcome line rises (firing 3 is the fastest here). cand_hold_ps: the candidates
-* must not change, when the latch opens or the capture passes it, before the outcome line of the
-* decision and its complement have ended. A slow decision's outcome can rise after clk_b, since
-* the comparators then stay in evaluation until the outcome is decided, and its line can end just
-* after the next firing; the search for an outcome line starts 0.2 ns after the firing, before
-* which no decision reaches the decode.
+* latch opens (clk_b high, through clk_b's tree and the latch enable's gate). cand_margin_ps: they
+* must be ready before the next firing's fastest outcome line rises (firing 3 is the fastest
+* here). cand_hold_ps: the candidates must not change, when the latch opens or the capture passes
+* it, before the outcome line of the decision and its complement have ended. A slow decision's
+* outcome can rise after clk_b, since the comparators then stay in evaluation until the outcome is
+* decided, and its line can end just after the next firing; the search for an outcome line starts
+* 0.2 ns after the firing, before which no decision reaches the decode.
 .include cells/strongarm.sp
 .include cells/phase_gen.sp
 
@@ -103,10 +103,10 @@ XWK1 k1 0 cparasitic c=20f
 XWK0 k0 0 cparasitic c=20f
 
 * the routed paths as node voltages (ps), for the read-out
-Vpd lib_data 0 {dec_to_cand}
-Vpr lib_clk 0 {buf_in}
-Vpf lib_dec 0 {buf_in}
-Vpg lib_gate 0 {gate_to_cand}
+Vpd path_data 0 {dec_to_cand}
+Vpr path_clk 0 {buf_in}
+Vpf path_dec 0 {buf_in}
+Vpg path_gate 0 {gate_to_cand}
 
 * the operating point fails with the comparators in reset on floating plates unless the plates
 * are held at their common mode for it
@@ -156,10 +156,10 @@ foreach n 1 2 3 4 5
   if k ne expect
     let outcome_errors = outcome_errors + 1
   end
-  let open_clk = (m_tr - m_tb) * 1e12 + v(lib_clk)[0]
-  let open_dec = (m_tdf - m_tb) * 1e12 + v(lib_dec)[0]
-  let opens = open_clk + v(lib_gate)[0]
-  let data = td + v(lib_data)[0]
+  let open_clk = (m_tr - m_tb) * 1e12 + v(path_clk)[0]
+  let open_dec = (m_tdf - m_tb) * 1e12 + v(path_dec)[0]
+  let opens = open_clk + v(path_gate)[0]
+  let data = td + v(path_data)[0]
   let ready[$n - 1] = data
   if opens gt data
     let ready[$n - 1] = opens
