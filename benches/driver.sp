@@ -2,10 +2,7 @@
 
 .include ../cells/dac_driver.sp
 .include ../cells/phase_gen.sp
-
-* The boost rail is fixed: it does not follow vdda, so no device ever sees more than vbst.
-.param vbst=1.3
-.param rbst=10
+.include ../cells/boost.sp
 
 * supplies and references
 Vpg vdda_pg 0 {vdd}
@@ -18,8 +15,7 @@ Vrefs vref_src 0 {vref}
 Rref vref_src vref {rref}
 Vcms vcm_src 0 {vcm}
 Rcm vcm_src vcm {rcm}
-Vbsts vbst_src 0 {vbst}
-Rbst vbst_src vbst {rbst}
+Vbs vdda_b 0 {vdd}
 V06 v06 0 0.6
 
 * clocks and frame through 50 ohm, 30 ps edges
@@ -81,6 +77,11 @@ XSNP vinp smp botp5 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.
 XSPP vinp smpb botp5 vdda_pg sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ passes the high input level
 XSNN vinn smp botn5 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XSNP
 XSPN vinn smpb botn5 vdda_pg sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XSPP
+
+* The rail starts at its regulated level, because its start-up from a 0 V supply takes longer
+* than this run and is the boost bench's to show.
+XBST vbst clk_b vref vdda_b 0 boost
+.ic v(vbst)=1.25
 
 XPG clk_s clk_b track_en conv_en msb dpa dna dpm dnm dpb dnb trk trkb clkc_m clkc_ab s0 s1 s2 s3 sb0 sb1 sb2 sb3 dec k1 k0 vdda_pg 0 phase_gen
 
@@ -177,13 +178,16 @@ XPtbn tbn 0 cparasitic c=200f
 RTbp tbp v06 1G
 RTbn tbn v06 1G
 
-.save time v(vdda_pg) v(vref_src) v(vcm_src) v(vbst_src) v(dpa) v(dna) v(dpm) v(dnm) v(dpb) v(dnb) v(dec) v(msb) v(clk_s) v(trk)
+.save time v(vdda_pg) v(vref_src) v(vcm_src) v(dpa) v(dna) v(dpm) v(dnm) v(dpb) v(dnb) v(dec) v(msb) v(clk_s) v(trk)
 .save v(s0) v(s1) v(s2) v(s3) v(botp1) v(botn1) v(botp2) v(botn2) v(botp3) v(botn3) i(vs1) i(vs2) i(vs3) i(vpg) i(vhzp) i(vhzn)
 .save v(vref) v(vcm) v(vbst) v(botp5) v(botn5) v(tap) v(tan) v(tbp) v(tbn)
+.save @n.xa10.xpp.xm.nsg13_lv_pmos[ids] @n.xa10.xnp.xm.nsg13_lv_pmos[ids]
 .save @n.xa10.xpr.xm.nsg13_lv_pmos[ids] @n.xa10.xpv.xm.nsg13_lv_nmos[ids] @n.xa10.xpc.xm.nsg13_lv_nmos[ids]
 .save @n.xa10.xnr.xm.nsg13_lv_pmos[ids] @n.xa10.xnv.xm.nsg13_lv_nmos[ids] @n.xa10.xnc.xm.nsg13_lv_nmos[ids]
+.save @n.xa20.xpp.xm.nsg13_lv_pmos[ids] @n.xa20.xnp.xm.nsg13_lv_pmos[ids]
 .save @n.xa20.xpr.xm.nsg13_lv_pmos[ids] @n.xa20.xpv.xm.nsg13_lv_nmos[ids] @n.xa20.xpc.xm.nsg13_lv_nmos[ids]
 .save @n.xa20.xnr.xm.nsg13_lv_pmos[ids] @n.xa20.xnv.xm.nsg13_lv_nmos[ids] @n.xa20.xnc.xm.nsg13_lv_nmos[ids]
+.save @n.xa30.xpp.xm.nsg13_lv_pmos[ids] @n.xa30.xnp.xm.nsg13_lv_pmos[ids]
 .save @n.xa30.xpr.xm.nsg13_lv_pmos[ids] @n.xa30.xpv.xm.nsg13_lv_nmos[ids] @n.xa30.xpc.xm.nsg13_lv_nmos[ids]
 .save @n.xa30.xnr.xm.nsg13_lv_pmos[ids] @n.xa30.xnv.xm.nsg13_lv_nmos[ids] @n.xa30.xnc.xm.nsg13_lv_nmos[ids]
 .save @n.xa10.xmbh.xm.nsg13_lv_pmos[ids] @n.xa20.xmbh.xm.nsg13_lv_pmos[ids] @n.xa30.xmbh.xm.nsg13_lv_pmos[ids]
@@ -201,7 +205,7 @@ run
 * current that two switches carry at once; shr counts only the pairs with the vref switch
 let ia = abs(@n.xa10.xpr.xm.nsg13_lv_pmos[ids])
 let ib = abs(@n.xa10.xpv.xm.nsg13_lv_nmos[ids])
-let ic = abs(@n.xa10.xpc.xm.nsg13_lv_nmos[ids])
+let ic = abs(@n.xa10.xpc.xm.nsg13_lv_nmos[ids] + @n.xa10.xpp.xm.nsg13_lv_pmos[ids])
 let hi = (ia + ib + abs(ia - ib)) / 2
 let hi = (hi + ic + abs(hi - ic)) / 2
 let lo = (ia + ib - abs(ia - ib)) / 2
@@ -212,7 +216,7 @@ let o2 = (ia + ic - abs(ia - ic)) / 2
 let shr1p = (o1 + o2 + abs(o1 - o2)) / 2
 let ia = abs(@n.xa10.xnr.xm.nsg13_lv_pmos[ids])
 let ib = abs(@n.xa10.xnv.xm.nsg13_lv_nmos[ids])
-let ic = abs(@n.xa10.xnc.xm.nsg13_lv_nmos[ids])
+let ic = abs(@n.xa10.xnc.xm.nsg13_lv_nmos[ids] + @n.xa10.xnp.xm.nsg13_lv_pmos[ids])
 let hi = (ia + ib + abs(ia - ib)) / 2
 let hi = (hi + ic + abs(hi - ic)) / 2
 let lo = (ia + ib - abs(ia - ib)) / 2
@@ -223,7 +227,7 @@ let o2 = (ia + ic - abs(ia - ic)) / 2
 let shr1n = (o1 + o2 + abs(o1 - o2)) / 2
 let ia = abs(@n.xa20.xpr.xm.nsg13_lv_pmos[ids])
 let ib = abs(@n.xa20.xpv.xm.nsg13_lv_nmos[ids])
-let ic = abs(@n.xa20.xpc.xm.nsg13_lv_nmos[ids])
+let ic = abs(@n.xa20.xpc.xm.nsg13_lv_nmos[ids] + @n.xa20.xpp.xm.nsg13_lv_pmos[ids])
 let hi = (ia + ib + abs(ia - ib)) / 2
 let hi = (hi + ic + abs(hi - ic)) / 2
 let lo = (ia + ib - abs(ia - ib)) / 2
@@ -234,7 +238,7 @@ let o2 = (ia + ic - abs(ia - ic)) / 2
 let shr2p = (o1 + o2 + abs(o1 - o2)) / 2
 let ia = abs(@n.xa20.xnr.xm.nsg13_lv_pmos[ids])
 let ib = abs(@n.xa20.xnv.xm.nsg13_lv_nmos[ids])
-let ic = abs(@n.xa20.xnc.xm.nsg13_lv_nmos[ids])
+let ic = abs(@n.xa20.xnc.xm.nsg13_lv_nmos[ids] + @n.xa20.xnp.xm.nsg13_lv_pmos[ids])
 let hi = (ia + ib + abs(ia - ib)) / 2
 let hi = (hi + ic + abs(hi - ic)) / 2
 let lo = (ia + ib - abs(ia - ib)) / 2
@@ -245,7 +249,7 @@ let o2 = (ia + ic - abs(ia - ic)) / 2
 let shr2n = (o1 + o2 + abs(o1 - o2)) / 2
 let ia = abs(@n.xa30.xpr.xm.nsg13_lv_pmos[ids])
 let ib = abs(@n.xa30.xpv.xm.nsg13_lv_nmos[ids])
-let ic = abs(@n.xa30.xpc.xm.nsg13_lv_nmos[ids])
+let ic = abs(@n.xa30.xpc.xm.nsg13_lv_nmos[ids] + @n.xa30.xpp.xm.nsg13_lv_pmos[ids])
 let hi = (ia + ib + abs(ia - ib)) / 2
 let hi = (hi + ic + abs(hi - ic)) / 2
 let lo = (ia + ib - abs(ia - ib)) / 2
@@ -256,7 +260,7 @@ let o2 = (ia + ic - abs(ia - ic)) / 2
 let shr3p = (o1 + o2 + abs(o1 - o2)) / 2
 let ia = abs(@n.xa30.xnr.xm.nsg13_lv_pmos[ids])
 let ib = abs(@n.xa30.xnv.xm.nsg13_lv_nmos[ids])
-let ic = abs(@n.xa30.xnc.xm.nsg13_lv_nmos[ids])
+let ic = abs(@n.xa30.xnc.xm.nsg13_lv_nmos[ids] + @n.xa30.xnp.xm.nsg13_lv_pmos[ids])
 let hi = (ia + ib + abs(ia - ib)) / 2
 let hi = (hi + ic + abs(hi - ic)) / 2
 let lo = (ia + ib - abs(ia - ib)) / 2
@@ -271,7 +275,7 @@ let ib1 = -@n.xa10.xmbh.xm.nsg13_lv_pmos[ids]
 let ib2 = -@n.xa20.xmbh.xm.nsg13_lv_pmos[ids]
 let ib3 = -@n.xa30.xmbh.xm.nsg13_lv_pmos[ids]
 
-wrdata driver.dat v(vdda_pg) v(vref_src) v(vcm_src) v(vbst_src) v(dpa) v(dna) v(dpm) v(dnm) v(dpb) v(dnb) v(dec) v(msb) v(clk_s) v(trk) v(s0) v(s1) v(s2) v(s3) v(botp1) v(botn1) v(botp2) v(botn2) v(botp3) v(botn3) i(vs1) i(vs2) i(vs3) i(vpg) i(vhzp) i(vhzn) ib1 ib2 ib3 sh1p sh1n sh2p sh2n sh3p sh3n shr1p shr1n shr2p shr2n shr3p shr3n v(vref) v(vcm) v(vbst) v(botp5) v(botn5) v(tap) v(tan) v(tbp) v(tbn)
+wrdata driver.dat v(vdda_pg) v(vref_src) v(vcm_src) v(dpa) v(dna) v(dpm) v(dnm) v(dpb) v(dnb) v(dec) v(msb) v(clk_s) v(trk) v(s0) v(s1) v(s2) v(s3) v(botp1) v(botn1) v(botp2) v(botn2) v(botp3) v(botn3) i(vs1) i(vs2) i(vs3) i(vpg) i(vhzp) i(vhzn) ib1 ib2 ib3 sh1p sh1n sh2p sh2n sh3p sh3n shr1p shr1n shr2p shr2n shr3p shr3n v(vref) v(vcm) v(vbst) v(botp5) v(botn5) v(tap) v(tan) v(tbp) v(tbn)
 shell python3 $ROOT/benches/driver_settle.py driver.dat
 .endc
 .end

@@ -29,7 +29,9 @@ time column and a header of vector names. Prints `name = number` lines:
                  tracking) entering, for good, the S2 band around 0, within the window up to the
                  first decision's decisive strobe.
   e_move_sN_fj   energy per move drawn by each measured driver from vdda and the boost rail
-                 together (four moves in the run); e_bst_sN_fj the boost rail's part of it.
+                 together (four moves in the run); e_bst_sN_fj the boost rail's part of it, its
+                 current times the rail's own voltage v(vbst) at each point (the rail is the
+                 boost cell's output, not a fixed source).
   p_move_mw      the drivers' power at 80 MS/s with the element table's average number of moves
                  per conversion of each class (MOVES) at these energies.
   e_dec_pg_fj    energy drawn from phase_gen's vdda per decision (decode, dec, clocks).
@@ -56,7 +58,7 @@ PAIRS = {0: ("v(dnm)", "v(dnb)"), 1: ("v(dnm)", "v(dpb)"), 2: ("v(dpm)", "v(dna)
 # in the MSB cycle msb stands in for cmpA's dp and cmpB's dn
 MSB_PAIRS = {0: ("v(dnm)",), 3: ("v(dpm)",)}
 OUTCOMES = [f"v(s{k})" for k in range(4)]
-NEEDED = ["time", "v(vdda_pg)", "v(vref_src)", "v(vcm_src)", "v(vbst_src)", "v(dec)", "v(msb)", "v(clk_s)", "v(trk)"] \
+NEEDED = ["time", "v(vdda_pg)", "v(vref_src)", "v(vcm_src)", "v(vbst)", "v(dec)", "v(msb)", "v(clk_s)", "v(trk)"] \
     + STROBES + OUTCOMES + [f"v(bot{s}{n})" for n in (1, 2, 3) for s in "pn"] + [f"i(vs{n})" for n in (1, 2, 3)] \
     + [f"ib{n}" for n in (1, 2, 3)] + ["i(vpg)", "i(vhzp)", "i(vhzn)"] + [f"sh{n}{s}" for n in (1, 2, 3) for s in "pn"] \
     + [f"shr{n}{s}" for n in (1, 2, 3) for s in "pn"] + ["v(botp5)", "v(botn5)"] \
@@ -207,13 +209,17 @@ def targets(state, vref, vcm):
     return {"UP": (vref, 0.0), "DOWN": (0.0, vref), "MID": (vcm, vcm)}[state]
 
 
-def energy(time, current, vdd, start, stop):
-    """Energy drawn from a supply whose source current is current (ngspice sign: negative out)."""
+def energy(time, current, volts, start, stop):
+    """Energy drawn from a supply whose source current is current (ngspice sign: negative out).
+
+    volts is the supply's voltage, one number or one value a point."""
+    if not isinstance(volts, list):
+        volts = [volts] * len(time)
     total = 0.0
     for i in range(1, len(time)):
         a, b = max(time[i - 1], start), min(time[i], stop)
         if b > a:
-            total += -0.5 * (current[i - 1] + current[i]) * vdd * (b - a)
+            total += -0.5 * (current[i - 1] * volts[i - 1] + current[i] * volts[i]) * (b - a)
     return total
 
 
@@ -306,7 +312,7 @@ def figures(columns):
     times.append(t - trk[0])
     out.append(("t_hz_mid_ns", max(times) * 1e9))
     end = min(found[-1][0] + WINDOW_NS * 1e-9, time[-1])
-    vbst = columns["v(vbst_src)"][0]
+    vbst = columns["v(vbst)"]
     power = 0.0
     for seg in (1, 2, 3):
         boost = energy(time, columns[f"ib{seg}"], vbst, found[0][0] - 0.2e-9, end) / len(SEQUENCE)

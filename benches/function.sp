@@ -16,8 +16,6 @@ vref_src vref_s 0 pwl(0 0 20n {vref})
 rref vref_s vref {rref}
 vcm_src vcm_s 0 pwl(0 0 20n {vcm})
 rcm vcm_s vcm {rcm}
-vbst_src vbst_s 0 pwl(0 0 20n 1.3)
-rbst vbst_s vbst 10
 
 * clocks and reset
 vclks clks_s 0 pulse(0 {vdd} {12.5n-15p} 30p 30p {6.25n-30p} 12.5n)
@@ -47,7 +45,7 @@ vsign sign 0 pwl(
 rsp sigp vinp {rsrc}
 rsn sign vinn {rsrc}
 
-x1 vinp vinn vref vcm vbst clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code6 valid
+x1 vinp vinn vref vcm clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code6 valid
 + vdda_cmp vdda_drv vdda_clk vddd 0 sar_slice
 
 .save v(sigp) v(sign) v(clk_s) v(rst_n) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4)

@@ -4,9 +4,9 @@
 .include ../cells/sar_analog.sp
 .include ../rtl/sar_seq.sp
 
-.subckt sar_slice vinp vinn vref vcm vbst clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code6
+.subckt sar_slice vinp vinn vref vcm clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code6
 + valid vdda_cmp vdda_drv vdda_clk vddd vss
-XA vinp vinn vref vcm vbst clk_s clk_b track_en conv_en
+XA vinp vinn vref vcm clk_s clk_b track_en conv_en
 + cand0 cand1 cand2 cand3 cand4 cand5 cand6 cand7 cand8 cand9 cand10 cand11 cand12 cand13 cand14
 + cand15 cand16 cand17 cand18 cand19 cand20 cand21 cand22 cand23 cand24 cand25 cand26 cand27
 + cand28 cand29 cand30 cand31 cand32 cand33 cand34 cand35 cand36 cand37 cand38 cand39 cand40

@@ -2,7 +2,7 @@ sine: the whole slice converts a coherent sine near Nyquist at -1 dBFS; SNDR and
 * Reset is released at 20.2 ns, the frame is found in the conversion sampled at 25 ns, and the
 * 64 recorded conversions are the last complete ones, sampled at 87.5 .. 875 ns after 4 warm-up
 * conversions. fin = 31/64 x 80 MHz, 0.8913 V peak differential. power_mw is the mean power of
-* the three analog supply groups, the drivers' boost rail, vref and vcm over the 64 recorded conversions. benches/sndr.py
+* the three analog supply groups, vref and vcm over the 64 recorded conversions. benches/sndr.py
 * reads sine.dat for sndr_db.
 
 .include sar_slice.sp
@@ -16,9 +16,6 @@ vref_src vref_s 0 {vref}
 rref vref_s vref {rref}
 vcm_src vcm_s 0 {vcm}
 rcm vcm_s vcm {rcm}
-* boost rail of the drivers' vcm switches, fixed over supply
-vbst_src vbst_s 0 1.3
-rbst vbst_s vbst 10
 
 * clocks and reset
 vclks clks_s 0 pulse(0 {vdd} {12.5n-15p} 30p 30p {6.25n-30p} 12.5n)
@@ -36,12 +33,12 @@ vsign sign 0 sin(0.6 {amp} {fin} 0 0 197.18873)
 rsp sigp vinp {rsrc}
 rsn sign vinn {rsrc}
 
-x1 vinp vinn vref vcm vbst clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code6 valid
+x1 vinp vinn vref vcm clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code6 valid
 + vdda_cmp vdda_drv vdda_clk vddd 0 sar_slice
 
 .save v(sigp) v(sign) v(clk_s) v(rst_n) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5) v(code6) v(vdda_cmp) v(vdda_drv) v(vdda_clk) v(vref_s) v(vcm_s)
-+ v(vbst_s) i(vcmp) i(vdrv) i(vclk) i(vref_src) i(vcm_src) i(vbst_src)
++ i(vcmp) i(vdrv) i(vclk) i(vref_src) i(vcm_src)
 * The sign-off header's gear at reltol 1e-4 fails the powered slice's operating point and takes
 * about twice the iterations, so trap at 1e-3 with a 100 ps TMAX (doc/notes/slice-simulation-time.md).
 .option method=trap reltol=1e-3
@@ -53,7 +50,7 @@ run
 
 * power per group
 let pcmp = -v(vdda_cmp)*i(vcmp)*1e3
-let pdrv = -(v(vdda_drv)*i(vdrv) + v(vbst_s)*i(vbst_src))*1e3
+let pdrv = -v(vdda_drv)*i(vdrv)*1e3
 let pclk = -v(vdda_clk)*i(vclk)*1e3
 let pref = -v(vref_s)*i(vref_src)*1e3
 let pvcm = -v(vcm_s)*i(vcm_src)*1e3

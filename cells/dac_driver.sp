@@ -33,7 +33,8 @@ XMP a gb y vdda sg13_lv_pmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(
 * output switches
 .param wref = {seg==1 ? 36e-6 : seg==2 ? 12e-6 : 2e-6}
 .param wss  = {seg==1 ? 10e-6 : seg==2 ? 3e-6  : 1e-6}
-.param wcm  = {seg==1 ? 24e-6 : seg==2 ? 8e-6 : 3e-6}
+.param wcm  = {seg==1 ? 24e-6 : seg==2 ? 14e-6 : 3e-6}
+.param wcmp = {seg==1 ? 6e-6 : seg==2 ? 4e-6 : 1e-6}
 
 * gate drivers
 .param wupn = {seg==1 ? 3e-6   : seg==2 ? 0.9e-6 : 0.3e-6}
@@ -41,7 +42,9 @@ XMP a gb y vdda sg13_lv_pmos w={w} l=0.13u as={w*0.34e-6} ad={w*0.34e-6} ps={2*(
 .param wdnn = {seg==1 ? 4e-6   : seg==2 ? 1.2e-6 : 0.6e-6}
 .param wdnp = {seg==1 ? 5e-6   : seg==2 ? 0.6e-6 : 0.3e-6}
 .param wmn  = {seg==1 ? 7e-6   : seg==2 ? 2e-6   : 0.8e-6}
-.param wmp  = {seg==1 ? 8e-6   : seg==2 ? 3e-6   : 1.5e-6}
+.param wmp  = {seg==1 ? 10e-6  : seg==2 ? 7e-6   : 2e-6}
+.param wan  = {seg==1 ? 1.5e-6 : seg==2 ? 0.6e-6 : 0.3e-6}
+.param wap  = {seg==1 ? 3e-6   : seg==2 ? 1.2e-6 : 0.6e-6}
 
 * selection of the outcome's candidates
 XTU0 u0 nu s0 sb0 vdda vss dd_tg w={wsel}
@@ -73,20 +76,26 @@ XDDP dd db vdda vdda dd_pmos w={wdnp} $ as XUDP
 XMAU am nu vss vss dd_nmos w={wmn} $ takes the vcm gates below vcm + vt before ub reaches the vref pmos threshold
 XMAD am nd vss vss dd_nmos w={wmn} $ as XMAU
 XMAH am hz vss vss dd_nmos w={wmn} $ as XMAU
-XMBH bh hz vbst vbst dd_pmos w={wmp} $ stack of three, lifts two vcm gates (~100 fF at S1) in ~0.2 ns at ss
+XMBH bh hz vbst vbst dd_pmos w={wmp} $ 10/7/2u stack of three: lifts two vcm gates and amb's inverter (~110 fF at S1) in ~0.2 ns at ss
 XMBD bd nd bh vbst dd_pmos w={wmp} $ as XMBH
 XMBU am nu bd vbst dd_pmos w={wmp} $ as XMBH
+
+* vcm pmos gate on vdda
+XMIN amb am vss vss dd_nmos w={wan} $ holds amb low while am sits on the rail
+XMIP amb am vdda vdda dd_pmos w={wap} $ lifts both vcm pmos gates before the vref pmos turns on
 
 * p side: UP to vref, DOWN to vss, MID to vcm
 XPR botp ub vref vdda dd_pmos w={wref} $ 36/12/2u: a 48-unit MSB move within 1/8 LSB 0.7 ns after s_k at ss
 XPV botp dd vss vss dd_nmos w={wss} $ 10/3/1u: tail as fast as the vref side's
-XPC botp am vcm vss dd_nmos w={wcm} $ 24/8/3u: the array's bottom wiring doubled the S2 and S3 loads
+XPC botp am vcm vss dd_nmos w={wcm} $ 24/14/3u: the array's bottom wiring doubled the S2 and S3 loads; 14u for S2's returns at ss_cold
+XPP botp amb vcm vdda dd_pmos w={wcmp} $ 6/4/1u: carries returns from vref while the plate is high
 XWP botp vss cparasitic c={seg==1 ? 20e-15 : seg==2 ? 8e-15 : 4e-15} $ wire to the array
 
 * n side: UP to vss, DOWN to vref, MID to vcm
 XNR botn db vref vdda dd_pmos w={wref} $ as XPR
 XNV botn ud vss vss dd_nmos w={wss} $ as XPV
 XNC botn am vcm vss dd_nmos w={wcm} $ as XPC
+XNP botn amb vcm vdda dd_pmos w={wcmp} $ as XPP
 XWN botn vss cparasitic c={seg==1 ? 20e-15 : seg==2 ? 8e-15 : 4e-15} $ as XWP
 
 .ends dac_driver

@@ -1,7 +1,6 @@
 * sar_analog: analog top of the rovlane-sar slice
-* vbst is a fixed 1.30 V rail for the drivers' vcm switch gates; it must not follow vdda upward.
 
-.subckt sar_analog vinp vinn vref vcm vbst clk_s clk_b track_en conv_en
+.subckt sar_analog vinp vinn vref vcm clk_s clk_b track_en conv_en
 + cand0 cand1 cand2 cand3 cand4 cand5 cand6 cand7 cand8 cand9 cand10 cand11 cand12 cand13 cand14
 + cand15 cand16 cand17 cand18 cand19 cand20 cand21 cand22 cand23 cand24 cand25 cand26 cand27
 + cand28 cand29 cand30 cand31 cand32 cand33 cand34 cand35 cand36 cand37 cand38 cand39 cand40
@@ -35,6 +34,9 @@ XCMPB tbp tbn tbp tbn clkc_ab dpb dnb qb vdda_cmp vss strongarm
 * clocks and outcome decode
 XPG clk_s clk_b track_en conv_en msb dpa dna dpm dnm dpb dnb trk trkb clkc_m clkc_ab s0 s1 s2 s3
 + sb0 sb1 sb2 sb3 dec k1 k0 vdda_clk vss phase_gen
+
+* gate rail of the drivers' vcm switches
+XBST vbst clk_b vref vdda_drv vss boost
 
 * element drivers; elements 20, 30, 31 and 32 are off (hz) while tracking
 XDa10 cand0 cand2 cand4 cand6 cand1 cand3 cand5 cand7
@@ -94,6 +96,8 @@ XWSB3 sb3 vss cparasitic c=25f
 * trk to two bootstraps and 18 drivers (about 300 um)
 XWTRK trk vss cparasitic c=30f
 XWTRKB trkb vss cparasitic c=30f
+* drivers' gate rail along the row (about 250 um)
+XWBST vbst vss cparasitic c=25f
 * comparator clocks (about 100 um)
 XWCLKM clkc_m vss cparasitic c=5f
 XWCLKAB clkc_ab vss cparasitic c=8f

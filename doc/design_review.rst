@@ -345,3 +345,9 @@ Review of the model, the logic and the flow
      - None yet (doc/notes/model-fullscale.md).
      - Bench model.
      - Listed in signoff/pending; the model rows and the agreement with the transistors are met.
+   * - D8, W2
+     - vbst came from an ideal 1.30 V source; on vdda_drv alone, ss_cold missed 12 of 16 codes.
+     - high
+     - Boost cell; vcm transmission gate.
+     - Benches function, boost.
+     - function: bad_codes 0 at every corner (schematic).

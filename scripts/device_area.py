@@ -14,9 +14,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = (("xbp", "bootstrap"), ("xbn", "bootstrap"), ("xcmp", "strongarm"), ("xpg", "phase_gen"),
-          ("xd", "dac_driver"), ("xarr", "dac_array"))
+          ("xd", "dac_driver"), ("xarr", "dac_array"), ("xbst", "boost"))
 MOS = re.compile(r"^\s*\d+\s*:\s*n\.xtop\.(\S+)\s.*?\bw=\s*(\S+)\s+l=\s*(\S+)\s+as=\s*(\S+)\s+"
                  r"ad=\s*(\S+)")
+MULT = re.compile(r"\bmult=\s*(\S+)")
 MIM = re.compile(r"^\s*\d+\s*:\s*c\.xtop\.(\S+)\s+\S+\s+\S+\s+cmim_core\s+l=\s*(\S+)\s+w=\s*(\S+)")
 
 
@@ -45,6 +46,12 @@ def areas(listing):
             except ValueError:
                 raise ListingError("unreadable device line: %s" % line.strip())
             area = (w * l + src + drn) * 1e12
+            mult = MULT.search(line)
+            if mult:
+                try:
+                    area *= float(mult.group(1))
+                except ValueError:
+                    raise ListingError("unreadable multiplier: %s" % line.strip())
         elif mim:
             path = mim.group(1)
             try:
@@ -65,7 +72,7 @@ def areas(listing):
 
 
 def listing_of_slice():
-    cells = ["bootstrap", "dac_driver", "strongarm", "phase_gen", "dac_array", "sar_analog"]
+    cells = ["bootstrap", "dac_driver", "boost", "strongarm", "phase_gen", "dac_array", "sar_analog"]
     text = (ROOT / "cells/sar_analog.sp").read_text()
     head = re.search(r"^\.subckt sar_analog(.*?)^(?!\+)", text, re.M | re.S)
     ports = " ".join(head.group(1).replace("\n+", " ").split())

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = sorted((ROOT / "cells").glob("*.sp"))
-KIT_PARTS = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "cparasitic"}
+KIT_PARTS = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "cparasitic", "rhigh"}
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
 

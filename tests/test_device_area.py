@@ -33,3 +33,18 @@ def test_unknown_block_fails():
     text = (CASES / "device_listing.txt").read_text().replace("xtop.xda10.xpr", "xtop.xqq.xpr")
     with pytest.raises(device_area.ListingError):
         device_area.areas(text)
+
+
+def test_multiplier_counts_every_copy():
+    # the driver's pmos line with mult=3 counts three times its 7.68 um²
+    text = (CASES / "device_listing.txt").read_text()
+    line = next(l for l in text.splitlines() if "n.xtop.xda10.xpr" in l)
+    result = device_area.areas(text.replace(line, line + "     mult=    3.000000000000000e+00"))
+    assert result["dac_driver"] == pytest.approx(3 * (4.68 + 3.0))
+
+
+def test_garbled_multiplier_fails():
+    text = (CASES / "device_listing.txt").read_text()
+    line = next(l for l in text.splitlines() if "n.xtop.xda10.xpr" in l)
+    with pytest.raises(device_area.ListingError):
+        device_area.areas(text.replace(line, line + "     mult=    3.0x+00"))

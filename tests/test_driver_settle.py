@@ -85,7 +85,7 @@ def residue(t, levels, starts, moves, bump=None):
 
 def write_case(name, delays=None, taus=None, shoot=None, drop=None, garble=False, dec=True, wrong=None,
                late=None, s_lines=True, pg_current=-2e-3, boost=None, hz=None, msb_fall=MSB_FALL_NS,
-               outcome=None, hz_move=None, offset=None, residue_moves=None, bump=None):
+               outcome=None, hz_move=None, offset=None, residue_moves=None, bump=None, rail=None):
     """delays/taus: {(seg, side): [4 values in ns]}; shoot: {column: peak A}; drop: a column to leave
     out; wrong: (seg, side, decision) whose plate goes to the opposite rail instead; late:
     {decision: (comparator "a" or "b", ns after cmpM)} moves that comparator's strobe (by default
@@ -94,7 +94,8 @@ def write_case(name, delays=None, taus=None, shoot=None, drop=None, garble=False
     decision; hz_move: {side: (delay, tau)} of the hz element's return, tau None for none;
     offset: {(seg, side): volts} added to that plate from decision 2's strobe on;
     residue_moves: {dac: [(delay from s_k, tau) of decisions 1..4]}; bump: {dac: (start, width,
-    height)} added to that residue."""
+    height)} added to that residue; rail: the boost rail's voltage as a function of t (ns)."""
+    rail = rail or (lambda t: VBST)
     offset = offset or {}
     delays = delays or {}
     taus = taus or {}
@@ -104,7 +105,7 @@ def write_case(name, delays=None, taus=None, shoot=None, drop=None, garble=False
     hz = hz or {}
     outcome = outcome or OUTCOME
     hz_move = hz_move or {}
-    names = ["time", "v(vdda_pg)", "v(vref_src)", "v(vcm_src)", "v(vbst_src)", "v(dpa)", "v(dna)", "v(dpm)", "v(dnm)",
+    names = ["time", "v(vdda_pg)", "v(vref_src)", "v(vcm_src)", "v(vbst)", "v(dpa)", "v(dna)", "v(dpm)", "v(dnm)",
              "v(dpb)", "v(dnb)", "v(dec)", "v(msb)", "v(clk_s)", "v(trk)", "v(s0)", "v(s1)", "v(s2)", "v(s3)"]
     names += [f"v(bot{s}{g})" for g in (1, 2, 3) for s in "pn"] + ["v(botp5)", "v(botn5)"]
     names += ["v(tap)", "v(tan)", "v(tbp)", "v(tbn)"]
@@ -126,7 +127,7 @@ def write_case(name, delays=None, taus=None, shoot=None, drop=None, garble=False
     steps = int(11.0 / STEP_NS)
     for i in range(steps + 1):
         t = i * STEP_NS
-        row = {"time": t * 1e-9, "v(vdda_pg)": VDD, "v(vref_src)": VREF, "v(vcm_src)": VCM, "v(vbst_src)": VBST}
+        row = {"time": t * 1e-9, "v(vdda_pg)": VDD, "v(vref_src)": VREF, "v(vcm_src)": VCM, "v(vbst)": rail(t)}
         # strobes: dpm/dnm alternate, A and B rise 0.1 ns before M unless late says otherwise; in
         # decision 1 (msb high) they do not fire unless late names them
         m = [(1, 0), (0, 1), (1, 0), (0, 1)]
@@ -308,6 +309,15 @@ class KnownAnswer(Cleaned):
         self.assertAlmostEqual(values["e_move_s2_fj"], e_vdda, delta=15)
         power = (9.5 * (e_vdda + e_bst) + 7.625 * e_vdda + 6.5 * e_vdda) * 1e-15 * 80e6 * 1e3
         self.assertAlmostEqual(values["p_move_mw"], power, delta=0.01 * power)
+
+    def test_boost_energy_follows_the_rail_voltage(self):
+        # the rail sits at 1.3 V until 6.0 ns and at 1.0 V after it: S1's 0.5 mA from the rail
+        # over 2.3-10.0 ns is 0.65 mW for 3.7 ns and 0.5 mW for 4.0 ns, over 4 moves
+        code, values, _ = run(write_case("boost_rail", boost={1: -0.5e-3},
+                                         rail=lambda t: 1.3 if t < 6.0 else 1.0))
+        self.assertEqual(code, 0)
+        e_bst = (0.65e-3 * 3.7e-9 + 0.5e-3 * 4.0e-9) / 4 * 1e15
+        self.assertAlmostEqual(values["e_bst_s1_fj"], e_bst, delta=5)
 
     def test_hz_leak_in_both_orders(self):
         # the hz sources deliver 3 uA (p) and -5 uA (n) in the last window, 1 nA elsewhere

@@ -3,7 +3,6 @@ driver parameters: one dac_driver of each segment through the six moves among MI
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-.param vbst=1.3 rbst=10
 .param tmove=2n tfirst=1n tsel=0.7n tedge=50p
 
 * smooth edges in time: no breakpoints, so no bursts of tiny time steps
@@ -12,8 +11,9 @@ driver parameters: one dac_driver of each segment through the six moves among MI
 
 * supplies and references
 Vdrv vdda_drv 0 {vdd}
-Vbsts vbst_s 0 {vbst}
-Rbst vbst_s vbst {rbst}
+Vbs vdda_b 0 {vdd}
+Vrefb vrefb_s 0 {vref}
+Rrefb vrefb_s vrefb {rref}
 Vref1 vref1_s 0 {vref}
 Rref1 vref1_s vref1 {rref}
 Vref2 vref2_s 0 {vref}
@@ -63,6 +63,12 @@ Rd3 d3_s d3 100
 * tracking: storage reset to MID until 0.5 ns, then held through the moves
 Btrk trk_s 0 V={vdd}*(1-rise(0.5n))
 Rtrk trk_s trk 100
+
+* gate rail of the vcm switches on its own supply and reference, started at its regulated level
+Vclkb clkb_s 0 pulse(0 {vdd} {1.04n-15p} 30p 30p {12.5n/12-30p} {12.5n/6})
+Rclkb clkb_s clk_b 50
+XBST vbst clk_b vrefb vdda_b 0 boost
+.ic v(vbst)=1.25
 
 * drivers of elements 10, 20 and 30 of DAC A
 XD1 lo lo lo u3 lo lo lo d3 lo lo lo s3 hi hi hi sb3 trk lo bap10 ban10 vref1 vcm1 vbst vdda_drv 0 dac_driver seg=1

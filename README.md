@@ -22,6 +22,7 @@ doc/datasheet.rst its datasheet.
    dac_array: A, B × p, n; 63 units + termination each,              │ for all four outcomes
    drawn common-centroid with a dummy ring ◄── dac_driver ×18 ◄──────┘        code[6:0], valid
    elements 20, 30, 31 and 32 of each DAC sample on the input (full-scale compensation)
+   boost: vbst from vdda_drv, clocked by clk_b ─► gates of the drivers' vcm transmission gates
 ```
 
 ## Results

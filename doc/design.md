@@ -14,7 +14,8 @@ The input is 2 Vppd differential full scale at 0.6 V common mode, so one LSB is 
 differential. The code is offset binary (0 is the most negative input). The reference is 1.0 V
 and the common mode 0.5 V. The supply range is 1.08 to 1.32 V and the temperature range -40 to
 85 C. The analog supply comes in three groups so that each group's power can be measured: the
-comparators (vdda_cmp), the drivers (vdda_drv), and phase_gen with the bootstraps (vdda_clk).
+comparators (vdda_cmp), the drivers with their boost cell (vdda_drv), and phase_gen with the
+bootstraps (vdda_clk).
 
 ## Normal operation
 
@@ -74,6 +75,7 @@ quarters q2, q3, q4 of decisions 2 to 4 and the magnitude m = 16 q2 + 4 q3 + q4,
 | bootstrap | cells/bootstrap.sp |
 | dac_array | cells/dac_array.sp (written by cells/dac_array.py) and its layout, layout/dac_array.py |
 | dac_driver | cells/dac_driver.sp |
+| boost | cells/boost.sp |
 | strongarm | cells/strongarm.sp |
 | phase_gen | cells/phase_gen.sp |
 | sar_analog | cells/sar_analog.sp |
@@ -111,7 +113,10 @@ dummy units, and the slice benches simulate its extracted netlist.
 
 One instance per element (18), driving the p and n bottom plates of that element. A selection stage
 of transmission gates writes the candidate of the raised outcome line onto two storage nodes,
-which a break-before-make stage turns into the vref, vss and vcm switches of each plate.
+which a break-before-make stage turns into the vref, vss and vcm switches of each plate. The
+switch to vcm is a transmission gate. Its nmos gate (am) swings to the boost cell's rail, because
+at 1.08 V the supply leaves the nmos too little gate drive to settle a return to MID within the
+bit cycle at the slow corners. Its pmos gate (amb) is am inverted on vdda.
 
 | port | dir | meaning |
 |---|---|---|
@@ -121,9 +126,27 @@ which a break-before-make stage turns into the vref, vss and vcm switches of eac
 | hz | in | turns every output switch off (tied to trk for elements 20, 30, 31 and 32, to vss for the others) |
 | botp, botn | out | bottom plates of the element |
 | vref, vcm | in | reference and common mode |
-| vbst | supply | 1.30 V boost rail for the vcm switch gates, fixed over supply (at most 1.32 V) |
+| vbst | in | gate rail of the vcm nmos, from the boost cell |
 | vdda, vss | supply | vdda_drv in the slice |
 | seg (param) | | 1, 2 or 3 for an element of 16, 4 or 1 units |
+
+### boost
+
+Makes vbst, the rail of the 18 drivers' vcm nmos gates, from vdda_drv: 1.25 V set against vref,
+above the supply at 1.08 V and below it at 1.32 V. At each fall of clk_b, when the DACs have
+settled and vref is quiet, one clocked comparator decides whether vbst is below 1.25 vref and a
+second whether it is below 0.97 vdda. Below the set point the rail is charged through a pmos from
+vdda while it is below 0.97 vdda, and by a two-phase charge pump otherwise. An nmos diode from
+vdda lifts the rail to vdda - vt while the supply ramps and the logic cannot yet run. The pump's
+switches sequence so that a top plate is always held near vdda or vbst, so no device sees two
+supplies. A 40 pF pmos gate capacitor holds the rail through a frame of gate charge.
+
+| port | dir | meaning |
+|---|---|---|
+| vbst | out | gate rail of the drivers' vcm nmos |
+| clk_b | in | bit clock; the comparators evaluate while it is low |
+| vref | in | reference of the set point |
+| vdda, vss | supply | vdda_drv in the slice |
 
 ### strongarm
 
@@ -179,14 +202,14 @@ at ss_cold.
 
 ### sar_analog
 
-The analog top: two bootstraps, the array, three comparators, phase_gen and 18 drivers. DAC A and
-DAC B carry identical loads.
+The analog top: two bootstraps, the array, three comparators, phase_gen, the boost cell and 18
+drivers. DAC A and DAC B carry identical loads. The slice draws on nothing but its supplies, vref,
+vcm and the two clocks.
 
 | port | dir | meaning |
 |---|---|---|
 | vinp, vinn | in | input |
 | vref, vcm | in | reference and common mode |
-| vbst | supply | 1.30 V boost rail of the drivers' vcm switches, fixed over supply |
 | clk_s, clk_b | in | sample clock (80 MHz) and bit clock (480 MHz), rising edges aligned |
 | track_en, conv_en, msb | in | frame from the sequencer |
 | cand0..cand143 | in | candidate states from the sequencer |

@@ -1,5 +1,9 @@
 # dac_driver: the vcm switch on a boost rail, 38 transistors
 
+This note describes the cell on an ideal 1.30 V rail. The rail was a bench source the
+specification's bench does not supply; the slice now makes it in the boost cell, and the vcm
+switch is a transmission gate again (doc/notes/dac_driver-supply-rail.md).
+
 ## Cell
 
 The settling split (doc/notes/dac_driver-settling-split.md) put a third of the time in five driver
