@@ -7,7 +7,7 @@ driver parameters: one dac_driver of each segment through the six moves among MI
 
 * smooth edges in time: no breakpoints, so no bursts of tiny time steps
 .func rise(a) {time < a ? 0 : (time > a+tedge ? 1 : 0.5-0.5*cos(3.14159265*(time-a)/tedge))}
-.func pulse(a,b) {rise(a)-rise(b)}
+.func window(a,b) {rise(a)-rise(b)}
 
 * supplies and references
 Vdrv vdda_drv 0 {vdd}
@@ -44,20 +44,20 @@ Rq3 q3 0 1e9
 * phase_gen lowers sb3 one gate before it raises s3, so the selection gates' pmos opens first: sblead
 * is that lead at this corner, from the phase_gen deck.
 .param sblead=$SB_LEAD
-Bs3 s3_s 0 V={vdd}*(pulse(tfirst,tfirst+tsel)+pulse(tfirst+tmove,tfirst+tmove+tsel)
-+ +pulse(tfirst+2*tmove,tfirst+2*tmove+tsel)+pulse(tfirst+3*tmove,tfirst+3*tmove+tsel)
-+ +pulse(tfirst+4*tmove,tfirst+4*tmove+tsel)+pulse(tfirst+5*tmove,tfirst+5*tmove+tsel))
+Bs3 s3_s 0 V={vdd}*(window(tfirst,tfirst+tsel)+window(tfirst+tmove,tfirst+tmove+tsel)
++ +window(tfirst+2*tmove,tfirst+2*tmove+tsel)+window(tfirst+3*tmove,tfirst+3*tmove+tsel)
++ +window(tfirst+4*tmove,tfirst+4*tmove+tsel)+window(tfirst+5*tmove,tfirst+5*tmove+tsel))
 Rs3 s3_s s3 100
-Bsb3 sb3_s 0 V={vdd}*(1-pulse(tfirst-sblead,tfirst+tsel)-pulse(tfirst+tmove-sblead,tfirst+tmove+tsel)
-+ -pulse(tfirst+2*tmove-sblead,tfirst+2*tmove+tsel)-pulse(tfirst+3*tmove-sblead,tfirst+3*tmove+tsel)
-+ -pulse(tfirst+4*tmove-sblead,tfirst+4*tmove+tsel)-pulse(tfirst+5*tmove-sblead,tfirst+5*tmove+tsel))
+Bsb3 sb3_s 0 V={vdd}*(1-window(tfirst-sblead,tfirst+tsel)-window(tfirst+tmove-sblead,tfirst+tmove+tsel)
++ -window(tfirst+2*tmove-sblead,tfirst+2*tmove+tsel)-window(tfirst+3*tmove-sblead,tfirst+3*tmove+tsel)
++ -window(tfirst+4*tmove-sblead,tfirst+4*tmove+tsel)-window(tfirst+5*tmove-sblead,tfirst+5*tmove+tsel))
 Rsb3 sb3_s sb3 100
 
 * candidates of outcome 3 through 100 ohm, changed midway between outcome lines:
 * UP, DOWN, MID, DOWN, UP, MID
-Bu3 u3_s 0 V={vdd}*(pulse(tfirst-tmove/2,tfirst+tmove/2)+pulse(tfirst+3.5*tmove,tfirst+4.5*tmove))
+Bu3 u3_s 0 V={vdd}*(window(tfirst-tmove/2,tfirst+tmove/2)+window(tfirst+3.5*tmove,tfirst+4.5*tmove))
 Ru3 u3_s u3 100
-Bd3 d3_s 0 V={vdd}*(pulse(tfirst+tmove/2,tfirst+1.5*tmove)+pulse(tfirst+2.5*tmove,tfirst+3.5*tmove))
+Bd3 d3_s 0 V={vdd}*(window(tfirst+tmove/2,tfirst+1.5*tmove)+window(tfirst+2.5*tmove,tfirst+3.5*tmove))
 Rd3 d3_s d3 100
 
 * tracking: storage reset to MID until 0.5 ns, then held through the moves
