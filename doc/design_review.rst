@@ -351,3 +351,10 @@ Review of the model, the logic and the flow
      - Boost cell; vcm transmission gate.
      - Benches function, boost.
      - function: bad_codes 0 at every corner (schematic).
+   * - Manual
+     - Bootstrap: q falls below vss as tracking starts, so a gate-source exceeds 1.32 V; a release
+       just after a clk_s rise gives its first strobe 2.8 periods later.
+     - low
+     - Words only.
+     - Reference manual.
+     - Corrected; no row changed.

@@ -85,7 +85,7 @@ quarters q2, q3, q4 of decisions 2 to 4 and the magnitude m = 16 q2 + 4 q3 + q4,
 ### bootstrap
 
 One instance a side. It drives both pass devices and the four input-sampling switches of its side
-from one boosted node, and keeps every gate-source and gate-drain voltage within 1.32 V.
+from one boosted node.
 
 | port | dir | meaning |
 |---|---|---|
@@ -384,7 +384,7 @@ bench measures them on transistors with the bridges' delays.
 | DAC settled before every firing | 1/8 LSB, 1.8 mV at the comparator |
 | comparator offset sigma | at most 1.5 mV for each comparator at every corner |
 | trip-point shift when a neighbouring comparator decides a large input | at most 1.8 mV at the gate nodes |
-| device voltages | every gate-source and gate-drain at most 1.32 V at vdd = 1.32 V |
+| device voltages | every gate-source and gate-drain at most 1.32 V at vdd = 1.32 V; not met in the bootstrap at the start of tracking, where q falls below vss |
 | power at typical (mW) | comparators 0.40, phase_gen 0.12, drivers 0.18, bootstraps 0.03, vref and vcm 0.07, margin 0.10 |
 
 ## Real-number model
@@ -448,7 +448,7 @@ rise. The sampler resets high, so only a genuine low-then-high pair of samples c
 
 In reset track_en is high, conv_en low, msb high, valid low and the candidates are those of
 decision 1. No valid strobe comes before a whole aligned conversion has run, and the first one
-comes within two sampling periods of the release at any phase. A clk_s rise seen outside slot 0
+comes less than three sampling periods after the release at any phase. A clk_s rise seen outside slot 0
 realigns the counter, and the conversion then in progress ends without a strobe.
 
 ### A late decision
