@@ -1,20 +1,22 @@
 sine: the whole slice converts a coherent sine near Nyquist at -1 dBFS; SNDR and power
-* Reset is released at 20.2 ns, the frame is found in the conversion sampled at 25 ns, and the
-* 64 recorded conversions are the last complete ones, sampled at 87.5 .. 875 ns after 4 warm-up
+* Reset is released at 20.2 ns, after the supplies' ramp, the frame is found in the conversion
+* sampled at 25 ns, the boost rail is up by about 45 ns at the slow corners, and the 64 recorded
+* conversions are the last complete ones, sampled at 87.5 .. 875 ns after 4 warm-up
 * conversions. fin = 31/64 x 80 MHz, 0.8913 V peak differential. power_mw is the mean power of
 * the three analog supply groups, vref and vcm over the 64 recorded conversions. benches/sndr.py
 * reads sine.dat for sndr_db.
 
 .include sar_slice.sp
 
-* supplies and references
-vcmp vdda_cmp 0 {vdd}
-vdrv vdda_drv 0 {vdd}
-vclk vdda_clk 0 {vdd}
-vddd vddd 0 {vdd}
-vref_src vref_s 0 {vref}
+* supplies and references, ramped from 0 V over 20 ns: with the boost cell's clocked comparators
+* and pump the powered slice has no operating point that gmin or source stepping finds
+vcmp vdda_cmp 0 pwl(0 0 20n {vdd})
+vdrv vdda_drv 0 pwl(0 0 20n {vdd})
+vclk vdda_clk 0 pwl(0 0 20n {vdd})
+vddd vddd 0 pwl(0 0 20n {vdd})
+vref_src vref_s 0 pwl(0 0 20n {vref})
 rref vref_s vref {rref}
-vcm_src vcm_s 0 {vcm}
+vcm_src vcm_s 0 pwl(0 0 20n {vcm})
 rcm vcm_s vcm {rcm}
 
 * clocks and reset
