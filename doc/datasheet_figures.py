@@ -25,7 +25,7 @@ PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9][0-9.eE+-]*
 # figures that no row judges: (bench, figure, label, unit, source)
 EXTRA = (
     ("sine", "p_cmp_mw", "power of the comparators", "mW", "extracted array"),
-    ("sine", "p_drv_mw", "power of the drivers and their boost rail", "mW", "extracted array"),
+    ("sine", "p_drv_mw", "power of vdda_drv: the drivers and the boost cell", "mW", "extracted array"),
     ("sine", "p_clk_mw", "power of phase_gen and the bootstraps", "mW", "extracted array"),
     ("sine", "p_ref_mw", "power delivered by vref", "mW", "extracted array"),
     ("sine", "p_vcm_mw", "power delivered by vcm", "mW", "extracted array"),
