@@ -41,10 +41,11 @@ x1 vinp vinn vref vcm clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code
 .save v(sigp) v(sign) v(clk_s) v(rst_n) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5) v(code6) v(vdda_cmp) v(vdda_drv) v(vdda_clk) v(vref_s) v(vcm_s)
 + i(vcmp) i(vdrv) i(vclk) i(vref_src) i(vcm_src)
-* The sign-off header's gear at reltol 1e-4 fails the powered slice's operating point and takes
-* about twice the iterations, so trap at 1e-3 with a 100 ps TMAX (doc/notes/slice-simulation-time.md).
+* The sign-off header's gear at reltol 1e-4 takes about twice the iterations, so trap at 1e-3
+* (doc/notes/slice-simulation-time.md). TMAX is 90 ps: with 100 ps the run at ff_hot stopped on a
+* time step too small at 397 ns.
 .option method=trap reltol=1e-3
-.tran 10p 890n 0 100p
+.tran 10p 890n 0 90p
 .control
 * ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present; 7 is its default
 set xtrtol=7
