@@ -2,8 +2,12 @@ function: the whole slice converts a DC staircase after a supply ramp and an off
 * Every supply and reference ramps from 0 V over 20 ns and rst_n is released at 30.2 ns, 2.5 bit
 * cycles off the clk_s phase. The staircase has 2 warm-up levels and 16 judged levels at the ideal
 * code centres 0 9 18 27 36 45 54 63 64 73 82 91 100 109 118 127, each applied 0.5 ns after a
-* sampling edge (the first at 37.5 ns) and held for one conversion. benches/function_judge.py
-* reads function.dat.
+* sampling edge (the first at 37.5 ns) and held for one conversion. Eight levels follow, each
+* within a millivolt of a threshold, where a decision comes late at the slow corners: -1.0, -0.2,
+* +0.2 and +1.0 mV about the MSB threshold, and -1.0, -0.2, +0.2 and +1.0 mV about the threshold
+* of decision 2 between codes 47 and 48, at -0.2522 V on the slow corners' negative full scale of
+* 2.017 Vppd (function runs of the slice before these levels). benches/function_judge.py reads
+* function.dat.
 
 .include sar_slice.sp
 
@@ -33,7 +37,10 @@ vsigp sigp 0 pwl(
 + 138.03n 0.596094 150.5n 0.596094 150.53n 0.603906 163n 0.603906 163.03n 0.674219 175.5n
 + 0.674219 175.53n 0.744531 188n 0.744531 188.03n 0.814844 200.5n 0.814844 200.53n 0.885156
 + 213n 0.885156 213.03n 0.955469 225.5n 0.955469 225.53n 1.025781 238n 1.025781 238.03n
-+ 1.096094 )
++ 1.096094
++ 250.5n 1.096094 250.53n 0.599500 263n 0.599500 263.03n 0.599900 275.5n 0.599900 275.53n
++ 0.600100 288n 0.600100 288.03n 0.600500 300.5n 0.600500 300.53n 0.473400 313n 0.473400 313.03n
++ 0.473800 325.5n 0.473800 325.53n 0.474000 338n 0.474000 338.03n 0.474400 )
 vsign sign 0 pwl(
 + 0n 0.549219 38n 0.549219 38.03n 0.783594 50.5n 0.783594 50.53n 1.096094 63n 1.096094 63.03n
 + 1.025781 75.5n 1.025781 75.53n 0.955469 88n 0.955469 88.03n 0.885156 100.5n 0.885156 100.53n
@@ -41,7 +48,10 @@ vsign sign 0 pwl(
 + 138.03n 0.603906 150.5n 0.603906 150.53n 0.596094 163n 0.596094 163.03n 0.525781 175.5n
 + 0.525781 175.53n 0.455469 188n 0.455469 188.03n 0.385156 200.5n 0.385156 200.53n 0.314844
 + 213n 0.314844 213.03n 0.244531 225.5n 0.244531 225.53n 0.174219 238n 0.174219 238.03n
-+ 0.103906 )
++ 0.103906
++ 250.5n 0.103906 250.53n 0.600500 263n 0.600500 263.03n 0.600100 275.5n 0.600100 275.53n
++ 0.599900 288n 0.599900 288.03n 0.599500 300.5n 0.599500 300.53n 0.726600 313n 0.726600 313.03n
++ 0.726200 325.5n 0.726200 325.53n 0.726000 338n 0.726000 338.03n 0.725600 )
 rsp sigp vinp {rsrc}
 rsn sign vinn {rsrc}
 
@@ -52,9 +62,10 @@ x1 vinp vinn vref vcm clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code
 + v(code5) v(code6) v(x1.xa.tap) v(x1.xa.tan) v(x1.xa.tbp) v(x1.xa.tbn) v(x1.xa.clkc_m)
 + v(x1.xa.s0) v(x1.xa.s1) v(x1.xa.s2) v(x1.xa.s3)
 * The sign-off header's gear at reltol 1e-4 fails the powered slice's operating point and takes
-* about twice the iterations, so trap at 1e-3 with a 100 ps TMAX (doc/notes/slice-simulation-time.md).
+* about twice the iterations, so trap at 1e-3 (doc/notes/slice-simulation-time.md). TMAX is 90 ps:
+* with 100 ps the run at ss_hot stopped on a time step too small at 261.6 ns.
 .option method=trap reltol=1e-3
-.tran 10p 265n 0 100p
+.tran 10p 365n 0 90p
 .control
 * ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present; 7 is its default
 set xtrtol=7

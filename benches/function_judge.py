@@ -14,6 +14,10 @@ of the outcome line that moves the DAC next. It holds the comparators' own input
 enter evaluation (their input pairs leave depletion and draw charge from the floating plate, in
 proportion to the residue), so it is printed but judges nothing about settling.
 
+The staircase may end in levels within a millivolt of a decision's threshold (--threshold-levels).
+Each of them counts in bad_codes like a code centre, but not in the other figures: it has no line
+code to be on, and a decision near its threshold comes late by design.
+
 A missing, empty or garbled record, or a judged conversion without its four firings, fails with
 exit status 1.
 """
@@ -83,12 +87,15 @@ def settle_error(data, edges, period):
     return settle, step
 
 
-def judge(data, levels):
+def judge(data, levels, threshold_levels=0):
     found = conversions(data)
-    if len(found) < levels:
-        raise BadInput(f"only {len(found)} sampling edges after reset release, {levels} levels expected")
+    if threshold_levels < 0 or len(found) < levels + threshold_levels:
+        raise BadInput(f"only {len(found)} sampling edges after reset release, "
+                       f"{levels} + {threshold_levels} levels expected")
+    near = found[len(found) - threshold_levels:]
+    found = found[:len(found) - threshold_levels]
     judged = found[-levels:]
-    bad = sum(not right(one) for one in judged)
+    bad = sum(not right(one) for one in judged) + sum(not right(one) for one in near)
     first_good = len(found)
     for index in range(len(found) - 1, -1, -1):
         if not right(found[index]):
@@ -114,17 +121,19 @@ def judge(data, levels):
         "fullscale_neg_vppd": scale_neg,
     }
     figures["fullscale_err_pct"] = 100 * max(abs(value / FULL_SCALE_VPPD - 1) for value in (scale_pos, scale_neg))
-    return figures, found
+    return figures, found + near
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--data", help="the run's function.dat (default: $SIGNOFF_DIR/function.dat)")
     parser.add_argument("--levels", type=int, default=16, help="judged levels at the end of the staircase")
+    parser.add_argument("--threshold-levels", type=int, default=0,
+                        help="levels after the judged ones, each within a millivolt of a threshold")
     args = parser.parse_args(argv)
     path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "function.dat")
     try:
-        figures, found = judge(read_columns(path, COLUMNS), args.levels)
+        figures, found = judge(read_columns(path, COLUMNS), args.levels, args.threshold_levels)
     except BadInput as error:
         print(f"function_judge: error: {error}", file=sys.stderr)
         return 1

@@ -321,8 +321,8 @@ Review of the model, the logic and the flow
      - Bench flow (setup_slack_ns), bench capture (cand_margin_ps, routed paths), the slice benches
        with the routed bridges.
      - Not met: setup -0.650 ns, cand_margin_ps -446 ss_cold and -412 ss_hot (signoff/pending).
-       The function and sine rows still hold at the slow corners, since neither bench meets a
-       1 mV decision followed by a fast one.
+       With that path in the sequencer's deck, the function bench's levels 0.2 mV from the MSB
+       threshold convert 12 codes off at ss_cold and ss_hot (signoff/pending).
    * - F2
      - k1 and k0 settle only 90 ps before dec at ff_hot, because phase_gen places dec two gates
        after them, and the flow fans each out to 37 flip-flops.
@@ -358,3 +358,10 @@ Review of the model, the logic and the flow
      - Words only.
      - Reference manual.
      - Corrected; no row changed.
+   * - Late
+     - A decision 0.2 mV from the MSB threshold at ss_cold: its candidates miss the closed
+       latch, and the code comes out 12 off.
+     - high
+     - Not yet; the deck carries the routed latch path.
+     - Bench function, threshold levels.
+     - Not met at ss_cold, ss_hot (pending).

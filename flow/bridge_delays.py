@@ -18,8 +18,12 @@ FIELDS = [
     ("seq_in", "fall_delay", "in_fall"),
     ("seq_ff", "rise_delay", "frame_rise"),
     ("seq_ff", "fall_delay", "frame_fall"),
-    ("seq_mux", "rise_delay", "candidate_rise"),
-    ("seq_mux", "fall_delay", "candidate_fall"),
+    ("seq_clk", "rise_delay", "latch_enable"),
+    ("seq_clk", "fall_delay", "latch_enable"),
+    ("seq_dec", "rise_delay", "latch_input"),
+    ("seq_dec", "fall_delay", "latch_input"),
+    ("seq_cand", "rise_delay", "candidate_rise"),
+    ("seq_cand", "fall_delay", "candidate_fall"),
     ("seq_out_ff", "t_rise", "frame_ramp_rise"),
     ("seq_out_ff", "t_fall", "frame_ramp_fall"),
     ("seq_out_mux", "t_rise", "candidate_ramp_rise"),
@@ -39,6 +43,7 @@ def parse(path, corner):
     if not lines or lines[0].strip() != f"corner {corner}":
         raise BadReport(f"{path}: not the bridge report of corner {corner}")
     inputs, outputs = [], {"frame": [], "candidate": []}
+    latch = {}
     constants = 0
     for line in lines[1:]:
         fields = line.split()
@@ -55,16 +60,21 @@ def parse(path, corner):
             if not match:
                 raise BadReport(f"{path}: garbled line: {line.strip()}")
             outputs[fields[0]].append(tuple(float(value) for value in match.groups()))
+        elif fields[0] == "latch":
+            match = re.fullmatch(rf"latch (rise|fall) input ({NUMBER}) pin ({NUMBER})", line.strip())
+            if not match or match.group(1) in latch:
+                raise BadReport(f"{path}: garbled line: {line.strip()}")
+            latch[match.group(1)] = (float(match.group(2)), float(match.group(3)))
         elif fields[0] == "constant" and len(fields) == 2:
             constants += 1
         else:
             raise BadReport(f"{path}: unexpected line: {line.strip()}")
-    if not inputs or not outputs["frame"] or not outputs["candidate"]:
-        raise BadReport(f"{path}: inputs, frame outputs and candidates are not all there")
+    if not inputs or not outputs["frame"] or not outputs["candidate"] or len(latch) != 2:
+        raise BadReport(f"{path}: inputs, frame outputs, candidates and latch paths are not all there")
     if len(outputs["frame"]) != 11 or len(outputs["candidate"]) + constants != 144:
         raise BadReport(f"{path}: {len(outputs['frame'])} frame outputs and "
                         f"{len(outputs['candidate'])} + {constants} candidates")
-    return inputs, outputs
+    return inputs, outputs, latch
 
 
 def mean(values):
@@ -72,9 +82,13 @@ def mean(values):
 
 
 def delays(path, corner):
-    """Bridge delays in ps: the input buffer, and each output class's delay from clk_b's rise at
-    the pin, less the input bridge, the d_cosim instance and half the output ramp."""
-    inputs, outputs = parse(path, corner)
+    """Bridge delays in ps: the input buffer, each frame output's delay from clk_b's rise at the
+    pin, less the input bridge, the d_cosim instance and half the output ramp, and the candidate
+    instance's three: dec's pin to the latest latch input (latch_input), that input to the latest
+    candidate pin less the d_cosim instance and half the ramp (candidate_rise, candidate_fall),
+    and the latch enable, which puts the candidates' mean arrival after clk_b's rise at the pin
+    where the timing report has it."""
+    inputs, outputs, latch = parse(path, corner)
     # One delay serves both edges of every input. The sequencer samples k1 and k0 on dec's rise,
     # and a bridge slower to fall than to rise would move a falling k1 past a rising dec.
     both = 1000 * mean([(rise + fall) / 2 for rise, fall in inputs])
@@ -93,6 +107,22 @@ def delays(path, corner):
         result[f"{kind}_ramp_rise"] = mean(ramp_rise)
         result[f"{kind}_ramp_fall"] = mean(ramp_fall)
         result[f"{kind}_spread"] = max(rise + fall) - min(rise + fall)
+    # candidates: the path from dec through the capture, the multiplexer and the latch
+    ports = outputs["candidate"]
+    latch_input = 1000 * max(latch["rise"][0], latch["fall"][0])
+    result["latch_input"] = latch_input
+    for edge in ("rise", "fall"):
+        out = 1000 * latch[edge][1] - latch_input - COSIM_PS - result[f"candidate_ramp_{edge}"] / 2
+        if 1000 * latch[edge][0] > 1000 * latch[edge][1] or out < 1:
+            raise BadReport(f"{path}: a candidate pin comes before its latch input after dec")
+        result[f"candidate_{edge}"] = out
+    opening = mean([1000 * arrival for arrival, _, _, _ in ports] + [1000 * arrival for _, _, arrival, _ in ports])
+    result["latch_enable"] = opening - COSIM_PS - mean(
+        [result[f"candidate_{edge}"] + result[f"candidate_ramp_{edge}"] / 2 for edge in ("rise", "fall")])
+    if result["latch_enable"] < 1:
+        raise BadReport(f"{path}: the candidates leave the open latch before clk_b's rise reaches it")
+    result["latch_pin_rise"] = 1000 * latch["rise"][1]
+    result["latch_pin_fall"] = 1000 * latch["fall"][1]
     return result
 
 
@@ -135,7 +165,8 @@ def main(argv=None):
     except (BadReport, OSError) as error:
         print(f"bridge_delays.py: {error}", file=sys.stderr)
         return 1
-    for key in [key for _, _, key in FIELDS] + ["frame_spread", "candidate_spread"]:
+    keys = list(dict.fromkeys(key for _, _, key in FIELDS))
+    for key in keys + ["frame_spread", "candidate_spread", "latch_pin_rise", "latch_pin_fall"]:
         print(f"{key}: " + " ".join(f"{table[corner][key]:.1f}" for corner in CORNERS) + " ps")
     if args.check:
         if new != old:

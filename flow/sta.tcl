@@ -54,9 +54,57 @@ if {$corner eq "typ"} {
 }
 
 # delays for the d_cosim bridges, without derates
-# The candidate latch's D to Q arcs and dec's launches are cut, so that a candidate output
-# reports the latch opening on clk_b's rise, as the zero-delay sequencer in ngspice sees it.
 unset_timing_derate
+
+# dec's pin to the latest candidate latch input, and on through the latch's D to Q arc and the port
+# buffer to the latest candidate pin, for a candidate that rises and one that falls; dec_rise is
+# the edge the constraints drew
+proc latest_arrival {ends} {
+  set latest {}
+  foreach end $ends {
+    set arrival [get_property [lindex [get_property $end points] end] arrival]
+    if {$latest eq {} || $arrival > $latest} {
+      set latest $arrival
+    }
+  }
+  return $latest
+}
+set latch_lines {}
+foreach edge {rise fall} {
+  set input_latest {}
+  set pin_latest {}
+  foreach latch [get_cells -filter "ref_name =~ sg13g2_dlhq*" *] {
+    set name [get_full_name $latch]
+    set input [latest_arrival [find_timing_paths -path_delay max -from [get_clocks dec] \
+                                 -${edge}_to [get_pins $name/D]]]
+    if {$input eq {}} {
+      continue
+    }
+    set input [expr {$input - $::dec_rise}]
+    set through [get_property [get_timing_edges -from [get_pins $name/D] -to [get_pins $name/Q]] \
+                   delay_max_$edge]
+    set launched [find_timing_paths -path_delay max -from $latch -${edge}_to [get_ports {cand[*]}]]
+    if {[llength $launched] != 1} {
+      error "latch $name drives [llength $launched] candidate pins on a $edge"
+    }
+    set points [get_property [lindex $launched 0] points]
+    set port [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
+    set pin [expr {$input + $through + $port}]
+    if {$input_latest eq {} || $input > $input_latest} {
+      set input_latest $input
+    }
+    if {$pin_latest eq {} || $pin > $pin_latest} {
+      set pin_latest $pin
+    }
+  }
+  if {$input_latest eq {}} {
+    error "no path from dec to a candidate latch on a $edge"
+  }
+  lappend latch_lines [format "latch %s input %.4f pin %.4f" $edge $input_latest $pin_latest]
+}
+
+# The candidate latch's D to Q arcs and dec's launches are cut, so that a candidate output
+# reports the latch opening on clk_b's rise.
 set_false_path -from [get_clocks dec]
 set_disable_timing -from D -to Q [get_cells -filter "ref_name =~ sg13g2_dlhq*" *]
 
@@ -70,6 +118,9 @@ proc path_points {port edge} {
 
 set bridges [open $out/bridges.rpt w]
 puts $bridges "corner $corner"
+foreach line $latch_lines {
+  puts $bridges $line
+}
 foreach name {k1 k0 clk_s} {
   set port [get_ports $name]
   set line "input $name"

@@ -1,9 +1,14 @@
 * sar_seq: the sequencer in ngspice, its d_cosim instance between input and output bridges
 * The delays are the routed sequencer's, at the slow (1.08 V), typical and fast (1.32 V) Liberty
 * with the flow's extracted parasitics. flow/bridge_delays.py writes them from the timing reports
-* of flow/run.sh, and --check compares them. Each d_buffer is the delay from clk_b's rise at the
-* pin, less the input bridge, the 1 ps of the d_cosim instance and half its output ramp
-* (doc/notes/flow-bridge-delays.md).
+* of flow/run.sh, and --check compares them (doc/notes/flow-bridge-delays.md).
+* The d_cosim instance holds two copies of the sequencer (rtl/sar_cosim.sv). The frame copy sees
+* the pins through the input buffers and gives the flip-flop outputs, each delayed from clk_b's
+* rise at the pin. The candidate copy sees clk_s, clk_b and rst_n as late as the candidate
+* latch's enable, and dec, k1 and k0 as late as the latest latch input after dec's pin (its clock
+* tree, the capture register and the multiplexer), so that its zero-delay latch opens, closes and
+* passes a late decision's candidates when the routed latch does; its outputs then take the
+* latch's D to Q and the port buffer.
 
 .subckt sar_seq clk_s clk_b rst_n dec k1 k0 track_en conv_en msb cand0 cand1 cand2 cand3 cand4
 + cand5 cand6 cand7 cand8 cand9 cand10 cand11 cand12 cand13 cand14 cand15 cand16 cand17 cand18
@@ -19,14 +24,15 @@
 + cand131 cand132 cand133 cand134 cand135 cand136 cand137 cand138 cand139 cand140 cand141
 + cand142 cand143 code0 code1 code2 code3 code4 code5 code6 valid vss
 
-* input bridges: the port buffers of k1, k0 and clk_s, one delay for both edges
+* inputs of the frame copy: the port buffers of k1, k0 and clk_s, one delay for both edges
 Ain [ %vd(clk_s vss) %vd(clk_b vss) %vd(rst_n vss) %vd(dec vss) %vd(k1 vss) %vd(k0 vss) ]
 + [ d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ] seq_in
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2}
 + rise_delay={vdd < 1.14 ? 164.4p : vdd < 1.26 ? 104.6p : 71.0p}
 + fall_delay={vdd < 1.14 ? 164.4p : vdd < 1.26 ? 104.6p : 71.0p})
 
-Aseq [ d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ] [ c_track_en c_conv_en c_msb c_valid c_code6
+Aseq [ l_clk_s l_clk_b l_rst_n l_dec l_k1 l_k0 d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ]
++ [ c_track_en c_conv_en c_msb c_valid c_code6
 + c_code5 c_code4 c_code3 c_code2 c_code1 c_code0 c_cand143 c_cand142 c_cand141 c_cand140
 + c_cand139 c_cand138 c_cand137 c_cand136 c_cand135 c_cand134 c_cand133 c_cand132 c_cand131
 + c_cand130 c_cand129 c_cand128 c_cand127 c_cand126 c_cand125 c_cand124 c_cand123 c_cand122
@@ -45,6 +51,17 @@ Aseq [ d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ] [ c_track_en c_conv_en c_msb c_
 + c_cand2 c_cand1 c_cand0 ] seq_cosim
 .model seq_cosim d_cosim(simulation="$ROOT/build/rtl/sar_cosim.so" delay=1p)
 
+* inputs of the candidate copy: clocks at the latch enable, dec, k1 and k0 at the latest latch
+* input, each with one delay for both edges
+Ainc [ %vd(clk_s vss) %vd(clk_b vss) %vd(rst_n vss) ] [ l_clk_s l_clk_b l_rst_n ] seq_clk
+.model seq_clk adc_bridge(in_low={vdd/2} in_high={vdd/2}
++ rise_delay={vdd < 1.14 ? 957.5p : vdd < 1.26 ? 615.9p : 421.2p}
++ fall_delay={vdd < 1.14 ? 957.5p : vdd < 1.26 ? 615.9p : 421.2p})
+Aind [ %vd(dec vss) %vd(k1 vss) %vd(k0 vss) ] [ l_dec l_k1 l_k0 ] seq_dec
+.model seq_dec adc_bridge(in_low={vdd/2} in_high={vdd/2}
++ rise_delay={vdd < 1.14 ? 1461.5p : vdd < 1.26 ? 928.4p : 617.0p}
++ fall_delay={vdd < 1.14 ? 1461.5p : vdd < 1.26 ? 928.4p : 617.0p})
+
 * flip-flop outputs from clk_b's rise: clock tree, CLK->Q and port buffer
 Ab_msb c_msb b_msb seq_ff
 Ab_track_en c_track_en b_track_en seq_ff
@@ -59,155 +76,153 @@ Ab_code5 c_code5 b_code5 seq_ff
 Ab_code6 c_code6 b_code6 seq_ff
 .model seq_ff d_buffer(rise_delay={vdd < 1.14 ? 441.5p : vdd < 1.26 ? 281.6p : 191.2p}
 + fall_delay={vdd < 1.14 ? 440.3p : vdd < 1.26 ? 280.4p : 191.6p} input_load=0)
-* candidate outputs from clk_b's rise: clock tree, the latch enable's gate, GATE->Q and port
-* buffer. A late decision's candidates reach the latch after clk_b rises, where the zero-delay
-* sequencer has already passed them: the bench capture prints that path's margin (cand_margin_ps).
-Ab_cand0 c_cand0 b_cand0 seq_mux
-Ab_cand1 c_cand1 b_cand1 seq_mux
-Ab_cand2 c_cand2 b_cand2 seq_mux
-Ab_cand3 c_cand3 b_cand3 seq_mux
-Ab_cand4 c_cand4 b_cand4 seq_mux
-Ab_cand5 c_cand5 b_cand5 seq_mux
-Ab_cand6 c_cand6 b_cand6 seq_mux
-Ab_cand7 c_cand7 b_cand7 seq_mux
-Ab_cand8 c_cand8 b_cand8 seq_mux
-Ab_cand9 c_cand9 b_cand9 seq_mux
-Ab_cand10 c_cand10 b_cand10 seq_mux
-Ab_cand11 c_cand11 b_cand11 seq_mux
-Ab_cand12 c_cand12 b_cand12 seq_mux
-Ab_cand13 c_cand13 b_cand13 seq_mux
-Ab_cand14 c_cand14 b_cand14 seq_mux
-Ab_cand15 c_cand15 b_cand15 seq_mux
-Ab_cand16 c_cand16 b_cand16 seq_mux
-Ab_cand17 c_cand17 b_cand17 seq_mux
-Ab_cand18 c_cand18 b_cand18 seq_mux
-Ab_cand19 c_cand19 b_cand19 seq_mux
-Ab_cand20 c_cand20 b_cand20 seq_mux
-Ab_cand21 c_cand21 b_cand21 seq_mux
-Ab_cand22 c_cand22 b_cand22 seq_mux
-Ab_cand23 c_cand23 b_cand23 seq_mux
-Ab_cand24 c_cand24 b_cand24 seq_mux
-Ab_cand25 c_cand25 b_cand25 seq_mux
-Ab_cand26 c_cand26 b_cand26 seq_mux
-Ab_cand27 c_cand27 b_cand27 seq_mux
-Ab_cand28 c_cand28 b_cand28 seq_mux
-Ab_cand29 c_cand29 b_cand29 seq_mux
-Ab_cand30 c_cand30 b_cand30 seq_mux
-Ab_cand31 c_cand31 b_cand31 seq_mux
-Ab_cand32 c_cand32 b_cand32 seq_mux
-Ab_cand33 c_cand33 b_cand33 seq_mux
-Ab_cand34 c_cand34 b_cand34 seq_mux
-Ab_cand35 c_cand35 b_cand35 seq_mux
-Ab_cand36 c_cand36 b_cand36 seq_mux
-Ab_cand37 c_cand37 b_cand37 seq_mux
-Ab_cand38 c_cand38 b_cand38 seq_mux
-Ab_cand39 c_cand39 b_cand39 seq_mux
-Ab_cand40 c_cand40 b_cand40 seq_mux
-Ab_cand41 c_cand41 b_cand41 seq_mux
-Ab_cand42 c_cand42 b_cand42 seq_mux
-Ab_cand43 c_cand43 b_cand43 seq_mux
-Ab_cand44 c_cand44 b_cand44 seq_mux
-Ab_cand45 c_cand45 b_cand45 seq_mux
-Ab_cand46 c_cand46 b_cand46 seq_mux
-Ab_cand47 c_cand47 b_cand47 seq_mux
-Ab_cand48 c_cand48 b_cand48 seq_mux
-Ab_cand49 c_cand49 b_cand49 seq_mux
-Ab_cand50 c_cand50 b_cand50 seq_mux
-Ab_cand51 c_cand51 b_cand51 seq_mux
-Ab_cand52 c_cand52 b_cand52 seq_mux
-Ab_cand53 c_cand53 b_cand53 seq_mux
-Ab_cand54 c_cand54 b_cand54 seq_mux
-Ab_cand55 c_cand55 b_cand55 seq_mux
-Ab_cand56 c_cand56 b_cand56 seq_mux
-Ab_cand57 c_cand57 b_cand57 seq_mux
-Ab_cand58 c_cand58 b_cand58 seq_mux
-Ab_cand59 c_cand59 b_cand59 seq_mux
-Ab_cand60 c_cand60 b_cand60 seq_mux
-Ab_cand61 c_cand61 b_cand61 seq_mux
-Ab_cand62 c_cand62 b_cand62 seq_mux
-Ab_cand63 c_cand63 b_cand63 seq_mux
-Ab_cand64 c_cand64 b_cand64 seq_mux
-Ab_cand65 c_cand65 b_cand65 seq_mux
-Ab_cand66 c_cand66 b_cand66 seq_mux
-Ab_cand67 c_cand67 b_cand67 seq_mux
-Ab_cand68 c_cand68 b_cand68 seq_mux
-Ab_cand69 c_cand69 b_cand69 seq_mux
-Ab_cand70 c_cand70 b_cand70 seq_mux
-Ab_cand71 c_cand71 b_cand71 seq_mux
-Ab_cand72 c_cand72 b_cand72 seq_mux
-Ab_cand73 c_cand73 b_cand73 seq_mux
-Ab_cand74 c_cand74 b_cand74 seq_mux
-Ab_cand75 c_cand75 b_cand75 seq_mux
-Ab_cand76 c_cand76 b_cand76 seq_mux
-Ab_cand77 c_cand77 b_cand77 seq_mux
-Ab_cand78 c_cand78 b_cand78 seq_mux
-Ab_cand79 c_cand79 b_cand79 seq_mux
-Ab_cand80 c_cand80 b_cand80 seq_mux
-Ab_cand81 c_cand81 b_cand81 seq_mux
-Ab_cand82 c_cand82 b_cand82 seq_mux
-Ab_cand83 c_cand83 b_cand83 seq_mux
-Ab_cand84 c_cand84 b_cand84 seq_mux
-Ab_cand85 c_cand85 b_cand85 seq_mux
-Ab_cand86 c_cand86 b_cand86 seq_mux
-Ab_cand87 c_cand87 b_cand87 seq_mux
-Ab_cand88 c_cand88 b_cand88 seq_mux
-Ab_cand89 c_cand89 b_cand89 seq_mux
-Ab_cand90 c_cand90 b_cand90 seq_mux
-Ab_cand91 c_cand91 b_cand91 seq_mux
-Ab_cand92 c_cand92 b_cand92 seq_mux
-Ab_cand93 c_cand93 b_cand93 seq_mux
-Ab_cand94 c_cand94 b_cand94 seq_mux
-Ab_cand95 c_cand95 b_cand95 seq_mux
-Ab_cand96 c_cand96 b_cand96 seq_mux
-Ab_cand97 c_cand97 b_cand97 seq_mux
-Ab_cand98 c_cand98 b_cand98 seq_mux
-Ab_cand99 c_cand99 b_cand99 seq_mux
-Ab_cand100 c_cand100 b_cand100 seq_mux
-Ab_cand101 c_cand101 b_cand101 seq_mux
-Ab_cand102 c_cand102 b_cand102 seq_mux
-Ab_cand103 c_cand103 b_cand103 seq_mux
-Ab_cand104 c_cand104 b_cand104 seq_mux
-Ab_cand105 c_cand105 b_cand105 seq_mux
-Ab_cand106 c_cand106 b_cand106 seq_mux
-Ab_cand107 c_cand107 b_cand107 seq_mux
-Ab_cand108 c_cand108 b_cand108 seq_mux
-Ab_cand109 c_cand109 b_cand109 seq_mux
-Ab_cand110 c_cand110 b_cand110 seq_mux
-Ab_cand111 c_cand111 b_cand111 seq_mux
-Ab_cand112 c_cand112 b_cand112 seq_mux
-Ab_cand113 c_cand113 b_cand113 seq_mux
-Ab_cand114 c_cand114 b_cand114 seq_mux
-Ab_cand115 c_cand115 b_cand115 seq_mux
-Ab_cand116 c_cand116 b_cand116 seq_mux
-Ab_cand117 c_cand117 b_cand117 seq_mux
-Ab_cand118 c_cand118 b_cand118 seq_mux
-Ab_cand119 c_cand119 b_cand119 seq_mux
-Ab_cand120 c_cand120 b_cand120 seq_mux
-Ab_cand121 c_cand121 b_cand121 seq_mux
-Ab_cand122 c_cand122 b_cand122 seq_mux
-Ab_cand123 c_cand123 b_cand123 seq_mux
-Ab_cand124 c_cand124 b_cand124 seq_mux
-Ab_cand125 c_cand125 b_cand125 seq_mux
-Ab_cand126 c_cand126 b_cand126 seq_mux
-Ab_cand127 c_cand127 b_cand127 seq_mux
-Ab_cand128 c_cand128 b_cand128 seq_mux
-Ab_cand129 c_cand129 b_cand129 seq_mux
-Ab_cand130 c_cand130 b_cand130 seq_mux
-Ab_cand131 c_cand131 b_cand131 seq_mux
-Ab_cand132 c_cand132 b_cand132 seq_mux
-Ab_cand133 c_cand133 b_cand133 seq_mux
-Ab_cand134 c_cand134 b_cand134 seq_mux
-Ab_cand135 c_cand135 b_cand135 seq_mux
-Ab_cand136 c_cand136 b_cand136 seq_mux
-Ab_cand137 c_cand137 b_cand137 seq_mux
-Ab_cand138 c_cand138 b_cand138 seq_mux
-Ab_cand139 c_cand139 b_cand139 seq_mux
-Ab_cand140 c_cand140 b_cand140 seq_mux
-Ab_cand141 c_cand141 b_cand141 seq_mux
-Ab_cand142 c_cand142 b_cand142 seq_mux
-Ab_cand143 c_cand143 b_cand143 seq_mux
-.model seq_mux d_buffer(rise_delay={vdd < 1.14 ? 1237.8p : vdd < 1.26 ? 795.5p : 540.4p}
-+ fall_delay={vdd < 1.14 ? 1248.4p : vdd < 1.26 ? 800.0p : 546.8p} input_load=0)
+* candidate outputs: the latch (D to Q) and the port buffer
+Ab_cand0 c_cand0 b_cand0 seq_cand
+Ab_cand1 c_cand1 b_cand1 seq_cand
+Ab_cand2 c_cand2 b_cand2 seq_cand
+Ab_cand3 c_cand3 b_cand3 seq_cand
+Ab_cand4 c_cand4 b_cand4 seq_cand
+Ab_cand5 c_cand5 b_cand5 seq_cand
+Ab_cand6 c_cand6 b_cand6 seq_cand
+Ab_cand7 c_cand7 b_cand7 seq_cand
+Ab_cand8 c_cand8 b_cand8 seq_cand
+Ab_cand9 c_cand9 b_cand9 seq_cand
+Ab_cand10 c_cand10 b_cand10 seq_cand
+Ab_cand11 c_cand11 b_cand11 seq_cand
+Ab_cand12 c_cand12 b_cand12 seq_cand
+Ab_cand13 c_cand13 b_cand13 seq_cand
+Ab_cand14 c_cand14 b_cand14 seq_cand
+Ab_cand15 c_cand15 b_cand15 seq_cand
+Ab_cand16 c_cand16 b_cand16 seq_cand
+Ab_cand17 c_cand17 b_cand17 seq_cand
+Ab_cand18 c_cand18 b_cand18 seq_cand
+Ab_cand19 c_cand19 b_cand19 seq_cand
+Ab_cand20 c_cand20 b_cand20 seq_cand
+Ab_cand21 c_cand21 b_cand21 seq_cand
+Ab_cand22 c_cand22 b_cand22 seq_cand
+Ab_cand23 c_cand23 b_cand23 seq_cand
+Ab_cand24 c_cand24 b_cand24 seq_cand
+Ab_cand25 c_cand25 b_cand25 seq_cand
+Ab_cand26 c_cand26 b_cand26 seq_cand
+Ab_cand27 c_cand27 b_cand27 seq_cand
+Ab_cand28 c_cand28 b_cand28 seq_cand
+Ab_cand29 c_cand29 b_cand29 seq_cand
+Ab_cand30 c_cand30 b_cand30 seq_cand
+Ab_cand31 c_cand31 b_cand31 seq_cand
+Ab_cand32 c_cand32 b_cand32 seq_cand
+Ab_cand33 c_cand33 b_cand33 seq_cand
+Ab_cand34 c_cand34 b_cand34 seq_cand
+Ab_cand35 c_cand35 b_cand35 seq_cand
+Ab_cand36 c_cand36 b_cand36 seq_cand
+Ab_cand37 c_cand37 b_cand37 seq_cand
+Ab_cand38 c_cand38 b_cand38 seq_cand
+Ab_cand39 c_cand39 b_cand39 seq_cand
+Ab_cand40 c_cand40 b_cand40 seq_cand
+Ab_cand41 c_cand41 b_cand41 seq_cand
+Ab_cand42 c_cand42 b_cand42 seq_cand
+Ab_cand43 c_cand43 b_cand43 seq_cand
+Ab_cand44 c_cand44 b_cand44 seq_cand
+Ab_cand45 c_cand45 b_cand45 seq_cand
+Ab_cand46 c_cand46 b_cand46 seq_cand
+Ab_cand47 c_cand47 b_cand47 seq_cand
+Ab_cand48 c_cand48 b_cand48 seq_cand
+Ab_cand49 c_cand49 b_cand49 seq_cand
+Ab_cand50 c_cand50 b_cand50 seq_cand
+Ab_cand51 c_cand51 b_cand51 seq_cand
+Ab_cand52 c_cand52 b_cand52 seq_cand
+Ab_cand53 c_cand53 b_cand53 seq_cand
+Ab_cand54 c_cand54 b_cand54 seq_cand
+Ab_cand55 c_cand55 b_cand55 seq_cand
+Ab_cand56 c_cand56 b_cand56 seq_cand
+Ab_cand57 c_cand57 b_cand57 seq_cand
+Ab_cand58 c_cand58 b_cand58 seq_cand
+Ab_cand59 c_cand59 b_cand59 seq_cand
+Ab_cand60 c_cand60 b_cand60 seq_cand
+Ab_cand61 c_cand61 b_cand61 seq_cand
+Ab_cand62 c_cand62 b_cand62 seq_cand
+Ab_cand63 c_cand63 b_cand63 seq_cand
+Ab_cand64 c_cand64 b_cand64 seq_cand
+Ab_cand65 c_cand65 b_cand65 seq_cand
+Ab_cand66 c_cand66 b_cand66 seq_cand
+Ab_cand67 c_cand67 b_cand67 seq_cand
+Ab_cand68 c_cand68 b_cand68 seq_cand
+Ab_cand69 c_cand69 b_cand69 seq_cand
+Ab_cand70 c_cand70 b_cand70 seq_cand
+Ab_cand71 c_cand71 b_cand71 seq_cand
+Ab_cand72 c_cand72 b_cand72 seq_cand
+Ab_cand73 c_cand73 b_cand73 seq_cand
+Ab_cand74 c_cand74 b_cand74 seq_cand
+Ab_cand75 c_cand75 b_cand75 seq_cand
+Ab_cand76 c_cand76 b_cand76 seq_cand
+Ab_cand77 c_cand77 b_cand77 seq_cand
+Ab_cand78 c_cand78 b_cand78 seq_cand
+Ab_cand79 c_cand79 b_cand79 seq_cand
+Ab_cand80 c_cand80 b_cand80 seq_cand
+Ab_cand81 c_cand81 b_cand81 seq_cand
+Ab_cand82 c_cand82 b_cand82 seq_cand
+Ab_cand83 c_cand83 b_cand83 seq_cand
+Ab_cand84 c_cand84 b_cand84 seq_cand
+Ab_cand85 c_cand85 b_cand85 seq_cand
+Ab_cand86 c_cand86 b_cand86 seq_cand
+Ab_cand87 c_cand87 b_cand87 seq_cand
+Ab_cand88 c_cand88 b_cand88 seq_cand
+Ab_cand89 c_cand89 b_cand89 seq_cand
+Ab_cand90 c_cand90 b_cand90 seq_cand
+Ab_cand91 c_cand91 b_cand91 seq_cand
+Ab_cand92 c_cand92 b_cand92 seq_cand
+Ab_cand93 c_cand93 b_cand93 seq_cand
+Ab_cand94 c_cand94 b_cand94 seq_cand
+Ab_cand95 c_cand95 b_cand95 seq_cand
+Ab_cand96 c_cand96 b_cand96 seq_cand
+Ab_cand97 c_cand97 b_cand97 seq_cand
+Ab_cand98 c_cand98 b_cand98 seq_cand
+Ab_cand99 c_cand99 b_cand99 seq_cand
+Ab_cand100 c_cand100 b_cand100 seq_cand
+Ab_cand101 c_cand101 b_cand101 seq_cand
+Ab_cand102 c_cand102 b_cand102 seq_cand
+Ab_cand103 c_cand103 b_cand103 seq_cand
+Ab_cand104 c_cand104 b_cand104 seq_cand
+Ab_cand105 c_cand105 b_cand105 seq_cand
+Ab_cand106 c_cand106 b_cand106 seq_cand
+Ab_cand107 c_cand107 b_cand107 seq_cand
+Ab_cand108 c_cand108 b_cand108 seq_cand
+Ab_cand109 c_cand109 b_cand109 seq_cand
+Ab_cand110 c_cand110 b_cand110 seq_cand
+Ab_cand111 c_cand111 b_cand111 seq_cand
+Ab_cand112 c_cand112 b_cand112 seq_cand
+Ab_cand113 c_cand113 b_cand113 seq_cand
+Ab_cand114 c_cand114 b_cand114 seq_cand
+Ab_cand115 c_cand115 b_cand115 seq_cand
+Ab_cand116 c_cand116 b_cand116 seq_cand
+Ab_cand117 c_cand117 b_cand117 seq_cand
+Ab_cand118 c_cand118 b_cand118 seq_cand
+Ab_cand119 c_cand119 b_cand119 seq_cand
+Ab_cand120 c_cand120 b_cand120 seq_cand
+Ab_cand121 c_cand121 b_cand121 seq_cand
+Ab_cand122 c_cand122 b_cand122 seq_cand
+Ab_cand123 c_cand123 b_cand123 seq_cand
+Ab_cand124 c_cand124 b_cand124 seq_cand
+Ab_cand125 c_cand125 b_cand125 seq_cand
+Ab_cand126 c_cand126 b_cand126 seq_cand
+Ab_cand127 c_cand127 b_cand127 seq_cand
+Ab_cand128 c_cand128 b_cand128 seq_cand
+Ab_cand129 c_cand129 b_cand129 seq_cand
+Ab_cand130 c_cand130 b_cand130 seq_cand
+Ab_cand131 c_cand131 b_cand131 seq_cand
+Ab_cand132 c_cand132 b_cand132 seq_cand
+Ab_cand133 c_cand133 b_cand133 seq_cand
+Ab_cand134 c_cand134 b_cand134 seq_cand
+Ab_cand135 c_cand135 b_cand135 seq_cand
+Ab_cand136 c_cand136 b_cand136 seq_cand
+Ab_cand137 c_cand137 b_cand137 seq_cand
+Ab_cand138 c_cand138 b_cand138 seq_cand
+Ab_cand139 c_cand139 b_cand139 seq_cand
+Ab_cand140 c_cand140 b_cand140 seq_cand
+Ab_cand141 c_cand141 b_cand141 seq_cand
+Ab_cand142 c_cand142 b_cand142 seq_cand
+Ab_cand143 c_cand143 b_cand143 seq_cand
+.model seq_cand d_buffer(rise_delay={vdd < 1.14 ? 476.7p : vdd < 1.26 ? 311.8p : 212.8p}
++ fall_delay={vdd < 1.14 ? 423.2p : vdd < 1.26 ? 260.9p : 174.1p} input_load=0)
 
 * output bridges: 0 / vdd against vss; ramp = the port's 20 to 80 % transition / 0.6
 Aout_ff [ b_track_en b_conv_en b_msb b_valid b_code0 b_code1 b_code2 b_code3 b_code4 b_code5 b_code6 ]

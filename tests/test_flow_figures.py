@@ -171,9 +171,21 @@ class BridgeDelays(unittest.TestCase):
         self.assertAlmostEqual(table["frame_ramp_fall"], 200.0, places=6)
         self.assertAlmostEqual(table["frame_rise"], 1000 - 250 - 1 - 50, places=6)
         self.assertAlmostEqual(table["frame_fall"], 1200 - 250 - 1 - 100, places=6)
-        self.assertAlmostEqual(table["candidate_rise"], 1500 - 250 - 1 - 25, places=6)
-        self.assertAlmostEqual(table["candidate_fall"], 1600 - 250 - 1 - 50, places=6)
         self.assertAlmostEqual(table["candidate_spread"], 1299 - 1224, places=6)
+        # candidates: dec to the latest latch input is the later edge's, 1100 ps; on to the pin
+        # 1600 (rise) and 1500 (fall) ps, less the latch input, 1 ps and half a 50 or 100 ps ramp
+        self.assertAlmostEqual(table["latch_input"], 1100.0, places=6)
+        self.assertAlmostEqual(table["candidate_rise"], 1600 - 1100 - 1 - 25, places=6)
+        self.assertAlmostEqual(table["candidate_fall"], 1500 - 1100 - 1 - 50, places=6)
+        # the latch enable puts the mean opening arrival, 1550 ps, back at the pin
+        self.assertAlmostEqual(table["latch_enable"], 1550 - 1 - (474 + 25 + 349 + 50) / 2, places=6)
+
+    def test_latch_input_is_the_later_edge_in_either_order(self):
+        with TemporaryDirectory() as folder:
+            path = edited(folder, "flow_bridges_slow.rpt", "latch rise input 1.0000", "latch rise input 1.2000")
+            self.assertAlmostEqual(bridge_delays.delays(path, "slow")["latch_input"], 1200.0, places=6)
+        self.assertAlmostEqual(bridge_delays.delays(CASES / "flow_bridges_slow.rpt", "slow")["latch_input"],
+                               1100.0, places=6)
 
     def test_deck_gets_each_corner_in_its_place(self):
         table = {
@@ -185,7 +197,11 @@ class BridgeDelays(unittest.TestCase):
         self.assertIn("+ fall_delay={vdd < 1.14 ? 301.0p : vdd < 1.26 ? 201.0p : 101.0p})", deck)
         self.assertIn(".model seq_ff d_buffer(rise_delay={vdd < 1.14 ? 302.0p : vdd < 1.26 ? 202.0p : 102.0p}",
                       deck)
-        self.assertIn("+ t_fall={vdd < 1.14 ? 309.0p : vdd < 1.26 ? 209.0p : 109.0p})", deck)
+        self.assertIn("+ t_fall={vdd < 1.14 ? 311.0p : vdd < 1.26 ? 211.0p : 111.0p})", deck)
+        # seq_dec takes one delay for both edges
+        self.assertIn(".model seq_dec adc_bridge(in_low={vdd/2} in_high={vdd/2}\n"
+                      "+ rise_delay={vdd < 1.14 ? 307.0p : vdd < 1.26 ? 207.0p : 107.0p}\n"
+                      "+ fall_delay={vdd < 1.14 ? 307.0p : vdd < 1.26 ? 207.0p : 107.0p})", deck)
         self.assertNotIn(" 1.0p", deck)
 
     def test_deck_without_a_parameter_fails(self):
@@ -196,6 +212,15 @@ class BridgeDelays(unittest.TestCase):
                                      table)
         with self.assertRaises(bridge_delays.BadReport):
             bridge_delays.write_deck(text + ".model seq_in adc_bridge()\n", table)
+
+    def test_bad_latch_lines_fail(self):
+        for old, new in (("latch fall input 1.1000 pin 1.5000\n", ""),
+                         ("latch fall input 1.1000", "latch rise input 1.1000"),
+                         ("pin 1.6000", "pin 1.6O00"),
+                         ("pin 1.5000", "pin 0.9000")):
+            with TemporaryDirectory() as folder:
+                with self.assertRaises(bridge_delays.BadReport):
+                    bridge_delays.delays(edited(folder, "flow_bridges_slow.rpt", old, new), "slow")
 
     def test_bad_reports_fail(self):
         with self.assertRaises(bridge_delays.BadReport):

@@ -166,3 +166,45 @@ class BadInputs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+NEAR = [-0.0010, 0.0002, -0.2522 + 0.0010, -0.2522 - 0.0002]
+
+
+class ThresholdLevels(unittest.TestCase):
+    def run_judge(self, codes=None, drop=()):
+        levels = LEVELS + NEAR
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "function.dat")
+            write(record(levels, codes, drop=drop), path)
+            return judge.judge(judge.read_columns(path, judge.COLUMNS), 6, len(NEAR))[0]
+
+    def test_right_codes_at_thresholds(self):
+        figures = self.run_judge()
+        self.assertEqual(figures["bad_codes"], 0)
+        self.assertEqual(figures["startup_conversions"], 0)
+        self.assertEqual(figures["off_centre_codes"], 0)
+
+    def test_far_code_near_a_threshold_is_bad_but_not_startup(self):
+        codes = [ideal(vin) for vin in LEVELS + NEAR]
+        codes[len(LEVELS)] += 12  # the MSB level -1 mV converts 12 codes up, as a lost candidate did
+        figures = self.run_judge(codes)
+        self.assertEqual(figures["bad_codes"], 1)
+        self.assertEqual(figures["startup_conversions"], 0)
+        self.assertEqual(figures["off_centre_codes"], 0)
+
+    def test_bad_centre_and_bad_threshold_add_up(self):
+        codes = [ideal(vin) for vin in LEVELS + NEAR]
+        codes[5] -= 3
+        codes[-1] -= 2
+        self.assertEqual(self.run_judge(codes)["bad_codes"], 2)
+
+    def test_missing_strobe_at_a_threshold_counts(self):
+        self.assertEqual(self.run_judge(drop=(len(LEVELS) + 1,))["bad_codes"], 1)
+
+    def test_too_few_levels_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "function.dat")
+            write(record(LEVELS), path)
+            with self.assertRaises(judge.BadInput):
+                judge.judge(judge.read_columns(path, judge.COLUMNS), 6, len(LEVELS))

@@ -76,8 +76,8 @@ vcm buffer would have to sink it. The model's SNDR at tt is 0.19 dB below the tr
 at tt against the transistors' 0.168 mW (doc/notes/model-reference-charge.md). The setup miss is
 the candidate path after a 1 mV decision, which takes 2.0 ns from dec through the routed
 sequencer at the slow Liberty against a window of 1.43 ns (doc/notes/flow-candidate-setup.md).
-The function and sine rows still hold at the slow corners with the routed delays, because neither
-bench meets a 1 mV decision followed by a fast one.
+With the routed path from dec to the candidates in the sequencer's deck, DC levels 0.2 mV from the
+MSB threshold convert 12 codes off at ss_cold and ss_hot (doc/notes/sequencer-late-candidates.md).
 
 The DAC unit array on its own (`signoff run signoff/dac_array.toml`, same CI run, extracted
 layout): SIGNOFF PASS, DRC and LVS clean, a top-plate match of 0.052 % at tt (0.048 to 0.058 % at

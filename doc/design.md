@@ -222,7 +222,11 @@ vcm and the two clocks.
 Synthesisable on sg13g2_stdcell, and run in ngspice through d_cosim with Verilator. Its bridges
 (rtl/sar_seq.sp) carry the routed design's delays at the corner's supply (slow Liberty below
 1.14 V, typical below 1.26 V, fast above), which flow/bridge_delays.py writes from the timing
-reports of the flow (see Routed sequencer).
+reports of the flow (see Routed sequencer). The d_cosim instance holds two copies of the RTL. One
+gives the flip-flop outputs, each delayed from clk_b's rise. The other gives the candidates: its
+clocks arrive as late as the candidate latch's enable and its dec, k1 and k0 as late as the latest
+latch input after dec's pin, and its outputs take the latch's D to Q and the port buffer, so a
+late decision's candidates meet the open or the closed latch as they do in the routed design.
 
 | port | dir | meaning |
 |---|---|---|
@@ -454,11 +458,15 @@ realigns the counter, and the conversion then in progress ends without a strobe.
 ### A late decision
 
 A comparator whose input is within a fraction of a millivolt of its threshold decides late, and at
-ss_cold it can still be deciding when clk_b rises. Its clock then stays high until it decides (see
-phase_gen), so its outcome rises late but fully, the drivers move and dec captures. Its candidates
-for the next decision come correspondingly late, which a fast next decision can meet first; the
-capture bench's cand_margin_ps covers a 1 mV decision. Since the input then sits at the threshold,
-either outcome is right to within that fraction of a millivolt.
+the slow corners it can still be deciding when clk_b rises. Its clock then stays high until it
+decides (see phase_gen), so its outcome rises late but fully, the drivers make its moves and dec
+captures it. Its candidates for the next decision come correspondingly late: at the slow Liberty
+they reach the candidate latch 1.46 ns and the drivers 2.0 ns after dec's pin. When they reach the
+latch after it has closed on clk_b's next fall, the next decision, which itself decides right,
+moves the DACs on the previous decision's candidates, and every later decision of the conversion
+compares against wrong thresholds. At ss_cold and ss_hot a DC input 0.2 mV from the MSB threshold
+converts 12 codes off (`signoff sim` of the function bench, schematic blocks, extracted array).
+This is not mended yet (signoff/pending).
 
 If a decision does not come before the next firing at all, no outcome line rises, the drivers hold
 their state and dec does not capture. The sequencer counts captures rather than firings, so the

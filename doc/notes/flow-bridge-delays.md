@@ -37,3 +37,26 @@ edges, so it keeps the lead that phase_gen gives k1 and k0 over dec. With the ro
 test's candidates settle 1.47, 0.95 and 0.65 ns after clk_b rises at 1.08, 1.2 and 1.32 V,
 against 0.84, 0.57 and 0.40 ns with the Liberty estimate. At 1.08 V that is 0.43 ns after the
 next firing, before the earliest outcome line at 0.78 ns.
+
+## The candidates after dec
+
+The deck first delayed every candidate from clk_b's rise, through the latch opening, behind a
+zero-delay sequencer, so a late decision's candidates passed the open latch at once
+(doc/notes/sequencer-late-candidates.md). flow/sta.tcl now also reports, for a rising and a
+falling candidate, dec's pin to the latest candidate latch input and dec's pin to the latest
+candidate pin (the latch input, the latch's D to Q arc and the path to its port). The d_cosim
+instance holds two copies of the RTL: the frame copy as before, and a candidate copy whose
+clk_s, clk_b and rst_n come through seq_clk and whose dec, k1 and k0 come through seq_dec.
+
+| parameter (ps) | routed, 1.08 / 1.2 / 1.32 V (flow/run.sh, same routed design as above) |
+|---|---|
+| seq_dec: dec's pin to the latest latch input | 1461.5 / 928.4 / 617.0 |
+| seq_cand rise: on to the latest rising pin, less 1 ps and half the ramp | 476.7 / 311.8 / 212.8 |
+| seq_cand fall | 423.2 / 260.9 / 174.1 |
+| seq_clk: the latch enable, so that the candidates' mean arrival after clk_b's rise is the report's | 957.5 / 615.9 / 421.2 |
+
+dec's pin to the latest candidate pin is then 1995.0 / 1277.5 / 854.8 ps for a rise and 1935.1 /
+1221.4 / 813.4 ps for a fall. seq_clk carries one delay for both edges, so the latch closes as
+late after clk_b's fall as it opens after its rise. Two d_cosim instances of one build share its
+state and crashed ngspice (a segmentation fault in `make rtl-cosim`), and so did two copies of the
+build, so both copies sit in one instance (rtl/sar_cosim.sv).
