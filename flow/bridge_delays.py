@@ -9,7 +9,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # the deck picks slow below 1.14 V, typical below 1.26 V and fast above
 CORNERS = ("slow", "typ", "fast")
-COSIM_PS = 1.0          # the d_cosim instance's own delay
+COSIM_PS = 50.0         # the d_cosim instance's own delay
 RAMP_PER_SLEW = 1 / 0.6  # Liberty slews are 20 to 80 %, a dac_bridge ramp is 0 to 100 %
 
 # (model, parameter) in rtl/sar_seq.sp and the figure that fills it

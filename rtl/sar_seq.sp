@@ -49,7 +49,10 @@ Aseq [ l_clk_s l_clk_b l_rst_n l_dec l_k1 l_k0 d_clk_s d_clk_b d_rst_n d_dec d_k
 + c_cand23 c_cand22 c_cand21 c_cand20 c_cand19 c_cand18 c_cand17 c_cand16 c_cand15 c_cand14
 + c_cand13 c_cand12 c_cand11 c_cand10 c_cand9 c_cand8 c_cand7 c_cand6 c_cand5 c_cand4 c_cand3
 + c_cand2 c_cand1 c_cand0 ] seq_cosim
-.model seq_cosim d_cosim(simulation="$ROOT/build/rtl/sar_cosim.so" delay=1p)
+* The instance's own delay is 50 ps, and the output buffers carry the rest. With 1 ps almost every
+* output came after the analog step had passed it, so the instance cut the step back to 0.3 ps
+* after the output, and the slice benches stopped on a time step too small now and then.
+.model seq_cosim d_cosim(simulation="$ROOT/build/rtl/sar_cosim.so" delay=50p)
 
 * inputs of the candidate copy: clocks at the latch enable, dec, k1 and k0 at the latest latch
 * input, each with one delay for both edges
@@ -74,8 +77,8 @@ Ab_code3 c_code3 b_code3 seq_ff
 Ab_code4 c_code4 b_code4 seq_ff
 Ab_code5 c_code5 b_code5 seq_ff
 Ab_code6 c_code6 b_code6 seq_ff
-.model seq_ff d_buffer(rise_delay={vdd < 1.14 ? 441.5p : vdd < 1.26 ? 281.6p : 191.2p}
-+ fall_delay={vdd < 1.14 ? 440.3p : vdd < 1.26 ? 280.4p : 191.6p} input_load=0)
+.model seq_ff d_buffer(rise_delay={vdd < 1.14 ? 392.5p : vdd < 1.26 ? 232.6p : 142.2p}
++ fall_delay={vdd < 1.14 ? 391.3p : vdd < 1.26 ? 231.4p : 142.6p} input_load=0)
 * candidate outputs: the latch (D to Q) and the port buffer
 Ab_cand0 c_cand0 b_cand0 seq_cand
 Ab_cand1 c_cand1 b_cand1 seq_cand
@@ -221,8 +224,8 @@ Ab_cand140 c_cand140 b_cand140 seq_cand
 Ab_cand141 c_cand141 b_cand141 seq_cand
 Ab_cand142 c_cand142 b_cand142 seq_cand
 Ab_cand143 c_cand143 b_cand143 seq_cand
-.model seq_cand d_buffer(rise_delay={vdd < 1.14 ? 476.7p : vdd < 1.26 ? 311.8p : 212.8p}
-+ fall_delay={vdd < 1.14 ? 423.2p : vdd < 1.26 ? 260.9p : 174.1p} input_load=0)
+.model seq_cand d_buffer(rise_delay={vdd < 1.14 ? 427.7p : vdd < 1.26 ? 262.8p : 163.8p}
++ fall_delay={vdd < 1.14 ? 374.2p : vdd < 1.26 ? 211.9p : 125.1p} input_load=0)
 
 * output bridges: 0 / vdd against vss; ramp = the port's 20 to 80 % transition / 0.6
 Aout_ff [ b_track_en b_conv_en b_msb b_valid b_code0 b_code1 b_code2 b_code3 b_code4 b_code5 b_code6 ]

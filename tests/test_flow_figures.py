@@ -166,19 +166,20 @@ class BridgeDelays(unittest.TestCase):
         # inputs: one delay for both edges, the mean of the buffers' rise and fall (100 to 400 ps)
         self.assertAlmostEqual(table["in_rise"], 250.0, places=6)
         self.assertAlmostEqual(table["in_fall"], 250.0, places=6)
-        # frame: 1000 ps at the pin less the input bridge, 1 ps and half a 100 ps ramp
+        # frame: 1000 ps at the pin less the input bridge, the d_cosim instance's 50 ps and half a
+        # 100 ps ramp
         self.assertAlmostEqual(table["frame_ramp_rise"], 100.0, places=6)
         self.assertAlmostEqual(table["frame_ramp_fall"], 200.0, places=6)
-        self.assertAlmostEqual(table["frame_rise"], 1000 - 250 - 1 - 50, places=6)
-        self.assertAlmostEqual(table["frame_fall"], 1200 - 250 - 1 - 100, places=6)
+        self.assertAlmostEqual(table["frame_rise"], 1000 - 250 - 50 - 50, places=6)
+        self.assertAlmostEqual(table["frame_fall"], 1200 - 250 - 50 - 100, places=6)
         self.assertAlmostEqual(table["candidate_spread"], 1299 - 1224, places=6)
         # candidates: dec to the latest latch input is the later edge's, 1100 ps; on to the pin
-        # 1600 (rise) and 1500 (fall) ps, less the latch input, 1 ps and half a 50 or 100 ps ramp
+        # 1600 (rise) and 1500 (fall) ps, less the latch input, 50 ps and half a 50 or 100 ps ramp
         self.assertAlmostEqual(table["latch_input"], 1100.0, places=6)
-        self.assertAlmostEqual(table["candidate_rise"], 1600 - 1100 - 1 - 25, places=6)
-        self.assertAlmostEqual(table["candidate_fall"], 1500 - 1100 - 1 - 50, places=6)
+        self.assertAlmostEqual(table["candidate_rise"], 1600 - 1100 - 50 - 25, places=6)
+        self.assertAlmostEqual(table["candidate_fall"], 1500 - 1100 - 50 - 50, places=6)
         # the latch enable puts the mean opening arrival, 1550 ps, back at the pin
-        self.assertAlmostEqual(table["latch_enable"], 1550 - 1 - (474 + 25 + 349 + 50) / 2, places=6)
+        self.assertAlmostEqual(table["latch_enable"], 1550 - 50 - (425 + 25 + 300 + 50) / 2, places=6)
 
     def test_latch_input_is_the_later_edge_in_either_order(self):
         with TemporaryDirectory() as folder:

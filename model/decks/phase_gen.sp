@@ -32,7 +32,7 @@ Vseq seq_s 0 PWL(0 {vdd} {tsample+tbit-15p} {vdd} {tsample+tbit} {vdd/2} {tsampl
 Rseq seq_s seq {rsrc}
 Aseqin [ %vd(seq 0) ] [ d_seq ] seq_in
 Acosim d_seq d_seqc seq_cosim_delay
-.model seq_cosim_delay d_buffer(rise_delay=1p fall_delay=1p input_load=0)
+.model seq_cosim_delay d_buffer(rise_delay=50p fall_delay=50p input_load=0)
 Aseqff d_seqc d_track seq_ff
 Aseqout [ d_track ] [ %vd(track_en 0) ] seq_out_ff
 $SEQUENCER_MODELS

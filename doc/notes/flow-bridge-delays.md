@@ -51,8 +51,8 @@ clk_s, clk_b and rst_n come through seq_clk and whose dec, k1 and k0 come throug
 | parameter (ps) | routed, 1.08 / 1.2 / 1.32 V (flow/run.sh, same routed design as above) |
 |---|---|
 | seq_dec: dec's pin to the latest latch input | 1461.5 / 928.4 / 617.0 |
-| seq_cand rise: on to the latest rising pin, less 1 ps and half the ramp | 476.7 / 311.8 / 212.8 |
-| seq_cand fall | 423.2 / 260.9 / 174.1 |
+| seq_cand rise: on to the latest rising pin, less the instance's 50 ps and half the ramp | 427.7 / 262.8 / 163.8 |
+| seq_cand fall | 374.2 / 211.9 / 125.1 |
 | seq_clk: the latch enable, so that the candidates' mean arrival after clk_b's rise is the report's | 957.5 / 615.9 / 421.2 |
 
 dec's pin to the latest candidate pin is then 1995.0 / 1277.5 / 854.8 ps for a rise and 1935.1 /
@@ -60,3 +60,14 @@ dec's pin to the latest candidate pin is then 1995.0 / 1277.5 / 854.8 ps for a r
 late after clk_b's fall as it opens after its rise. Two d_cosim instances of one build share its
 state and crashed ngspice (a segmentation fault in `make rtl-cosim`), and so did two copies of the
 build, so both copies sit in one instance (rtl/sar_cosim.sv).
+
+## The d_cosim instance's own delay
+
+The instance's delay went from 1 ps to 50 ps, and flow/bridge_delays.py takes the 49 ps off every
+output buffer, so every output still reaches its pin when the timing reports say (the flip-flop
+outputs' buffers above are now 392.5 / 232.6 / 142.2 ps for a rise). With 1 ps, an output that the
+sequencer made inside an analog step that had already passed it made the instance cut the step
+back to a third of its delay after the output. The slice benches then stopped on a time step too
+small now and then: function at ss_hot at 261.6 ns and sine at ff_hot at 397 ns (TMAX 100 ps), and
+sine at ff_hot at 559.6 ns with TMAX 90 ps in a CI run of 222ce2d. With 50 ps an output made up to
+50 ps before the step's end needs no cut.
