@@ -119,15 +119,15 @@ signoff/pending, the state of a design that is still being built.
 
 ## Layout of the repository
 
-- `cells/` one block a file, hand-written SPICE subcircuits on sg13_lv devices and cap_cmim:
-  bootstrap, dac_array (written by cells/dac_array.py), dac_driver, strongarm, phase_gen, and the
-  analog top sar_analog.
+- `cells/` one block a file, hand-written SPICE subcircuits on sg13_lv devices, cap_cmim and rhigh:
+  bootstrap, dac_array (written by cells/dac_array.py), dac_driver, boost (the drivers' gate rail),
+  strongarm, phase_gen, and the analog top sar_analog.
 - `layout/` the DAC unit array drawn with klayout.db (`make layout` writes build/layout/), its
   picture and the top-plate bench of signoff/dac_array.toml.
 - `rtl/` the sequencer (sar_sequencer.sv), its element table (sar_table.sv), the d_cosim wrapper
   (sar_cosim.sv) and its bridges (sar_seq.sp); `make rtl` builds build/rtl/sar_cosim.so.
 - `benches/` plain ngspice decks and their measurement scripts (function, sine, offset,
-  comparator, capture, driver, track), and crossings.toml, the typical corners with the MIM at
+  comparator, capture, driver, boost, track), and crossings.toml, the typical corners with the MIM at
   either end that `make crossings` adds (scripts/crossings.sh runs each block's shortest bench at
   the crossings, outside CI).
 - `signoff/` the configurations (rovlane_sar.toml for the slice, dac_array.toml for the drawn
