@@ -65,8 +65,8 @@ Review of the plan
        that the sequencer precomputed for the four outcomes.
      - Bench driver (t_loop_ns), the slice benches at the slow corners, and the flow's slack with
        the ports' delays from the transistor side (flow/sar_sequencer.sdc).
-     - Function and SNDR rows met at every corner with the routed delays in the bridges (CI); the
-       loop time itself is R11's, the candidate path R12's.
+     - With the routed candidate path in the deck, function and settle are not met at ss_cold and
+       sine does not run at ff_hot (CI of 09e1e83, pending); the candidate path is R12's.
    * - R5
      - Offset budget fails 40 fixed seeds once cmpM's spacing counts.
      - medium
@@ -187,7 +187,8 @@ crossings column of each block is in doc/notes/crossings.md.
        dac_driver-msb-move.md).
      - Project row settle (settle_err_mv at most 1.8 mV at every corner); bench driver
        (t_res_msb_ns, t_loop_s_ns).
-     - settle_err_mv 0.40 tt, 1.25 ss_cold, 0.70 ss_hot, 0.25 ff_hot (CI, extracted array): met.
+     - settle_err_mv 0.34 tt, 5.22 ss_cold, 1.45 ss_hot, 0.23 ff_hot (CI of 09e1e83, extracted
+       array): not met at ss_cold since the deck carries the routed candidate path (pending).
        Bench driver: t_res_msb_ns 0.695 ss_cold, 0.702 ss_hot (0.912 and 0.942 before);
        t_loop_s_ns 0.778 ss_cold, 0.697 ss_hot, 0.548 tt, 0.403 ff_hot (schematic).
    * - R12
@@ -211,8 +212,8 @@ crossings column of each block is in doc/notes/crossings.md.
      - Per-group supplies; cmpA and cmpB not fired in the MSB cycle; strobe buffers for their real
        load; drivers without a ratioed fight.
      - Bench sine: power_mw with p_cmp_mw, p_drv_mw, p_clk_mw, p_ref_mw, p_vcm_mw.
-     - power_mw 1.415 at tt: comparators 0.60, drivers 0.20, phase_gen and bootstraps 0.48, vref
-       0.17, vcm -0.03 (CI, extracted array): not met after three recorded attempts, pending
+     - power_mw 1.774 at tt: comparators 0.60, vdda_drv with the boost cell 0.55, phase_gen and
+       bootstraps 0.48, vref 0.17, vcm -0.03 (CI of 09e1e83, extracted array): not met, pending
        (doc/notes/slice-power.md).
    * - R14
      - max_pair_mv 9.12 mV at ff_hot over 40 seeds; two ss_cold seeds out of the search's reach.
@@ -231,7 +232,7 @@ crossings column of each block is in doc/notes/crossings.md.
        Elements 20, 30, 31 and 32 (7 units) sample with their bottom plates on the input, and the
        termination is 5.6 um square (doc/notes/dac_array-full-scale.md).
      - Project row fullscale (fullscale_err_pct at most 1.5 at every corner).
-     - fullscale_err_pct 0.56 tt, 1.59 ss_cold, 1.56 ss_hot, 1.66 ff_hot (CI, extracted array):
+     - fullscale_err_pct 0.51 tt, 1.58 ss_cold, 1.58 ss_hot, 1.67 ff_hot (CI of 09e1e83):
        not met, pending. The fixed parasitic does not track the MIM's 10 % over corners.
    * - R16
      - About 1,090 PSP devices: sine 33 minutes a corner, CI 205 core-minutes.
@@ -239,7 +240,7 @@ crossings column of each block is in doc/notes/crossings.md.
      - The driver went from 50 to 38 devices; faster solver settings were tried on the same decks
        (doc/notes/slice-simulation-time.md).
      - Run times of the slice benches; CI wall time (README).
-     - CI took 69.5 minutes and about 419 core-minutes on 8 cores with the model, the flow and
+     - CI of 09e1e83 took 36.8 minutes and about 218 core-minutes on 8 cores with the model, the flow and
        the logic benches; a function run 8 to 9 and a sine run over 30 minutes a corner with eight
        runs at a time, over 5 and 20, and a model run about 33 s against 25: pending
        (run_budgets). The fastest setting tried saved a fifth of a sine run but moved five codes
@@ -251,7 +252,8 @@ crossings column of each block is in doc/notes/crossings.md.
        s0; the decode takes msb through a latch held while cmpM evaluates.
      - tests/rtl/tb_sequencer.sv (msb only on clk_b's rising edges, high in slot 0); bench driver
        (decision 1 raises s3 from dpm alone); the slice benches.
-     - tb_sequencer passes; the function rows are met at every corner (CI).
+     - tb_sequencer passes; function bad_codes 0 at tt, ss_hot and ff_hot, 2 at ss_cold from the
+       late-decision levels (CI of 09e1e83).
    * - V2
      - Capturing on sel's rise races the drivers' selection: the drivers take the next cycle's
        candidate.

@@ -28,9 +28,10 @@ doc/datasheet.rst its datasheet.
 ## Results
 
 Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit
-c3e9bdd. The slice benches (function, sine) run in ngspice with the sequencer in d_cosim, its
-bridges carrying the routed design's delays. They simulate the bootstrap, comparators, phase_gen
-and drivers from their transistor schematics with junction areas and estimated wire loads, and the
+09e1e83. The slice benches (function, sine) run in ngspice with the sequencer in d_cosim, its
+bridges carrying the routed design's delays, the candidates' from dec through the capture and the
+candidate latch included. They simulate the bootstrap, comparators, phase_gen, drivers and boost
+cell from their transistor schematics with junction areas and estimated wire loads, and the
 DAC unit array from its drawn layout, extracted (capacitance only). The comparator, offset and
 capture benches are schematic. The model figures come from the real-number model with every
 block's parameters simulated at the same corner and seed (capacitances from the extracted array,
@@ -41,23 +42,27 @@ doc/datasheet.rst lists every row with its source.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | bench |
 |---|---|---|---|---|---|---|
-| bad codes of the 16-level staircase at code centres | 0 | 0 | 0 | 0 | 0 | function |
+| bad codes: 16 code centres and 8 levels within 1 mV of a threshold | 0 | 2 | 0 | 0 | 0: **not met** at ss_cold | function |
 | conversion periods from reset release to right codes | 1 | 1 | 1 | 1 | 2 | function |
-| SNDR, 38.75 MHz, -1 dBFS, 64 points (dB) | 42.71 | 42.82 | 42.59 | 43.16 | 40 at tt, 38 at every corner | sine |
-| power: analog supplies, boost rail, vref and vcm (mW) | 1.415 | 1.148 | 1.185 | 1.733 | 0.9 at tt: **not met** | sine |
-| of which comparators / drivers / phase_gen and bootstraps (mW) | 0.604 / 0.195 / 0.477 | 0.452 / 0.170 / 0.381 | 0.484 / 0.174 / 0.383 | 0.766 / 0.231 / 0.605 | | sine |
-| of which vref / vcm (mW) | 0.168 / -0.030 | 0.169 / -0.024 | 0.169 / -0.025 | 0.166 / -0.034 | | sine |
+| SNDR, 38.75 MHz, -1 dBFS, 64 points (dB) | 42.84 | 42.51 | 42.26 | not measured | 40 at tt, 38 at every corner: **not measured** at ff_hot | sine |
+| power: analog supplies, vref and vcm (mW) | 1.774 | 1.514 | 1.578 | not measured | 0.9 at tt: **not met** | sine |
+| of which comparators / vdda_drv (drivers and boost cell) / phase_gen and bootstraps (mW) | 0.600 / 0.555 / 0.479 | 0.447 / 0.522 / 0.382 | 0.479 / 0.552 / 0.384 | | | sine |
+| of which vref / vcm (mW) | 0.169 / -0.028 | 0.180 / -0.017 | 0.182 / -0.019 | | | sine |
 | comparator offsets, largest pairwise difference, 40 seeds (mV) | 7.05 | 6.63 | 7.31 | 9.21 | 7.8: **not met** at ff_hot | offset |
-| DNL, code density, worst of 40 seeds (LSB) | 0.49 | 0.46 | 0.43 | 0.56 | 0.8 | model |
-| INL, worst of 40 seeds (LSB) | 0.48 | 0.42 | 0.39 | 0.52 | 0.5, stretch: not met at ff_hot | model |
-| vref charge, pre-charge-free over conventional | 0.483 | 0.476 | 0.476 | 0.491 | 0.6 | model |
-| SNDR on the sine bench's conditions, 64 / 4096 points (dB) | 42.52 / 42.47 | 40.58 / 42.34 | 41.38 / 42.55 | 42.29 / 42.89 | within 1.5 dB of the transistors at tt | model |
-| settling bound before a firing (mV) | 0.40 | 1.25 | 0.70 | 0.25 | 1.8, project | function |
+| DNL, code density, worst of 40 seeds (LSB) | 0.49 | 0.47 | 0.44 | 0.56 | 0.8 | model |
+| INL, worst of 40 seeds (LSB) | 0.48 | 0.43 | 0.40 | 0.52 | 0.5, stretch: not met at ff_hot | model |
+| vref charge, pre-charge-free over conventional | 0.482 | 0.475 | 0.474 | 0.490 | 0.6 | model |
+| SNDR on the sine bench's conditions, 64 / 4096 points (dB) | 42.52 / 42.47 | 40.58 / 42.33 | 41.38 / 42.55 | 42.29 / 42.89 | within 1.5 dB of the transistors at tt | model |
+| settling bound before a firing (mV) | 0.34 | 5.22 | 1.45 | 0.23 | 1.8, project: **not met** at ss_cold | function |
 | trip-point shift from a neighbour's decision (mV) | 1.13 | 1.19 | 0.69 | 0.82 | 1.8, project | comparator |
 | candidates ready before the next fast decision, routed paths (ps) | 515 | -446 | -412 | 871 | 0, project: **not met** | capture |
 | candidates held until the outcome line has ended, routed paths (ps) | 665 | 1335 | 1313 | 325 | 0, project | capture |
 | code-centre inputs on a neighbouring code (own full-scale line) | 0 | 3 | 4 | 3 | 0, project: **not met** | function |
-| full scale, positive / negative side (Vppd) | 2.011 / 1.990 | 2.032 / 2.017 | 2.031 / 2.016 | 1.991 / 1.967 | 2 within 1.5 %, project: **not met** | function |
+| full scale, positive / negative side (Vppd) | 2.010 / 1.990 | 2.032 / 2.017 | 2.032 / 2.017 | 1.989 / 1.967 | 2 within 1.5 %, project: **not met** | function |
+| boost rail, highest / lowest (V) | 1.296 / 1.248 | 1.294 / 1.223 | 1.285 / 1.219 | 1.302 / 1.256 | 1.32 / 1.15, project | boost |
+| boost rail start-up after the supply ramp (ns) | 4.4 | 23.7 | 24.1 | 0 | 25, project | boost |
+| boost rail dip on a move or return to MID (mV) | 36.5 | 35.3 | 35.8 | 38.2 | 50, project | boost |
+| largest gate voltage of the boost's switches (V) | 1.3163 | 1.3176 | 1.3095 | 1.32005 | 1.32, project: **not met** at ff_hot | boost |
 
 The sequencer, from its own benches (no corners):
 
@@ -70,8 +75,10 @@ The sequencer, from its own benches (no corners):
 | worst hold slack, slow and fast Liberty, 5 % derate (ns) | 0.116 | 0 | flow |
 | power of the routed design at 80 MS/s, typical (uW) | 12193 | reported | flow |
 
-vcm's power is negative because the drivers return more charge to vcm than they draw from it; a
-vcm buffer would have to sink it. The model's SNDR at tt is 0.19 dB below the transistors' (goal
+The sine run at ff_hot stops on a time step too small (at 311.7 ns in that run), so its SNDR and
+power are not measured there; its cause is not found yet (signoff/pending). vcm's power is
+negative because the drivers return more charge to vcm than they draw from it; a vcm buffer would
+have to sink it. The model's SNDR at tt is 0.32 dB below the transistors' (goal
 1.5 dB). The model's vref charge under the sine's conditions is 0.152 mW
 at tt against the transistors' 0.168 mW (doc/notes/model-reference-charge.md). The setup miss is
 the candidate path after a 1 mV decision, which takes 2.0 ns from dec through the routed
@@ -88,10 +95,11 @@ fails charge_ratio at every corner (0.6003 to 0.6063, a thin margin: doc/notes/m
 the element-table swap fails the logic bench (349 failures), and the missing via fails the array's
 LVS.
 
-That CI run took 69.5 minutes on this machine's 8 cores and about 419 core-minutes (user time),
-against an aim of 180: the 164 model runs, the four sine runs (about 35 minutes a corner, eight
-runs at a time), the four function runs, the 160 offset runs, the flow and the fault reruns
-(doc/notes/slice-simulation-time.md, signoff/pending run_budgets).
+That CI run took 36.8 minutes on this machine's 8 cores and about 218 core-minutes (user time),
+against an aim of 180, and ended SIGNOFF OPEN for the slice (every failure on signoff/pending) and
+SIGNOFF PASS for the array: the 164 model runs, the four sine runs, the four function runs, the
+160 offset runs, the boost bench, the flow and the fault reruns (doc/notes/slice-simulation-time.md,
+signoff/pending run_budgets).
 
 The blocks' shortest benches (comparator, offset with 10 seeds, capture, driver, track) ran once
 outside CI at five crossings of supply, temperature and passives (`make crossings`, schematic, on
