@@ -1,29 +1,23 @@
-capture: decision to the sequencer's capture edge, and the candidate latch's setup and hold margins
+capture: decision to the sequencer's capture edge, and the candidates' setup and hold margins
 * Three comparators on two pairs of floating 2.45 pF plates and phase_gen, with the loads of the
 * slice on the outcome lines. The bottom plates step in the reset phase before each firing to
 * give the gates about 1 mV (slow) or 50 mV (fast). Firings 1 and 5 are MSB cycles (msb high),
 * where cmpM alone decides at 1 mV; in firing 2 cmpA and in firing 4 cmpB decide last at 1 mV.
 * The sequencer's paths are the routed design's at the slow, typical and fast Liberty, from the
-* timing reports of flow/run.sh without derate, as in rtl/sar_seq.sp. A decision's candidates are
-* ready through dec's tree, a capture flip-flop, the mux and the open latch, or, if later, when the
-* latch opens (clk_b high, through clk_b's tree and the latch enable's gate). cand_margin_ps: they
-* must be ready before the next firing's fastest outcome line rises (firing 3 is the fastest
-* here). cand_hold_ps: the candidates must not change, when the latch opens or the capture passes
-* it, before the outcome line of the decision and its complement have ended. A slow decision's
-* outcome can rise after clk_b, since the comparators then stay in evaluation until the outcome is
-* decided, and its line can end just after the next firing; the search for an outcome line starts
-* 0.2 ns after the firing, before which no decision reaches the decode.
+* timing reports of flow/run.sh without derate, as in rtl/sar_seq.sp. A decision's candidates
+* pass from dec's pin through dec's tree, a select flip-flop and the multiplexer to the pins: the
+* latest path gives cand_margin_ps, against the next firing's fastest outcome line (firing 3 is
+* the fastest here), and the earliest gives cand_hold_ps, against the end of the decision's own
+* outcome line and its complement (the write window that phase_gen closes after dec). The search
+* for an outcome line starts 0.2 ns after the firing, before which no decision reaches the decode.
 .include cells/strongarm.sp
 .include cells/phase_gen.sp
 
 .param tper=2.08333n small=0.525m large=26.25m
 .param slow={vdd < 1.14} typ={vdd >= 1.14 && vdd < 1.26}
-* routed paths (ps): input port buffer; dec's pin to the latest candidate pin through the open
-* latch, input buffer included; clk_b's pin to the candidate pins through the latch opening, less
-* the input buffer (mean)
-.param buf_in={slow ? 164.4 : typ ? 104.6 : 71.0}
-.param dec_to_cand={slow ? 1995.0 : typ ? 1277.5 : 854.8}
-.param gate_to_cand={slow ? 1294.6 : typ ? 832.7 : 565.5}
+* routed paths (ps): dec's pin to the latest and to the earliest candidate pin
+.param dec_to_cand={slow ? 1180.3 : typ ? 761.0 : 511.1}
+.param dec_to_cand_min={slow ? 902.5 : typ ? 569.1 : 379.7}
 
 * supplies
 Vcmp vdda_cmp 0 {vdd}
@@ -104,9 +98,7 @@ XWK0 k0 0 cparasitic c=20f
 
 * the routed paths as node voltages (ps), for the read-out
 Vpd path_data 0 {dec_to_cand}
-Vpr path_clk 0 {buf_in}
-Vpf path_dec 0 {buf_in}
-Vpg path_gate 0 {gate_to_cand}
+Vpe path_early 0 {dec_to_cand_min}
 
 * the operating point fails with the comparators in reset on floating plates unless the plates
 * are held at their common mode for it
@@ -122,9 +114,12 @@ let t_dec_ps = 0
 let t_fast_ps = 1e6
 let cand_margin_ps = 1e6
 let cand_hold_ps = 1e6
+let line_close_ps = -1e6
 let ready = vector(5)
+let early = vector(5)
 
-* per firing: decision, outcome, the time its candidates are ready and the outcome line's fall
+* per firing: decision, outcome, the times its candidates begin to change and are all there, and
+* the outcome line's fall
 foreach n 1 2 3 4 5
   let m_tb = -1
   let m_tr = -1
@@ -156,14 +151,8 @@ foreach n 1 2 3 4 5
   if k ne expect
     let outcome_errors = outcome_errors + 1
   end
-  let open_clk = (m_tr - m_tb) * 1e12 + v(path_clk)[0]
-  let open_dec = (m_tdf - m_tb) * 1e12 + v(path_dec)[0]
-  let opens = open_clk + v(path_gate)[0]
-  let data = td + v(path_data)[0]
-  let ready[$n - 1] = data
-  if opens gt data
-    let ready[$n - 1] = opens
-  end
+  let ready[$n - 1] = td + v(path_data)[0]
+  let early[$n - 1] = td + v(path_early)[0]
 
   * the outcome line that rose: its rise after the firing, and when it and its complement end
   foreach k 0 1 2 3
@@ -195,7 +184,11 @@ foreach n 1 2 3 4 5
       if m_bf gt off
         let off = m_bf
       end
-      let hold = ready[$n - 1] - (off - m_tb) * 1e12
+      let close = (off - m_td) * 1e12
+      if close gt line_close_ps
+        let line_close_ps = close
+      end
+      let hold = early[$n - 1] - (off - m_tb) * 1e12
       if hold lt cand_hold_ps
         let cand_hold_ps = hold
       end
@@ -220,5 +213,6 @@ echo "t_fast_ps = $&t_fast_ps"
 echo "outcome_errors = $&outcome_errors"
 echo "cand_margin_ps = $&cand_margin_ps"
 echo "cand_hold_ps = $&cand_hold_ps"
+echo "line_close_ps = $&line_close_ps"
 .endc
 .end

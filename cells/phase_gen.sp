@@ -45,6 +45,18 @@ XPA1 pa a1 vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6}
 XPA2 y a2 pa vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ stack device, size from caller
 .ends pg_oai21
 
+* oai211: y = not((a1 or a2) and b and c), c at the bottom of the nmos stack
+.subckt pg_oai211 a1 a2 b c y vdda vss wn=1e-6 wp=1e-6 wpc=1e-6
+XNB y b m vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XNA1 m a1 mc vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
+XNA2 m a2 mc vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size from caller
+XNC mc c vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XPB y b vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
+XPA1 pa a1 vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ stack device, size from caller
+XPA2 y a2 pa vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ stack device, size from caller
+XPC y c vdda vdda sg13_lv_pmos w={wpc} l=0.13u as={wpc*0.34e-6} ad={wpc*0.34e-6} ps={2*(wpc+0.34e-6)} pd={2*(wpc+0.34e-6)} $ ends the line, size from caller
+.ends pg_oai211
+
 * aoi21: y = not((a1 and a2) or b), b on the vdda side
 .subckt pg_aoi21 a1 a2 b y vdda vss wn=1e-6 wp=1e-6 wph=1e-6
 .param ngp={wp > 3e-6 ? 2*ceil(wp/5e-6) : 1}
@@ -60,14 +72,14 @@ XPA1 y a1 pb vdda sg13_lv_pmos w={wp} l=0.13u ng={ngp} as={asp} ad={adp} ps={psp
 XPA2 y a2 pb vdda sg13_lv_pmos w={wph} l=0.13u as={wph*0.34e-6} ad={wph*0.34e-6} ps={2*(wph+0.34e-6)} pd={2*(wph+0.34e-6)} $ only holds y high
 .ends pg_aoi21
 
-* nand3
-.subckt pg_nand3 a b c y vdda vss wn=1e-6 wp=1e-6
+* nand3, c at the bottom of the nmos stack
+.subckt pg_nand3 a b c y vdda vss wn=1e-6 wp=1e-6 wpc=1e-6
 XN1 y a m1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
 XN2 m1 b m2 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
 XN3 m2 c vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
 XP1 y a vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
 XP2 y b vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
-XP3 y c vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
+XP3 y c vdda vdda sg13_lv_pmos w={wpc} l=0.13u as={wpc*0.34e-6} ad={wpc*0.34e-6} ps={2*(wpc+0.34e-6)} pd={2*(wpc+0.34e-6)} $ size from caller
 .ends pg_nand3
 
 * d latch, transparent while en is high (enb its complement)
@@ -109,9 +121,9 @@ XCAB clk_b doneab enab clkc_ab vdda vss pg_aoi21 wn=11e-6 wp=16e-6 wph=2e-6 $ tw
 * that was not fired (cmpA and cmpB in the MSB cycle) cannot rise during clk_b's high phase. It
 * clears while clk_b is low. Both clocks wait for the outcome rather than for their own
 * comparator: cmpM reset on its own decision cut short an outcome that still waited for cmpA.
-XDM decb clkc_m hm donem vdda vss pg_nand3 wn=1.5e-6 wp=4e-6 $ 4u pmos: sets the flag into the aoi21 (~25 fF) in ~60 ps at ss_cold; 1u took 0.5 ns
+XDM decb clkc_m hm donem vdda vss pg_nand3 wn=1.5e-6 wp=4e-6 wpc=4e-6 $ 4u pmos: sets the flag into the aoi21 (~25 fF) in ~60 ps at ss_cold; 1u took 0.5 ns
 XHM clk_b donem hm vdda vss pg_nand2 wn=0.5e-6 wp=0.5e-6 $ holds the flag while clk_b is high
-XDAB decb clkc_ab hab doneab vdda vss pg_nand3 wn=1.5e-6 wp=4e-6 $ as XDM, for the cmpA and cmpB clock
+XDAB decb clkc_ab hab doneab vdda vss pg_nand3 wn=1.5e-6 wp=4e-6 wpc=4e-6 $ as XDM, for the cmpA and cmpB clock
 XHAB clk_b doneab hab vdda vss pg_nand2 wn=0.5e-6 wp=0.5e-6 $ as XHM
 
 * msb as the decode sees it, held while cmpM evaluates
@@ -121,19 +133,22 @@ XML msb clkc_mb clkc_m msbl vdda vss pg_latch
 
 * outcome decode
 * In the MSB cycle msbl stands in for cmpA's dp and cmpB's dn, so cmpM alone raises s3 or s0.
-* sb_k is one gate from the strobes, s_k two, so sb_k falls a little before s_k rises.
-XB3 dpa msbl dpm sb3 vdda vss pg_oai21 wn=8e-6 wp=5e-6 $ 8u nmos stack pulls 105 fF down in ~50 ps at ss_hot; 5u pmos ends the line after a late decision
-XB2 dpm dna sb2 vdda vss pg_nand2 wn=8e-6 wp=5e-6 $ as XB3
-XB1 dnm dpb sb1 vdda vss pg_nand2 wn=8e-6 wp=5e-6 $ as XB3
-XB0 dnb msbl dnm sb0 vdda vss pg_oai21 wn=8e-6 wp=5e-6 $ as XB3
-XN3 dpa msbl dpm n3 vdda vss pg_oai21 wn=3e-6 wp=2.5e-6 $ drives one 5u/14u inverter and two nand2 (~30 fF); 2.5u pmos for the reset after a late decision
-XN2 dpm dna n2 vdda vss pg_nand2 wn=3e-6 wp=2.5e-6 $ as XN3
-XN1 dnm dpb n1 vdda vss pg_nand2 wn=3e-6 wp=2.5e-6 $ as XN3
-XN0 dnb msbl dnm n0 vdda vss pg_oai21 wn=3e-6 wp=2.5e-6 $ as XN3
-XS3 n3 s3 vdda vss pg_inv wn=5e-6 wp=14e-6 $ 14u pmos charges 105 fF in ~45 ps at ss_hot; the fall (reset) is not timed
-XS2 n2 s2 vdda vss pg_inv wn=8e-6 wp=14e-6 $ as XS3
-XS1 n1 s1 vdda vss pg_inv wn=8e-6 wp=14e-6 $ as XS3
-XS0 n0 s0 vdda vss pg_inv wn=8e-6 wp=14e-6 $ as XS3
+* sb_k is one gate from the strobes and s_k one inverter after it.
+* Write window: each line pair ends once wcb falls, two gates after decb, whatever the comparators
+* still hold. The drivers' storage has been written by then, and the sequencer, which has no
+* candidate latch, changes the candidates only after the window has closed.
+XB3 dpa msbl dpm wcb sb3 vdda vss pg_oai211 wn=10e-6 wp=2.5e-6 wpc=8e-6 $ 10u three-high nmos stack pulls 125 fF down in ~55 ps at ss_hot; 8u pmos on wcb ends the line in ~0.1 ns; 2.5u on the strobes, which the window's end has made slow-path only
+XB2 dpm dna wcb sb2 vdda vss pg_nand3 wn=10e-6 wp=2.5e-6 wpc=8e-6 $ as XB3
+XB1 dnm dpb wcb sb1 vdda vss pg_nand3 wn=10e-6 wp=2.5e-6 wpc=8e-6 $ as XB3
+XB0 dnb msbl dnm wcb sb0 vdda vss pg_oai211 wn=10e-6 wp=2.5e-6 wpc=8e-6 $ as XB3
+XS3 sb3 s3 vdda vss pg_inv wn=5e-6 wp=14e-6 $ 14u pmos charges 105 fF in ~45 ps at ss_hot; 5u nmos ends the line
+XS2 sb2 s2 vdda vss pg_inv wn=5e-6 wp=14e-6 $ as XS3
+XS1 sb1 s1 vdda vss pg_inv wn=5e-6 wp=14e-6 $ as XS3
+XS0 sb0 s0 vdda vss pg_inv wn=5e-6 wp=14e-6 $ as XS3
+XN3 dpa msbl dpm n3 vdda vss pg_oai21 wn=2e-6 wp=1.5e-6 $ two nand2 (~12 fF), small so as to load the strobes little
+XN2 dpm dna n2 vdda vss pg_nand2 wn=2e-6 wp=1.5e-6 $ as XN3
+XN1 dnm dpb n1 vdda vss pg_nand2 wn=2e-6 wp=1.5e-6 $ as XN3
+XN0 dnb msbl dnm n0 vdda vss pg_oai21 wn=2e-6 wp=1.5e-6 $ as XN3
 
 * outcome to the sequencer
 * k1 and k0 are one gate from n_k and dec two gates after k1, so the capture edge comes after its
@@ -142,5 +157,15 @@ XK1 n3 n2 k1 vdda vss pg_nand2 wn=3e-6 wp=2e-6 $ s3 or s2 into the bridge and ~2
 XK0 n3 n1 k0 vdda vss pg_nand2 wn=3e-6 wp=2e-6 $ s3 or s1: as XK1
 XD10 n1 n0 d10 vdda vss pg_nand2 wn=2e-6 wp=1e-6 $ s1 or s0: one nor2 input, fast fall
 XDN k1 d10 decb vdda vss pg_nor2 wn=2e-6 wp=6e-6 $ 6u pmos stack: decb rises fast; 2u nmos: the capture edge
-XDEC decb dec vdda vss pg_inv wn=2e-6 wp=4e-6 $ the bridge and ~20 fF of wire
+* dec follows decb through seven inverters, about 0.35 ns at the slow corners: the sequencer
+* registers each candidate on dec through a 4:1 choice on k1 and k0, which must settle first.
+XDD1 decb dd1 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ delay stage, minimum size
+XDD2 dd1 dd2 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ as XDD1
+XDD3 dd2 dd3 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ as XDD1
+XDD4 dd3 dd4 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ as XDD1
+XDD5 dd4 dd5 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ as XDD1
+XDD6 dd5 dd6 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ as XDD1
+XDEC dd6 dec vdda vss pg_inv wn=2e-6 wp=4e-6 $ the bridge and ~20 fF of wire
+XWC0 decb wc vdda vss pg_inv wn=1e-6 wp=2e-6 $ one inverter input; a small load on decb
+XWC1 wc wcb vdda vss pg_inv wn=8e-6 wp=6e-6 $ 8u nmos: four decode gates (~80 fF) in ~50 ps at ss_hot
 .ends phase_gen

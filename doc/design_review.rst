@@ -195,17 +195,15 @@ crossings column of each block is in doc/notes/crossings.md.
      - Candidates arrive 1.41 ns after clk_b rises at 1.08 V, after the next firing: a fast
        decision selects the previous cycle's state and is corrected later.
      - high
-     - Capture on the outcome line's rise (dec, two gates after k1 and k0) into 36 copies of the
-       outcome, each driving four mux4 selects with no buffer tree; precomputed candidates for all
-       four outcomes, one 4:1 mux, and a candidate latch open only while clk_b is high. The
-       comparators reset only once the outcome is decided (C1).
+     - Capture on the outcome line's rise (dec): the 144 candidates are flip-flops on dec behind a
+       4:1 choice on k1 and k0, and phase_gen ends each outcome line's write window a few gates
+       after the decision, before a new candidate can arrive. The comparators reset only once the
+       outcome is decided (C1).
      - tests/rtl/tb_sequencer.sv and tests/rtl/cosim_seq.sp; bench capture (project rows
-       cand_setup and cand_hold, Liberty paths of the sequencer).
-     - With the kit's Liberty paths cand_margin_ps was 807 tt, 61 ss_cold, 95 ss_hot, 1122 ff_hot.
-       The 36 copies survive the flow (the keep sits on their process). With the routed paths the
-       candidates of a 1 mV decision leave the latch 2.0 ns after dec at the slow Liberty:
-       cand_margin_ps -446 ss_cold, -412 ss_hot, met at tt and ff_hot (capture bench, schematic),
-       flow setup slack -0.650 ns: not met, see F1.
+       cand_setup and cand_hold, routed paths of the sequencer).
+     - cand_margin_ps 871 tt, 115 ss_cold, 160 ss_hot, 1267 ff_hot; cand_hold_ps at least 325
+       (capture bench, schematic, routed paths, CI of CIREF). Flow setup -0.061 ns at the slow
+       Liberty: see F1.
    * - R13
      - Power 1.59 mW against 0.9 mW at typical.
      - medium
@@ -258,8 +256,8 @@ crossings column of each block is in doc/notes/crossings.md.
      - Capturing on sel's rise races the drivers' selection: the drivers take the next cycle's
        candidate.
      - high
-     - The candidate latch is open only while clk_b is high, and the candidates change only after
-       the decision's outcome line has ended.
+     - Capture on dec, and the write window of each outcome line closes at most 0.14 ns after dec,
+       before the earliest new candidate (0.38 ns after dec at the fast Liberty).
      - As R12 (cand_hold_ps).
      - As R12.
    * - V3
@@ -317,22 +315,21 @@ Review of the model, the logic and the flow
        latch and the port buffer take 2.0 ns at the slow Liberty, against 1.43 ns before a 700 mV
        next decision's outcome line rises.
      - high
-     - None yet. Five flow attempts (doc/notes/flow-candidate-setup.md) moved it by at most
-       0.07 ns. The cure is in the capture architecture: a capture latch instead of flip-flops,
-       or the candidates registered before the decision so that only the select path follows dec.
+     - The candidates are flip-flops on dec and no latch follows them (phase_gen's write window,
+       R12): dec's pin to the latest candidate pin 1.18 ns at the slow Liberty.
      - Bench flow (setup_slack_ns), bench capture (cand_margin_ps, routed paths), the slice benches
        with the routed bridges.
-     - Not met: setup -0.650 ns, cand_margin_ps -446 ss_cold and -412 ss_hot (signoff/pending).
-       With that path in the sequencer's deck, the function bench's levels 0.2 mV from the MSB
-       threshold convert 12 codes off at ss_cold and ss_hot (signoff/pending).
+     - Setup -0.061 ns at the slow Liberty with the 5 % derate, six recorded attempts
+       (signoff/pending); cand_margin_ps met at every corner; the function bench's threshold
+       levels convert right at every corner.
    * - F2
      - k1 and k0 settle only 90 ps before dec at ff_hot, because phase_gen places dec two gates
        after them, and the flow fans each out to 37 flip-flops.
      - medium
-     - dec's clock tree at 75 um between buffers, so that its root drives 8 branches, within
-       Liberty's fanout limit.
+     - dec follows decb through seven inverters: k1 and k0 lead it by 0.49 ns at the slow corners
+       and 0.22 ns at ff_hot, and pass the candidates' 4:1 choice before dec's tree.
      - Bench flow.
-     - Met by 0.1 ps at the fast Liberty: no margin; a longer lead in phase_gen is the real cure.
+     - Met with 36 ps to spare at the slow Liberty, 5 % derate.
    * - M1
      - The offset bench's first update window came before the first firing and read the latches'
        operating point as a decision, so cmpA's and cmpB's searches started at -6.4 mV and an
@@ -361,9 +358,9 @@ Review of the model, the logic and the flow
      - Reference manual.
      - Corrected; no row changed.
    * - Late
-     - A decision 0.2 mV from the MSB threshold at ss_cold: its candidates miss the closed
-       latch, and the code comes out 12 off.
+     - A decision 0.2 mV from the MSB threshold at ss_cold misses the closed candidate latch: code
+       12 off.
      - high
-     - Not yet; the deck carries the routed latch path.
+     - Candidates registered on dec; outcome lines as write windows.
      - Bench function, threshold levels.
-     - Not met at ss_cold, ss_hot (pending).
+     - 0 bad codes at every corner.

@@ -9,19 +9,22 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # the deck picks slow below 1.14 V, typical below 1.26 V and fast above
 CORNERS = ("slow", "typ", "fast")
-COSIM_PS = 50.0         # the d_cosim instance's own delay
+COSIM_PS = 100.0        # the d_cosim instance's own delay, over the slice benches' 90 ps TMAX
+# dec, k1 and k0 reach the d_cosim instance this much later than the other inputs, and the
+# candidates' buffers give it back: at typical the transistor side's dec (0.80 to 1.05 ns after a
+# firing) would otherwise share a time step with clk_b's rise (1.04 ns), and d_cosim then loses the
+# outputs of the earlier of the two inputs (doc/notes/sequencer-cosim-lost-output.md)
+DEC_SHIFT_PS = {"slow": 0.0, "typ": 400.0, "fast": 0.0}
 RAMP_PER_SLEW = 1 / 0.6  # Liberty slews are 20 to 80 %, a dac_bridge ramp is 0 to 100 %
 
 # (model, parameter) in rtl/sar_seq.sp and the figure that fills it
 FIELDS = [
     ("seq_in", "rise_delay", "in_rise"),
     ("seq_in", "fall_delay", "in_fall"),
+    ("seq_dec", "rise_delay", "dec_in"),
+    ("seq_dec", "fall_delay", "dec_in"),
     ("seq_ff", "rise_delay", "frame_rise"),
     ("seq_ff", "fall_delay", "frame_fall"),
-    ("seq_clk", "rise_delay", "latch_enable"),
-    ("seq_clk", "fall_delay", "latch_enable"),
-    ("seq_dec", "rise_delay", "latch_input"),
-    ("seq_dec", "fall_delay", "latch_input"),
     ("seq_cand", "rise_delay", "candidate_rise"),
     ("seq_cand", "fall_delay", "candidate_fall"),
     ("seq_out_ff", "t_rise", "frame_ramp_rise"),
@@ -43,7 +46,7 @@ def parse(path, corner):
     if not lines or lines[0].strip() != f"corner {corner}":
         raise BadReport(f"{path}: not the bridge report of corner {corner}")
     inputs, outputs = [], {"frame": [], "candidate": []}
-    latch = {}
+    earliest = None
     constants = 0
     for line in lines[1:]:
         fields = line.split()
@@ -60,21 +63,21 @@ def parse(path, corner):
             if not match:
                 raise BadReport(f"{path}: garbled line: {line.strip()}")
             outputs[fields[0]].append(tuple(float(value) for value in match.groups()))
-        elif fields[0] == "latch":
-            match = re.fullmatch(rf"latch (rise|fall) input ({NUMBER}) pin ({NUMBER})", line.strip())
-            if not match or match.group(1) in latch:
+        elif fields[0] == "earliest":
+            match = re.fullmatch(rf"earliest rise ({NUMBER}) fall ({NUMBER})", line.strip())
+            if not match or earliest is not None:
                 raise BadReport(f"{path}: garbled line: {line.strip()}")
-            latch[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+            earliest = (float(match.group(1)), float(match.group(2)))
         elif fields[0] == "constant" and len(fields) == 2:
             constants += 1
         else:
             raise BadReport(f"{path}: unexpected line: {line.strip()}")
-    if not inputs or not outputs["frame"] or not outputs["candidate"] or len(latch) != 2:
-        raise BadReport(f"{path}: inputs, frame outputs, candidates and latch paths are not all there")
+    if not inputs or not outputs["frame"] or not outputs["candidate"] or earliest is None:
+        raise BadReport(f"{path}: inputs, frame outputs, candidates and the earliest candidate are not all there")
     if len(outputs["frame"]) != 11 or len(outputs["candidate"]) + constants != 144:
         raise BadReport(f"{path}: {len(outputs['frame'])} frame outputs and "
                         f"{len(outputs['candidate'])} + {constants} candidates")
-    return inputs, outputs, latch
+    return inputs, outputs, earliest
 
 
 def mean(values):
@@ -82,47 +85,41 @@ def mean(values):
 
 
 def delays(path, corner):
-    """Bridge delays in ps: the input buffer, each frame output's delay from clk_b's rise at the
-    pin, less the input bridge, the d_cosim instance and half the output ramp, and the candidate
-    instance's three: dec's pin to the latest latch input (latch_input), that input to the latest
-    candidate pin less the d_cosim instance and half the ramp (candidate_rise, candidate_fall),
-    and the latch enable, which puts the candidates' mean arrival after clk_b's rise at the pin
-    where the timing report has it."""
-    inputs, outputs, latch = parse(path, corner)
+    """Bridge delays in ps: the input buffer; each frame output's delay from clk_b's rise at the
+    pin and each candidate's from dec's rise at the pin, less its input bridge, the d_cosim
+    instance and half the output ramp, the frame outputs at their mean and the candidates at the
+    latest pin of each edge; and the earliest candidate change after dec's rise (reported only)."""
+    inputs, outputs, earliest = parse(path, corner)
     # One delay serves both edges of every input. The sequencer samples k1 and k0 on dec's rise,
     # and a bridge slower to fall than to rise would move a falling k1 past a rising dec.
     both = 1000 * mean([(rise + fall) / 2 for rise, fall in inputs])
-    result = {"in_rise": both, "in_fall": both}
+    result = {"in_rise": both, "in_fall": both, "dec_in": both + DEC_SHIFT_PS[corner]}
     for kind, ports in outputs.items():
         ramp_rise = [1000 * slew * RAMP_PER_SLEW for _, slew, _, _ in ports]
         ramp_fall = [1000 * slew * RAMP_PER_SLEW for _, _, _, slew in ports]
-        rise = [1000 * arrival - result["in_rise"] - COSIM_PS - ramp / 2
+        bridge = result["dec_in"] if kind == "candidate" else result["in_rise"]
+        rise = [1000 * arrival - bridge - COSIM_PS - ramp / 2
                 for (arrival, _, _, _), ramp in zip(ports, ramp_rise)]
-        fall = [1000 * arrival - result["in_rise"] - COSIM_PS - ramp / 2
+        fall = [1000 * arrival - bridge - COSIM_PS - ramp / 2
                 for (_, _, arrival, _), ramp in zip(ports, ramp_fall)]
-        if min(rise + fall) < 1:
+        pick = max if kind == "candidate" else mean
+        result[f"{kind}_rise"] = pick(rise)
+        result[f"{kind}_fall"] = pick(fall)
+        # every frame output has its own delay, the candidates all have the latest
+        shortest = min(rise + fall) if kind == "frame" else min(result[f"{kind}_rise"], result[f"{kind}_fall"])
+        if shortest < 1:
             raise BadReport(f"{path}: a {kind} output comes before its input bridge and ramp")
-        result[f"{kind}_rise"] = mean(rise)
-        result[f"{kind}_fall"] = mean(fall)
         result[f"{kind}_ramp_rise"] = mean(ramp_rise)
         result[f"{kind}_ramp_fall"] = mean(ramp_fall)
         result[f"{kind}_spread"] = max(rise + fall) - min(rise + fall)
-    # candidates: the path from dec through the capture, the multiplexer and the latch
     ports = outputs["candidate"]
-    latch_input = 1000 * max(latch["rise"][0], latch["fall"][0])
-    result["latch_input"] = latch_input
-    for edge in ("rise", "fall"):
-        out = 1000 * latch[edge][1] - latch_input - COSIM_PS - result[f"candidate_ramp_{edge}"] / 2
-        if 1000 * latch[edge][0] > 1000 * latch[edge][1] or out < 1:
-            raise BadReport(f"{path}: a candidate pin comes before its latch input after dec")
-        result[f"candidate_{edge}"] = out
-    opening = mean([1000 * arrival for arrival, _, _, _ in ports] + [1000 * arrival for _, _, arrival, _ in ports])
-    result["latch_enable"] = opening - COSIM_PS - mean(
-        [result[f"candidate_{edge}"] + result[f"candidate_ramp_{edge}"] / 2 for edge in ("rise", "fall")])
-    if result["latch_enable"] < 1:
-        raise BadReport(f"{path}: the candidates leave the open latch before clk_b's rise reaches it")
-    result["latch_pin_rise"] = 1000 * latch["rise"][1]
-    result["latch_pin_fall"] = 1000 * latch["fall"][1]
+    result["latest_pin_rise"] = 1000 * max(arrival for arrival, _, _, _ in ports)
+    result["latest_pin_fall"] = 1000 * max(arrival for _, _, arrival, _ in ports)
+    result["earliest_pin_rise"] = 1000 * earliest[0]
+    result["earliest_pin_fall"] = 1000 * earliest[1]
+    if min(earliest) <= 0 or result["earliest_pin_rise"] > result["latest_pin_rise"] \
+            or result["earliest_pin_fall"] > result["latest_pin_fall"]:
+        raise BadReport(f"{path}: the earliest candidate is not between dec's rise and the latest")
     return result
 
 
@@ -166,7 +163,8 @@ def main(argv=None):
         print(f"bridge_delays.py: {error}", file=sys.stderr)
         return 1
     keys = list(dict.fromkeys(key for _, _, key in FIELDS))
-    for key in keys + ["frame_spread", "candidate_spread", "latch_pin_rise", "latch_pin_fall"]:
+    for key in keys + ["frame_spread", "candidate_spread", "latest_pin_rise", "latest_pin_fall",
+                       "earliest_pin_rise", "earliest_pin_fall"]:
         print(f"{key}: " + " ".join(f"{table[corner][key]:.1f}" for corner in CORNERS) + " ps")
     if args.check:
         if new != old:

@@ -4,28 +4,27 @@ current_design sar_sequencer
 # Taken from the capture bench's deck with 1 mV, 52 mV and 700 mV decisions: slow is the worse
 # of ss_cold and ss_hot, fast is ff_hot. dec_early and dec_late bound dec's rise after clk_b's
 # fall, line_first is the earliest outcome line after a fall, k_lead and k_hold bound k1 and k0
-# around dec's rise, line_end is the latest end of an outcome line after clk_b's rise for a
-# decision whose candidates can wait at the closed latch (at slow, the fastest decision), and
-# dec_high is dec's shortest high time.
+# around dec's rise, line_close is the latest end of an outcome line and its complement (the
+# drivers' write window) after dec's rise, and dec_high is dec's shortest high time.
 set transistor_side {
-  slow {dec_early 1.039 dec_late 1.437 line_first 0.784 k_lead 0.216 k_hold 0.597
-        line_end 0.646 dec_high 0.732}
-  typ  {dec_early 0.683 dec_late 0.897 line_first 0.515 k_lead 0.132 k_hold 0.507
-        line_end 0.424 dec_high 0.612}
-  fast {dec_early 0.512 dec_late 0.663 line_first 0.388 k_lead 0.090 k_hold 0.647
-        line_end 0.311 dec_high 0.712}
+  slow {dec_early 1.248 dec_late 1.693 line_first 0.788 k_lead 0.489 k_hold 0.178
+        line_close 0.142 dec_high 0.650}
+  typ  {dec_early 0.804 dec_late 1.053 line_first 0.512 k_lead 0.311 k_hold 0.295
+        line_close 0.084 dec_high 0.613}
+  fast {dec_early 0.591 dec_late 0.763 line_first 0.380 k_lead 0.223 k_hold 0.498
+        line_close 0.054 dec_high 0.719}
 }
 
 # corner of this session
 # A session with one corner sets ::sequencer_corner first. The flow's own session holds the slow
 # and fast libraries at once: it takes dec's timing from slow, where the candidates' setup binds,
-# and the times around the outcome lines from fast, where k1 and k0 lead dec least and the hold
-# checks bind.
+# and the times around the outcome from fast, where k1 and k0 lead dec least and the hold checks
+# bind (the window closes later at slow, but the paths there are twice as long).
 if {[info exists ::sequencer_corner]} {
   set side [dict get $transistor_side $::sequencer_corner]
 } else {
   set side [dict get $transistor_side slow]
-  foreach key {k_lead k_hold line_end} {
+  foreach key {k_lead k_hold line_close} {
     dict set side $key [dict get $transistor_side fast $key]
   }
 }
@@ -36,8 +35,8 @@ set period 2.0833
 set half [expr {$period / 2}]
 create_clock -name clk_b -period $period -waveform [list 0 $half] [get_ports clk_b]
 
-# dec is drawn at its latest rise, folded into one period. Where that comes after clk_b's next
-# rise, a decision is captured while the candidate latch is already open.
+# dec is drawn at its latest rise, folded into one period where that comes after clk_b's next
+# rise.
 set dec_rise [expr {$half + $dec_late}]
 set dec_folded [expr {$dec_rise >= $period}]
 if {$dec_folded} {
@@ -92,9 +91,9 @@ set_output_delay -clock clk_b -clock_fall -min 0 $frame
 
 # candidates to the drivers
 # They must be valid at the next decision's earliest outcome line, and must not change before
-# the outcome line of the decision that the latch opened for has ended.
+# the write window of the decision that launched them has closed.
 set_output_delay -clock clk_b -clock_fall -max [expr {-$line_first}] [get_ports {cand[*]}]
-set_output_delay -clock clk_b -min [expr {-$line_end}] -add_delay [get_ports {cand[*]}]
+set_output_delay -clock dec -min [expr {-$line_close}] -add_delay [get_ports {cand[*]}]
 
 # the capture registers' clear comes from clk_b's rise at a frame boundary or a reset release,
 # and the next firing then comes half a period later at the earliest. With dec folded, the first

@@ -56,60 +56,8 @@ if {$corner eq "typ"} {
 # delays for the d_cosim bridges, without derates
 unset_timing_derate
 
-# dec's pin to the latest candidate latch input, and on through the latch's D to Q arc and the port
-# buffer to the latest candidate pin, for a candidate that rises and one that falls; dec_rise is
-# the edge the constraints drew
-proc latest_arrival {ends} {
-  set latest {}
-  foreach end $ends {
-    set arrival [get_property [lindex [get_property $end points] end] arrival]
-    if {$latest eq {} || $arrival > $latest} {
-      set latest $arrival
-    }
-  }
-  return $latest
-}
-set latch_lines {}
-foreach edge {rise fall} {
-  set input_latest {}
-  set pin_latest {}
-  foreach latch [get_cells -filter "ref_name =~ sg13g2_dlhq*" *] {
-    set name [get_full_name $latch]
-    set input [latest_arrival [find_timing_paths -path_delay max -from [get_clocks dec] \
-                                 -${edge}_to [get_pins $name/D]]]
-    if {$input eq {}} {
-      continue
-    }
-    set input [expr {$input - $::dec_rise}]
-    set through [get_property [get_timing_edges -from [get_pins $name/D] -to [get_pins $name/Q]] \
-                   delay_max_$edge]
-    set launched [find_timing_paths -path_delay max -from $latch -${edge}_to [get_ports {cand[*]}]]
-    if {[llength $launched] != 1} {
-      error "latch $name drives [llength $launched] candidate pins on a $edge"
-    }
-    set points [get_property [lindex $launched 0] points]
-    set port [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
-    set pin [expr {$input + $through + $port}]
-    if {$input_latest eq {} || $input > $input_latest} {
-      set input_latest $input
-    }
-    if {$pin_latest eq {} || $pin > $pin_latest} {
-      set pin_latest $pin
-    }
-  }
-  if {$input_latest eq {}} {
-    error "no path from dec to a candidate latch on a $edge"
-  }
-  lappend latch_lines [format "latch %s input %.4f pin %.4f" $edge $input_latest $pin_latest]
-}
-
-# The candidate latch's D to Q arcs and dec's launches are cut, so that a candidate output
-# reports the latch opening on clk_b's rise.
-set_false_path -from [get_clocks dec]
-set_disable_timing -from D -to Q [get_cells -filter "ref_name =~ sg13g2_dlhq*" *]
-
-proc path_points {port edge} {
-  set ends [find_timing_paths -path_delay max -${edge}_to $port]
+proc path_points {port edge launch} {
+  set ends [find_timing_paths -path_delay max -from [get_clocks $launch] -${edge}_to $port]
   if {[llength $ends] == 0} {
     return {}
   }
@@ -118,9 +66,6 @@ proc path_points {port edge} {
 
 set bridges [open $out/bridges.rpt w]
 puts $bridges "corner $corner"
-foreach line $latch_lines {
-  puts $bridges $line
-}
 foreach name {k1 k0 clk_s} {
   set port [get_ports $name]
   set line "input $name"
@@ -136,37 +81,51 @@ foreach name {k1 k0 clk_s} {
   }
   puts $bridges $line
 }
+# frame outputs after clk_b's rise at its pin; candidates after dec's rise at its pin, dec_rise
+# being the edge that the constraints drew
 foreach port [get_ports {track_en conv_en msb valid code[*] cand[*]}] {
   set name [get_full_name $port]
-  set kind [expr {[string match cand* $name] ? "candidate" : "frame"}]
+  if {[string match cand* $name]} {
+    set kind candidate
+    set launch dec
+    set origin $::dec_rise
+  } else {
+    set kind frame
+    set launch clk_b
+    set origin 0
+  }
   set line "$kind $name"
   foreach edge {rise fall} {
-    set points [path_points $port $edge]
+    set points [path_points $port $edge $launch]
     if {$points eq {}} {
       set line "constant $name"
       break
     }
     set pin [get_property [lindex $points end] pin]
-    append line [format " %s %.4f slew %.4f" $edge [get_property [lindex $points end] arrival] \
+    append line [format " %s %.4f slew %.4f" $edge \
+      [expr {[get_property [lindex $points end] arrival] - $origin}] \
       [get_property $pin slew_max_$edge]]
   }
   puts $bridges $line
 }
-close $bridges
-
-# the captured outcome's copies and what each drives
-if {$corner eq "typ"} {
-  set copies [open $out/copies.rpt w]
-  foreach cell [get_cells -filter "ref_name =~ sg13g2_dfrbp*" {k_sel*}] {
-    set output [get_pins -of_objects $cell -filter "direction == output"]
-    set loads {}
-    foreach pin [get_pins -of_objects [get_nets -of_objects $output] -filter "direction == input"] {
-      lappend loads [get_property [get_cells -of_objects $pin] ref_name]
+# the earliest candidate change after dec's rise, for the capture bench's hold margin
+set line "earliest"
+foreach edge {rise fall} {
+  set earliest {}
+  foreach path [find_timing_paths -path_delay min -from [get_clocks dec] -${edge}_to [get_ports {cand[*]}] \
+                  -group_path_count 1000 -endpoint_path_count 1] {
+    set arrival [expr {[get_property [lindex [get_property $path points] end] arrival] - $::dec_rise}]
+    if {$earliest eq {} || $arrival < $earliest} {
+      set earliest $arrival
     }
-    puts $copies "[get_full_name $cell] [llength $loads] [lsort $loads]"
   }
-  close $copies
+  if {$earliest eq {}} {
+    error "no path from dec to a candidate pin on a $edge"
+  }
+  append line [format " %s %.4f" $edge $earliest]
 }
+puts $bridges $line
+close $bridges
 
 # power at typical, with the activity of the routed netlist's reset test
 # dec captures four decisions in each conversion of 12.5 ns, not one in each bit period.

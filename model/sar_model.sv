@@ -129,12 +129,15 @@ module sar_analog_model
   output real              vref_charge        // drawn from vref since the last sampling edge
 );
 
-  // phase_gen's outcome timing (ps)
-  // dec follows k1 and k0 by two gates. A decision made after clk_b has risen gives an outcome
-  // pulse that ends one gate after it, before its next candidates can arrive.
-  localparam real DEC_DELAY   = 30.0;
-  localparam real RESET_DELAY = 60.0;
-  localparam real LATE_PULSE  = 100.0;
+  // phase_gen's outcome timing (ps, typical)
+  // dec follows k1 and k0 by five inverters. The drivers' write window (the outcome line) closes
+  // a few gates after the decision, before the next candidates can arrive; the comparators hold
+  // the outcome (k1, k0) until they reset after clk_b's rise, or for one pulse after a decision
+  // made after clk_b has risen, and dec falls the same delay after them.
+  localparam real DEC_DELAY   = 250.0;
+  localparam real WINDOW      = 380.0;
+  localparam real RESET_DELAY = 350.0;
+  localparam real LATE_PULSE  = 600.0;
 
   localparam int  MID = 0, UP = 1, DOWN = 2;
   localparam logic [35:0] EVEN = 36'h555555555;
@@ -624,7 +627,8 @@ module sar_analog_model
   // latch outputs q of the three comparators, held across reset; the decode reads strobes only
   logic [2:0] latch = 3'b000;        // {a, m, b}
   int   firing = 0;                  // counts firings; a pending outcome of an older one is void
-  bit   outcome_high = 1'b0;
+  bit   outcome_high = 1'b0;         // the drivers' write window is open
+  bit   decided_high = 1'b0;         // the comparators hold an outcome
   logic [1:0] outcome_k = 2'd0;
 
   // the pending outcome of the latest firing; a firing whose outcome cannot come before the
@@ -640,6 +644,7 @@ module sar_analog_model
     #(pending_wait);
     if (id == firing) begin
       outcome_high = 1'b1;
+      decided_high = 1'b1;
       outcome_k = pending_k;
       if (!tracking)
         case (pending_k)
@@ -651,13 +656,15 @@ module sar_analog_model
       k1 = pending_k[1];
       k0 = pending_k[0];
       dec <= #(DEC_DELAY) 1'b1;
+      outcome_high <= #(WINDOW) 1'b0;
       if (clk_b === 1'b1) reset_outcome(LATE_PULSE);
     end
   end
 
   task automatic reset_outcome(input real wait_ps);
     outcome_high <= #(wait_ps) 1'b0;
-    dec <= #(wait_ps) 1'b0;
+    decided_high <= #(wait_ps) 1'b0;
+    dec <= #(wait_ps + DEC_DELAY) 1'b0;
     k1  <= #(wait_ps) 1'b0;
     k0  <= #(wait_ps) 1'b0;
   endtask
@@ -669,7 +676,7 @@ module sar_analog_model
     -> decided;
   endtask
 
-  // a driver's storage follows its candidate while the outcome line is high, and stays at MID
+  // a driver's storage follows its candidate while the write window is open, and stays at MID
   // while trk is high
   always @(cand) if (outcome_high && !tracking) begin
     hazards++;
@@ -684,7 +691,7 @@ module sar_analog_model
   always @(posedge precharge) apply_states(precharge_state, $realtime);
 
   // comparators reset on clk_b's rise once an outcome has risen
-  always @(posedge clk_b) if (outcome_high) reset_outcome(RESET_DELAY);
+  always @(posedge clk_b) if (decided_high) reset_outcome(RESET_DELAY);
 
   // kick: each neighbour that decides first shifts a comparator's trip point, cmpM's by half
   // the kick from each of its two neighbours
@@ -913,7 +920,6 @@ module sar_model_sequencer
   logic [1:0] k_dec1, k_dec2, k_dec3, k_dec4;
   logic       sgn = 1'b0;
   logic [1:0] q1 = 2'd0, q2 = 2'd0;
-  bit         step_pending = 1'b0;
 
   always @(posedge clk_b or negedge rst_n)
     if (!rst_n) begin
@@ -953,7 +959,6 @@ module sar_model_sequencer
         end
         default: ;
       endcase
-      if (step_pending) next_step();
     end
 
   always @(posedge dec) if (n_dec < 4) begin
@@ -964,14 +969,12 @@ module sar_model_sequencer
       3: begin k_dec3 = {k1, k0}; q2 = quarter(sgn, {k1, k0}); end
       default: k_dec4 = {k1, k0};
     endcase
-    step_pending = 1'b1;
-    if (clk_b === 1'b1) next_step();
+    next_step();
   end
 
-  // next candidates, and the conventional pre-charge step, once the comparators have reset
+  // next candidates, and the conventional pre-charge step, after the capture
   task automatic next_step();
     int x;
-    step_pending = 1'b0;
     if (n_dec > 3) return;
     x = 32 * n_dec + 16 * sgn + 4 * q1 + q2;
     cand <= #(CAND_DELAY) next_candidates[x];

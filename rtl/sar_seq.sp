@@ -2,13 +2,9 @@
 * The delays are the routed sequencer's, at the slow (1.08 V), typical and fast (1.32 V) Liberty
 * with the flow's extracted parasitics. flow/bridge_delays.py writes them from the timing reports
 * of flow/run.sh, and --check compares them (doc/notes/flow-bridge-delays.md).
-* The d_cosim instance holds two copies of the sequencer (rtl/sar_cosim.sv). The frame copy sees
-* the pins through the input buffers and gives the flip-flop outputs, each delayed from clk_b's
-* rise at the pin. The candidate copy sees clk_s, clk_b and rst_n as late as the candidate
-* latch's enable, and dec, k1 and k0 as late as the latest latch input after dec's pin (its clock
-* tree, the capture register and the multiplexer), so that its zero-delay latch opens, closes and
-* passes a late decision's candidates when the routed latch does; its outputs then take the
-* latch's D to Q and the port buffer.
+* The frame outputs are delayed from clk_b's rise at its pin (the mean of their ports) and the
+* candidates from dec's rise at its pin (the latest candidate pin of each edge), so that a late
+* decision's candidates reach the drivers when the routed design's latest candidate does.
 
 .subckt sar_seq clk_s clk_b rst_n dec k1 k0 track_en conv_en msb cand0 cand1 cand2 cand3 cand4
 + cand5 cand6 cand7 cand8 cand9 cand10 cand11 cand12 cand13 cand14 cand15 cand16 cand17 cand18
@@ -24,15 +20,23 @@
 + cand131 cand132 cand133 cand134 cand135 cand136 cand137 cand138 cand139 cand140 cand141
 + cand142 cand143 code0 code1 code2 code3 code4 code5 code6 valid vss
 
-* inputs of the frame copy: the port buffers of k1, k0 and clk_s, one delay for both edges
-Ain [ %vd(clk_s vss) %vd(clk_b vss) %vd(rst_n vss) %vd(dec vss) %vd(k1 vss) %vd(k0 vss) ]
-+ [ d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ] seq_in
+* input bridges: the mean of the port buffers of k1, k0 and clk_s, one delay for both edges
+Ain [ %vd(clk_s vss) %vd(clk_b vss) %vd(rst_n vss) ] [ d_clk_s d_clk_b d_rst_n ] seq_in
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2}
-+ rise_delay={vdd < 1.14 ? 164.4p : vdd < 1.26 ? 104.6p : 71.0p}
-+ fall_delay={vdd < 1.14 ? 164.4p : vdd < 1.26 ? 104.6p : 71.0p})
++ rise_delay={vdd < 1.14 ? 147.6p : vdd < 1.26 ? 93.9p : 64.0p}
++ fall_delay={vdd < 1.14 ? 147.6p : vdd < 1.26 ? 93.9p : 64.0p})
+* dec, k1 and k0 as the instance sees them: the same port buffers and, at typical, 400 ps more,
+* which the candidates' output buffers give back. ngspice's d_cosim loses the outputs of the first
+* of two inputs that change within one accepted time step when both change outputs: at typical a
+* late decision's dec rises next to clk_b's rise (0.80 to 1.05 ns after the firing against 1.04),
+* and the shift keeps every dec edge over 0.16 ns from a clk_b rise at the instance. At the slow
+* and fast corners dec comes 0.2 ns or more after and before it (doc/notes/sequencer-cosim-lost-output.md).
+Aind [ %vd(dec vss) %vd(k1 vss) %vd(k0 vss) ] [ d_dec d_k1 d_k0 ] seq_dec
+.model seq_dec adc_bridge(in_low={vdd/2} in_high={vdd/2}
++ rise_delay={vdd < 1.14 ? 147.6p : vdd < 1.26 ? 493.9p : 64.0p}
++ fall_delay={vdd < 1.14 ? 147.6p : vdd < 1.26 ? 493.9p : 64.0p})
 
-Aseq [ l_clk_s l_clk_b l_rst_n l_dec l_k1 l_k0 d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ]
-+ [ c_track_en c_conv_en c_msb c_valid c_code6
+Aseq [ d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ] [ c_track_en c_conv_en c_msb c_valid c_code6
 + c_code5 c_code4 c_code3 c_code2 c_code1 c_code0 c_cand143 c_cand142 c_cand141 c_cand140
 + c_cand139 c_cand138 c_cand137 c_cand136 c_cand135 c_cand134 c_cand133 c_cand132 c_cand131
 + c_cand130 c_cand129 c_cand128 c_cand127 c_cand126 c_cand125 c_cand124 c_cand123 c_cand122
@@ -49,21 +53,12 @@ Aseq [ l_clk_s l_clk_b l_rst_n l_dec l_k1 l_k0 d_clk_s d_clk_b d_rst_n d_dec d_k
 + c_cand23 c_cand22 c_cand21 c_cand20 c_cand19 c_cand18 c_cand17 c_cand16 c_cand15 c_cand14
 + c_cand13 c_cand12 c_cand11 c_cand10 c_cand9 c_cand8 c_cand7 c_cand6 c_cand5 c_cand4 c_cand3
 + c_cand2 c_cand1 c_cand0 ] seq_cosim
-* The instance's own delay is 50 ps, and the output buffers carry the rest. With 1 ps almost every
-* output came after the analog step had passed it, so the instance cut the step back to 0.3 ps
-* after the output, and the slice benches stopped on a time step too small now and then.
-.model seq_cosim d_cosim(simulation="$ROOT/build/rtl/sar_cosim.so" delay=50p)
-
-* inputs of the candidate copy: clocks at the latch enable, dec, k1 and k0 at the latest latch
-* input, each with one delay for both edges
-Ainc [ %vd(clk_s vss) %vd(clk_b vss) %vd(rst_n vss) ] [ l_clk_s l_clk_b l_rst_n ] seq_clk
-.model seq_clk adc_bridge(in_low={vdd/2} in_high={vdd/2}
-+ rise_delay={vdd < 1.14 ? 957.5p : vdd < 1.26 ? 615.9p : 421.2p}
-+ fall_delay={vdd < 1.14 ? 957.5p : vdd < 1.26 ? 615.9p : 421.2p})
-Aind [ %vd(dec vss) %vd(k1 vss) %vd(k0 vss) ] [ l_dec l_k1 l_k0 ] seq_dec
-.model seq_dec adc_bridge(in_low={vdd/2} in_high={vdd/2}
-+ rise_delay={vdd < 1.14 ? 1461.5p : vdd < 1.26 ? 928.4p : 617.0p}
-+ fall_delay={vdd < 1.14 ? 1461.5p : vdd < 1.26 ? 928.4p : 617.0p})
+* The instance's own delay is 100 ps, more than the slice benches' largest time step (TMAX 90 ps),
+* and the output buffers carry the rest. An output then always leaves in the accepted step whose
+* input made it. With 50 ps, an output made within a longer step cut the step back and left in a
+* later call; when the solver rejected the step in which it left, the pin never changed, because
+* the instance only sends what the sequencer changes (doc/notes/sequencer-cosim-lost-output.md).
+.model seq_cosim d_cosim(simulation="$ROOT/build/rtl/sar_cosim.so" delay=100p)
 
 * flip-flop outputs from clk_b's rise: clock tree, CLK->Q and port buffer
 Ab_msb c_msb b_msb seq_ff
@@ -77,9 +72,10 @@ Ab_code3 c_code3 b_code3 seq_ff
 Ab_code4 c_code4 b_code4 seq_ff
 Ab_code5 c_code5 b_code5 seq_ff
 Ab_code6 c_code6 b_code6 seq_ff
-.model seq_ff d_buffer(rise_delay={vdd < 1.14 ? 392.5p : vdd < 1.26 ? 232.6p : 142.2p}
-+ fall_delay={vdd < 1.14 ? 391.3p : vdd < 1.26 ? 231.4p : 142.6p} input_load=0)
-* candidate outputs: the latch (D to Q) and the port buffer
+.model seq_ff d_buffer(rise_delay={vdd < 1.14 ? 431.1p : vdd < 1.26 ? 236.8p : 127.3p}
++ fall_delay={vdd < 1.14 ? 430.3p : vdd < 1.26 ? 236.0p : 127.8p} input_load=0)
+* candidate outputs from dec's rise: dec's tree, a candidate flip-flop's CLK->Q and the port
+* buffer, at the latest candidate pin
 Ab_cand0 c_cand0 b_cand0 seq_cand
 Ab_cand1 c_cand1 b_cand1 seq_cand
 Ab_cand2 c_cand2 b_cand2 seq_cand
@@ -224,16 +220,16 @@ Ab_cand140 c_cand140 b_cand140 seq_cand
 Ab_cand141 c_cand141 b_cand141 seq_cand
 Ab_cand142 c_cand142 b_cand142 seq_cand
 Ab_cand143 c_cand143 b_cand143 seq_cand
-.model seq_cand d_buffer(rise_delay={vdd < 1.14 ? 427.7p : vdd < 1.26 ? 262.8p : 163.8p}
-+ fall_delay={vdd < 1.14 ? 374.2p : vdd < 1.26 ? 211.9p : 125.1p} input_load=0)
+.model seq_cand d_buffer(rise_delay={vdd < 1.14 ? 890.7p : vdd < 1.26 ? 139.6p : 328.4p}
++ fall_delay={vdd < 1.14 ? 872.0p : vdd < 1.26 ? 123.6p : 322.0p} input_load=0)
 
 * output bridges: 0 / vdd against vss; ramp = the port's 20 to 80 % transition / 0.6
 Aout_ff [ b_track_en b_conv_en b_msb b_valid b_code0 b_code1 b_code2 b_code3 b_code4 b_code5 b_code6 ]
 + [ %vd(track_en vss) %vd(conv_en vss) %vd(msb vss) %vd(valid vss) %vd(code0 vss) %vd(code1 vss)
 + %vd(code2 vss) %vd(code3 vss) %vd(code4 vss) %vd(code5 vss) %vd(code6 vss) ] seq_out_ff
 .model seq_out_ff dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0
-+ t_rise={vdd < 1.14 ? 149.3p : vdd < 1.26 ? 96.4p : 62.5p}
-+ t_fall={vdd < 1.14 ? 125.9p : vdd < 1.26 ? 77.2p : 52.4p})
++ t_rise={vdd < 1.14 ? 137.6p : vdd < 1.26 ? 88.8p : 57.7p}
++ t_fall={vdd < 1.14 ? 116.3p : vdd < 1.26 ? 71.3p : 48.4p})
 * (one bridge per element: a single 144-wide dac_bridge crashes ngspice-45 while parsing)
 Aout_e0 [ b_cand0 b_cand1 b_cand2 b_cand3 b_cand4 b_cand5 b_cand6 b_cand7 ] [ %vd(cand0 vss)
 + %vd(cand1 vss) %vd(cand2 vss) %vd(cand3 vss) %vd(cand4 vss) %vd(cand5 vss) %vd(cand6 vss)
@@ -290,6 +286,6 @@ Aout_e17 [ b_cand136 b_cand137 b_cand138 b_cand139 b_cand140 b_cand141 b_cand142
 + %vd(cand136 vss) %vd(cand137 vss) %vd(cand138 vss) %vd(cand139 vss) %vd(cand140 vss)
 + %vd(cand141 vss) %vd(cand142 vss) %vd(cand143 vss) ] seq_out_mux
 .model seq_out_mux dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0
-+ t_rise={vdd < 1.14 ? 111.6p : vdd < 1.26 ? 72.5p : 48.1p}
-+ t_fall={vdd < 1.14 ? 98.8p : vdd < 1.26 ? 62.1p : 42.5p})
++ t_rise={vdd < 1.14 ? 209.6p : vdd < 1.26 ? 135.7p : 88.6p}
++ t_fall={vdd < 1.14 ? 176.7p : vdd < 1.26 ? 108.6p : 74.5p})
 .ends sar_seq

@@ -17,7 +17,6 @@ module sar_sequencer
   output logic              valid
 );
 
-  localparam int NSEL = NCAND / 4;
   localparam logic [NCAND-1:0] CAND_MSB = cand_vec(1, 1'b0, 2'd0, TABLE_LEAST);
 
   // reset: asynchronous assert, synchronous release
@@ -36,6 +35,9 @@ module sar_sequencer
   logic [2:0] nslot;
   logic       nlock;
   logic       nmis;
+  logic       nlast;           // the next slot is 5
+  logic       nload;           // and a conversion ran: load the code
+  logic       ran;
   logic       rise_now;
   assign rise_now = clk_s & ~cs_f;
   always_ff @(negedge clk_b or negedge rst_n)
@@ -44,16 +46,22 @@ module sar_sequencer
       nslot <= 3'd0;
       nlock <= 1'b0;
       nmis  <= 1'b0;
+      nlast <= 1'b0;
+      nload <= 1'b0;
     end else begin
       cs_f  <= clk_s;
       nslot <= (rise_now || nslot >= 3'd5) ? 3'd0 : nslot + 3'd1;
       nlock <= nlock | rise_now;
       nmis  <= rise_now & nlock & (nslot != 3'd5);
+      // flip-flops of their own, so that the code's load enable has no decode in the half
+      // period from clk_b's fall to its rise
+      nlast <= !rise_now && nslot == 3'd3;
+      nload <= !rise_now && nslot == 3'd3 && ran;
     end
 
   // next slot and whether a conversion runs in it
   logic [2:0] slot_nx;
-  logic       ran, frame_clr, run_nx;
+  logic       frame_clr, run_nx;
   always_comb begin
     slot_nx = (nslot >= 3'd5) ? 3'd0 : nslot + 3'd1;
     if (!nlock) run_nx = 1'b0;
@@ -68,30 +76,13 @@ module sar_sequencer
   // dec rises when the comparators that the outcome needs have decided, the drivers' own
   // condition, and phase_gen delays it past k1 and k0. The slot counts captures, so a firing
   // with no decision is repeated in the next slot against the same thresholds.
-  logic             cap_clr_n;
-  logic [1:0]       k_c;
-  logic [1:0]       k_sel [NSEL];
-  logic [2:0]       latest;
-  logic [1:0]       hk1, hk2, hk3;
-  logic [NCAND-1:0] pre0, pre1, pre2, pre3;
-  logic [NCAND-1:0] pre_d [4];
-  logic [2:0]       n_cap;
-  logic             sgn_c;
+  logic       cap_clr_n;
+  logic [1:0] k_c;
+  logic [2:0] latest;
+  logic [1:0] hk1, hk2, hk3;
+  logic       sgn_h;
+  logic [4:0] stage;         // one-hot: stage[n] while latest == n (4 stays)
   assign cap_clr_n = rst_i_n & ~frame_clr;
-  assign n_cap     = (latest == 3'd4) ? 3'd4 : latest + 3'd1;
-  assign sgn_c     = k_c[1];
-
-  // candidates of decision n_cap+1 for each outcome of decision n_cap
-  always_comb begin
-    for (int kk = 0; kk < 4; kk++) begin
-      case (n_cap)
-        3'd1:    pre_d[kk] = cand_vec(2, kk[1], 2'd0, TABLE_LEAST);
-        3'd2:    pre_d[kk] = cand_vec(3, sgn_c, quarter(sgn_c, 2'(kk)), TABLE_LEAST);
-        3'd3:    pre_d[kk] = '0;
-        default: pre_d[kk] = CAND_MSB;
-      endcase
-    end
-  end
 
   always_ff @(posedge dec or negedge cap_clr_n)
     if (!cap_clr_n) begin
@@ -100,47 +91,37 @@ module sar_sequencer
       hk1    <= 2'd0;
       hk2    <= 2'd0;
       hk3    <= 2'd0;
-      pre0   <= CAND_MSB;
-      pre1   <= CAND_MSB;
-      pre2   <= CAND_MSB;
-      pre3   <= CAND_MSB;
+      sgn_h  <= 1'b0;
+      stage  <= 5'b00001;
     end else begin
       k_c    <= {k1, k0};
-      latest <= n_cap;
-      if (latest == 3'd1) hk1 <= k_c;
-      if (latest == 3'd2) hk2 <= k_c;
-      if (latest == 3'd3) hk3 <= k_c;
-      pre0   <= pre_d[0];
-      pre1   <= pre_d[1];
-      pre2   <= pre_d[2];
-      pre3   <= pre_d[3];
+      latest <= (latest == 3'd4) ? 3'd4 : latest + 3'd1;
+      stage  <= {stage[4] | stage[3], stage[2:0], 1'b0};
+      if (stage[0]) sgn_h <= k1;
+      if (stage[1]) hk1 <= k_c;
+      if (stage[2]) hk2 <= k_c;
+      if (stage[3]) hk3 <= k_c;
     end
 
-  // one 4:1 mux, then the candidate latch
-  // Each select copy drives four mux4 cells, so that no buffer tree sits between the capture and
-  // the mux: at the slow corner a 1 mV decision left no time for a buf_16 fan-out to 144 selects.
-  // The copies must not be merged. The keep sits on the process, because yosys merges equal
-  // flip-flops and a keep on the signal only saves the wire.
-  (* keep *)
-  always_ff @(posedge dec or negedge cap_clr_n)
-    if (!cap_clr_n)
-      for (int i = 0; i < NSEL; i++) k_sel[i] <= 2'd0;
-    else
-      for (int i = 0; i < NSEL; i++) k_sel[i] <= {k1, k0};
-
-  logic [NCAND-1:0] cand_d;
+  // candidates registered at the capture
+  // Each candidate is a flip-flop on dec, loaded with the next decision's state for the outcome
+  // that dec captures: k1 and k0 pass a 4:1 choice among values that the stage and the held sign
+  // settled one capture earlier, ahead of dec's tree, and only CLK to Q and the port buffer
+  // follow dec. The stages: decision 2's states for each outcome of decision 1 (the sign is k1
+  // itself), decision 3's under the held sign, decision 4's (all MID), then the MSB state again.
+  // No latch holds the candidates: phase_gen closes each outcome line's write window a few gates
+  // after dec rises, before a new candidate can reach a driver.
+  logic [NCAND-1:0] next_k [4];
   always_comb
-    for (int i = 0; i < NCAND; i++)
-      case (k_sel[i / 4])
-        2'd0:    cand_d[i] = pre0[i];
-        2'd1:    cand_d[i] = pre1[i];
-        2'd2:    cand_d[i] = pre2[i];
-        default: cand_d[i] = pre3[i];
-      endcase
+    for (int kk = 0; kk < 4; kk++)
+      if (stage[0])      next_k[kk] = cand_vec(2, kk[1], 2'd0, TABLE_LEAST);
+      else if (stage[1]) next_k[kk] = cand_vec(3, sgn_h, quarter(sgn_h, 2'(kk)), TABLE_LEAST);
+      else if (stage[2]) next_k[kk] = '0;
+      else               next_k[kk] = CAND_MSB;
 
-  always_latch
-    if (!rst_i_n)   cand = CAND_MSB;
-    else if (clk_b) cand = cand_d;
+  always_ff @(posedge dec or negedge cap_clr_n)
+    if (!cap_clr_n) cand <= CAND_MSB;
+    else            cand <= next_k[{k1, k0}];
 
   // code; a decision not captured in this conversion reads as k = 2
   function automatic logic [1:0] k_of(input logic [2:0] n, input logic [2:0] last,
@@ -175,10 +156,10 @@ module sar_sequencer
       conv_en   <= run_nx;
       track_en  <= !(run_nx && slot_nx != 3'd0);
       msb       <= (slot_nx == 3'd0);
-      frame_clr <= (slot_nx == 3'd5);
+      frame_clr <= nlast;
       if (slot_nx == 3'd4) ran <= conv_en;
-      valid     <= (slot_nx == 3'd5) && ran;
-      if (slot_nx == 3'd5 && ran) code <= {sgn, k2nd, k3rd, k4th};
+      valid     <= nload;
+      if (nload) code <= {sgn, k2nd, k3rd, k4th};
     end
 
 endmodule

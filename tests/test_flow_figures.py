@@ -166,27 +166,41 @@ class BridgeDelays(unittest.TestCase):
         # inputs: one delay for both edges, the mean of the buffers' rise and fall (100 to 400 ps)
         self.assertAlmostEqual(table["in_rise"], 250.0, places=6)
         self.assertAlmostEqual(table["in_fall"], 250.0, places=6)
-        # frame: 1000 ps at the pin less the input bridge, the d_cosim instance's 50 ps and half a
+        # frame: 1000 ps at the pin less the input bridge, the d_cosim instance's 100 ps and half a
         # 100 ps ramp
         self.assertAlmostEqual(table["frame_ramp_rise"], 100.0, places=6)
         self.assertAlmostEqual(table["frame_ramp_fall"], 200.0, places=6)
-        self.assertAlmostEqual(table["frame_rise"], 1000 - 250 - 50 - 50, places=6)
-        self.assertAlmostEqual(table["frame_fall"], 1200 - 250 - 50 - 100, places=6)
-        self.assertAlmostEqual(table["candidate_spread"], 1299 - 1224, places=6)
-        # candidates: dec to the latest latch input is the later edge's, 1100 ps; on to the pin
-        # 1600 (rise) and 1500 (fall) ps, less the latch input, 50 ps and half a 50 or 100 ps ramp
-        self.assertAlmostEqual(table["latch_input"], 1100.0, places=6)
-        self.assertAlmostEqual(table["candidate_rise"], 1600 - 1100 - 50 - 25, places=6)
-        self.assertAlmostEqual(table["candidate_fall"], 1500 - 1100 - 50 - 50, places=6)
-        # the latch enable puts the mean opening arrival, 1550 ps, back at the pin
-        self.assertAlmostEqual(table["latch_enable"], 1550 - 50 - (425 + 25 + 300 + 50) / 2, places=6)
+        self.assertAlmostEqual(table["frame_rise"], 1000 - 250 - 100 - 50, places=6)
+        self.assertAlmostEqual(table["frame_fall"], 1200 - 250 - 100 - 100, places=6)
+        self.assertAlmostEqual(table["candidate_spread"], 1250 - 1175, places=6)
+        # candidates: the latest pin after dec's rise, 1500 (rise) and 1600 (fall) ps, less the
+        # input bridge, 100 ps and half a 50 or 100 ps ramp
+        self.assertAlmostEqual(table["candidate_rise"], 1500 - 250 - 100 - 25, places=6)
+        self.assertAlmostEqual(table["candidate_fall"], 1600 - 250 - 100 - 50, places=6)
+        self.assertAlmostEqual(table["earliest_pin_rise"], 900.0, places=6)
+        self.assertAlmostEqual(table["earliest_pin_fall"], 800.0, places=6)
 
-    def test_latch_input_is_the_later_edge_in_either_order(self):
+    def test_dec_shift_at_typical(self):
+        # at typical dec, k1 and k0 reach the instance 400 ps later, and the candidates' buffer
+        # gives it back; the frame outputs keep theirs
         with TemporaryDirectory() as folder:
-            path = edited(folder, "flow_bridges_slow.rpt", "latch rise input 1.0000", "latch rise input 1.2000")
-            self.assertAlmostEqual(bridge_delays.delays(path, "slow")["latch_input"], 1200.0, places=6)
-        self.assertAlmostEqual(bridge_delays.delays(CASES / "flow_bridges_slow.rpt", "slow")["latch_input"],
-                               1100.0, places=6)
+            path = edited(folder, "flow_bridges_slow.rpt", "corner slow", "corner typ")
+            table = bridge_delays.delays(path, "typ")
+        self.assertAlmostEqual(table["dec_in"], 250.0 + 400.0, places=6)
+        self.assertAlmostEqual(table["candidate_rise"], 1500 - 250 - 400 - 100 - 25, places=6)
+        self.assertAlmostEqual(table["frame_rise"], 1000 - 250 - 100 - 50, places=6)
+        self.assertAlmostEqual(bridge_delays.delays(CASES / "flow_bridges_slow.rpt", "slow")["dec_in"], 250.0,
+                               places=6)
+
+    def test_latest_candidate_wins_in_either_order(self):
+        for port in ("cand[143]", "cand[4]"):
+            with TemporaryDirectory() as folder:
+                path = edited(folder, "flow_bridges_slow.rpt",
+                              f"candidate {port} rise 1.5000", f"candidate {port} rise 1.7000")
+                table = bridge_delays.delays(path, "slow")
+                self.assertAlmostEqual(table["candidate_rise"], 1700 - 250 - 100 - 25, places=6)
+                self.assertAlmostEqual(table["latest_pin_rise"], 1700.0, places=6)
+                self.assertAlmostEqual(table["candidate_fall"], 1600 - 250 - 100 - 50, places=6)
 
     def test_deck_gets_each_corner_in_its_place(self):
         table = {
@@ -196,13 +210,13 @@ class BridgeDelays(unittest.TestCase):
         }
         deck = bridge_delays.write_deck((CASES / "flow_bridges_deck.sp").read_text(), table)
         self.assertIn("+ fall_delay={vdd < 1.14 ? 301.0p : vdd < 1.26 ? 201.0p : 101.0p})", deck)
-        self.assertIn(".model seq_ff d_buffer(rise_delay={vdd < 1.14 ? 302.0p : vdd < 1.26 ? 202.0p : 102.0p}",
+        self.assertIn(".model seq_ff d_buffer(rise_delay={vdd < 1.14 ? 304.0p : vdd < 1.26 ? 204.0p : 104.0p}",
                       deck)
         self.assertIn("+ t_fall={vdd < 1.14 ? 311.0p : vdd < 1.26 ? 211.0p : 111.0p})", deck)
-        # seq_dec takes one delay for both edges
-        self.assertIn(".model seq_dec adc_bridge(in_low={vdd/2} in_high={vdd/2}\n"
-                      "+ rise_delay={vdd < 1.14 ? 307.0p : vdd < 1.26 ? 207.0p : 107.0p}\n"
-                      "+ fall_delay={vdd < 1.14 ? 307.0p : vdd < 1.26 ? 207.0p : 107.0p})", deck)
+        # seq_in takes one delay for both edges
+        self.assertIn(".model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2}\n"
+                      "+ rise_delay={vdd < 1.14 ? 300.0p : vdd < 1.26 ? 200.0p : 100.0p}\n"
+                      "+ fall_delay={vdd < 1.14 ? 301.0p : vdd < 1.26 ? 201.0p : 101.0p})", deck)
         self.assertNotIn(" 1.0p", deck)
 
     def test_deck_without_a_parameter_fails(self):
@@ -214,11 +228,12 @@ class BridgeDelays(unittest.TestCase):
         with self.assertRaises(bridge_delays.BadReport):
             bridge_delays.write_deck(text + ".model seq_in adc_bridge()\n", table)
 
-    def test_bad_latch_lines_fail(self):
-        for old, new in (("latch fall input 1.1000 pin 1.5000\n", ""),
-                         ("latch fall input 1.1000", "latch rise input 1.1000"),
-                         ("pin 1.6000", "pin 1.6O00"),
-                         ("pin 1.5000", "pin 0.9000")):
+    def test_bad_earliest_lines_fail(self):
+        for old, new in (("earliest rise 0.9000 fall 0.8000\n", ""),
+                         ("earliest rise 0.9000 fall 0.8000\n", "earliest rise 0.9000 fall 0.8000\n" * 2),
+                         ("earliest rise 0.9000", "earliest rise 0.9O00"),
+                         ("earliest rise 0.9000", "earliest rise 1.9000"),
+                         ("fall 0.8000", "fall -0.1000")):
             with TemporaryDirectory() as folder:
                 with self.assertRaises(bridge_delays.BadReport):
                     bridge_delays.delays(edited(folder, "flow_bridges_slow.rpt", old, new), "slow")

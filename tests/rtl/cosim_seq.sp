@@ -2,7 +2,8 @@ cosim_seq: rtl/sar_seq.sp with its bridges at one input level, code 77 = {1, 00,
 * Plain ngspice, no device models. make rtl-test runs it at vdd = 1.08, 1.2 and 1.32 to use each
 * delay set of the bridges. Reset is released at 7.3 ns, off the clk_s phase. The outcome is set
 * 280 ps after clk_b falls and dec rises 20 ps later while conv_en is high. The candidates are
-* checked late in slot 1 and slot 3 of the eighth period, the code in its slot 5.
+* checked 0.25 ns after the firings of decisions 2 and 4 of the eighth period, after the previous
+* decision's candidates at 1.08 V and before the firing's own at 1.32 V; the code in its slot 5.
 .param vdd = 1.2
 .param tb = 2.0833333n
 .include sar_seq_test.sp
@@ -46,9 +47,9 @@ let tf = 6 * 2.0833333e-9
 let t5 = 7 * tf + 5.5 * 2.0833333e-9
 let t4 = 7 * tf + 4.5 * 2.0833333e-9
 let t2 = 7 * tf + 2.5 * 2.0833333e-9
-let t1 = 7 * tf + 1.95 * 2.0833333e-9
-let t3 = 7 * tf + 3.95 * 2.0833333e-9
-let s1 = 7 * tf + 2.0833333e-9
+let t1 = 7 * tf + 1.5 * 2.0833333e-9 + 0.25e-9
+let t3 = 7 * tf + 3.5 * 2.0833333e-9 + 0.25e-9
+let s1 = 7 * tf + 0.5 * 2.0833333e-9 + 300e-12
 let early = 2 * tf
 meas tran v_early max v(valid) from=0 to=$&early
 meas tran v5 find v(valid) at=$&t5
@@ -83,7 +84,7 @@ let pass = (code eq 77) and frame_ok and cand_ok
 echo "cosim_code = $&code"
 echo "cosim_frame_ok = $&frame_ok"
 echo "cosim_cand_ok = $&cand_ok"
-echo "cosim_cand_after_clkb_ns = $&settle"
+echo "cosim_cand_after_dec_ns = $&settle"
 echo "cosim_pass = $&pass"
 .endc
 .end

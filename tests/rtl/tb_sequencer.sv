@@ -112,11 +112,13 @@ module tb_sequencer;
   end
 
   // monitors
-  time t_b_rise = -1;
+  // The candidates change only with a capture (dec's rise) or a frame's clear (clk_b's rise).
+  time t_b_rise = -1, t_dec_rise = -1;
   always @(posedge clk_b) t_b_rise = $time;
+  always @(posedge dec) t_dec_rise = $time;
 
-  always @(cand) if ($time > 0 && rst_n && !clk_b)
-    fail("cand changed while clk_b is low");
+  always @(cand) if ($time > 0 && rst_n && $time != t_dec_rise && $time != t_b_rise)
+    fail("cand changed away from a capture and a clear");
   always @(track_en or conv_en or msb) if ($time > 0 && rst_n && $time != t_b_rise)
     fail("track_en, conv_en or msb changed off a clk_b rising edge");
 

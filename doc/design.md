@@ -188,9 +188,17 @@ The outcome decode is
 
 so that k = M ? (A ? 3 : 2) : (B ? 1 : 0) for the comparators' decisions M, A and B. Each s_k
 rises as soon as the two comparators it needs have decided, and all four are low while the
-comparators reset. k1 and k0 come one gate after the decode and dec two gates after k1, so the
-capture edge follows its data. msb enters the decode through a latch that is held while cmpM
-evaluates.
+comparators reset. k1 and k0 come one gate after the decode, and dec follows them by seven
+inverters (0.49 ns at the slow corners, 0.22 ns at ff_hot), because the sequencer registers
+every candidate on dec through a 4:1 choice on k1 and k0. msb enters the decode through a latch
+that is held while cmpM evaluates.
+
+The outcome lines are the drivers' write window. sb_k is one gate from the comparators' strobes
+(a three-high nmos stack with wcb) and s_k one inverter after it; wcb falls two gates after the
+decision's own decb, so each line pair ends 0.6 to 0.7 ns after it rose at the slow corners
+(0.26 to 0.30 ns at ff_hot), whatever the comparators still hold, and at most 0.14 ns after dec
+rises. The drivers' storage is written by then, and the sequencer's new candidates, which leave
+their flip-flops on dec, reach the drivers only after the window has closed; no latch holds them.
 
 A comparator clock falls at clk_b's rise only if an outcome has been decided. A flag for each
 clock is set once an outcome line has risen (or while the clock is low), held while clk_b is high
@@ -222,11 +230,12 @@ vcm and the two clocks.
 Synthesisable on sg13g2_stdcell, and run in ngspice through d_cosim with Verilator. Its bridges
 (rtl/sar_seq.sp) carry the routed design's delays at the corner's supply (slow Liberty below
 1.14 V, typical below 1.26 V, fast above), which flow/bridge_delays.py writes from the timing
-reports of the flow (see Routed sequencer). The d_cosim instance holds two copies of the RTL. One
-gives the flip-flop outputs, each delayed from clk_b's rise. The other gives the candidates: its
-clocks arrive as late as the candidate latch's enable and its dec, k1 and k0 as late as the latest
-latch input after dec's pin, and its outputs take the latch's D to Q and the port buffer, so a
-late decision's candidates meet the open or the closed latch as they do in the routed design.
+reports of the flow (see Routed sequencer): the frame outputs from clk_b's rise at the pin, the
+candidates from dec's rise at the pin, at the latest candidate pin, so a late decision's
+candidates reach the drivers when they do in the routed design. At typical the d_cosim instance
+sees dec, k1 and k0 400 ps late and the candidates' buffers are 400 ps shorter, because the
+instance loses outputs when dec and clk_b's rise share a time step
+(doc/notes/sequencer-cosim-lost-output.md).
 
 | port | dir | meaning |
 |---|---|---|
@@ -258,7 +267,7 @@ late decision's candidates meet the open or the closed latch as they do in the r
 | clkc_m | phase_gen | cmpM | fires in every cycle |
 | clkc_ab | phase_gen | cmpA, cmpB | fires in the three 2-bit cycles only |
 | dpX, dnX | comparator X | phase_gen | decision strobes |
-| s_k, sb_k | phase_gen | 18 drivers | outcome k, one-hot once decided, all low in reset |
+| s_k, sb_k | phase_gen | 18 drivers | outcome k, one-hot once decided, for the write window only; all low in reset |
 | k1, k0, dec | phase_gen | sequencer | outcome and its capture clock |
 | track_en, conv_en, msb | sequencer | phase_gen | frame and MSB cycle |
 | cand | sequencer | drivers | next state of every element for each outcome |
@@ -272,8 +281,8 @@ sampling edge, without gate delays.
 | t (ns) | slot | event |
 |---|---|---|
 | 0 | 0 | clk_s and clk_b rise, trk falls at the sampling instant, conv_en rises and msb is high |
-| 1.04 | 0 | clk_b falls and cmpM fires for decision 1 (the sign), the drivers make the MSB transition and dec captures it |
-| 2.08 | 1 | clk_b rises, the comparators reset, the outcome lines and then dec fall, the candidates of decision 2 pass the latch, and msb and track_en fall |
+| 1.04 | 0 | clk_b falls and cmpM fires for decision 1 (the sign), the drivers make the MSB transition within the outcome line's write window, and dec registers decision 2's candidates |
+| 2.08 | 1 | clk_b rises, the comparators reset, k1, k0 and then dec fall, and msb and track_en fall |
 | 3.13, 5.21, 7.29 | 1, 2, 3 | decisions 2, 3 and 4, each followed by its moves and capture |
 | 8.33 | 4 | conv_en falls and track_en and trk rise, with every element at MID |
 | 10.42 | 5 | code changes and valid rises for one bit-clock period |
@@ -357,27 +366,26 @@ in the same reset state at every sampling edge.
 
 ## Decision capture
 
-A driver's storage node follows the selected candidate line for as long as its outcome line is
-high, that is until the comparators reset on clk_b's rising edge. The candidates at the drivers may
-therefore change only while every outcome line is low. They must also be valid before the next
-decision's earliest outcome line rises, which is the next firing plus the fastest decision and the
-decode (about 0.25 ns).
+A driver's storage node follows the selected candidate line while its outcome line is high, and
+phase_gen ends every outcome line a few gates after the decision (its write window, see
+phase_gen). The candidates at the drivers may therefore change from the window's close until the
+next decision's earliest outcome line rises, which is the next firing plus the fastest decision
+and the decode (0.79 ns at the slow corners, 0.38 ns at ff_hot, for a 700 mV residue).
 
-The sequencer captures {k1, k0} on dec's rising edge. dec is raised by the outcome lines themselves,
-which is the drivers' own condition, so the driver and the sequencer cannot disagree on an outcome.
-For the next decision the sequencer has already computed the candidates of all four outcomes, so
-only one 4:1 multiplexer follows the capture. The outcome is captured in 36 copies of a two-bit
-register, each driving the selects of four multiplexers, so that no buffer tree lies between the
-capture and the multiplexers; the copies must survive synthesis. The multiplexers' output passes a latch that is open only while
-clk_b is high and closes on clk_b's falling edge, before any outcome line can rise. New candidates
-leave the latch through the clock tree after clk_b rises, and the comparators' reset ends the
-outcome lines before that, so the candidates do not change under a raised outcome line. This hold
-margin is thin at the fast corner, and the capture bench prints it (cand_hold_ps).
+The sequencer registers the candidates themselves on dec's rising edge. dec is raised by the
+outcome lines, which is the drivers' own condition, so the driver and the sequencer cannot
+disagree on an outcome. Each of the 144 candidate flip-flops takes the next decision's state for
+the outcome on k1 and k0, through a 4:1 choice among values that the decision's number and the
+held sign settled one capture earlier, so only dec's clock tree, a flip-flop's clock to output and
+the port buffer lie between dec and a candidate pin: 1.12 ns at the slow Liberty, 0.48 ns at the
+fast. phase_gen delays dec past k1 and k0 by 0.49 ns at the slow corners so that the choice
+settles before the flip-flops take it, and ends the write window at most 0.14 ns after dec, well
+before the earliest candidate (0.90 ns at the slow Liberty, 0.37 ns at the fast).
 
-The setup case is a 1 mV decision at ss_hot followed by a large-input decision, which must still
-find its candidates valid. The hold case is at ff_hot, where no candidate may reach a driver while
-its outcome line is high. Both are paths of the sequencer's timing constraints, and the capture
-bench measures them on transistors with the bridges' delays.
+The setup case is a 1 mV decision at the slow corners followed by a large-input decision, which
+must still find its candidates valid; the hold case is the write window against the earliest
+candidate at ff_hot. Both are paths of the sequencer's timing constraints, and the capture bench
+measures them on transistors with the bridges' delays (cand_margin_ps, cand_hold_ps).
 
 ## Budgets
 
@@ -432,8 +440,9 @@ slow and fast Liberty (CORNERS slow fast), then times the routed design with Ope
 typical and fast Liberty with a 5% derate, and reports its power at typical from the activity of
 the reset test at 80 MS/s. flow/sar_sequencer.sdc constrains the real paths: clk_b, dec as the
 capture clock with k1 and k0 against it, the candidates against the next firing's earliest outcome
-line, and the ports' delays and loads from the transistor side. The 36 copies of the captured
-outcome keep their own flip-flops, because the keep attribute sits on their process. The logic
+line, the candidates' earliest change against the write window's close, and the ports' delays and
+loads from the transistor side. The 144 candidates are flip-flops on dec (equal candidates share
+one, since yosys merges equal flip-flops). The logic
 bench (tests/logic/) runs the RTL around the model with ideal parameters. It checks every code
 centre, both edges of every code, seeded random inputs, the eight MSB patterns and reset released
 in each of the six slots, with expected codes from the input level. tests/rtl/tb_reset.sv runs the
@@ -459,14 +468,14 @@ realigns the counter, and the conversion then in progress ends without a strobe.
 
 A comparator whose input is within a fraction of a millivolt of its threshold decides late, and at
 the slow corners it can still be deciding when clk_b rises. Its clock then stays high until it
-decides (see phase_gen), so its outcome rises late but fully, the drivers make its moves and dec
-captures it. Its candidates for the next decision come correspondingly late: at the slow Liberty
-they reach the candidate latch 1.46 ns and the drivers 2.0 ns after dec's pin. When they reach the
-latch after it has closed on clk_b's next fall, the next decision, which itself decides right,
-moves the DACs on the previous decision's candidates, and every later decision of the conversion
-compares against wrong thresholds. At ss_cold and ss_hot a DC input 0.2 mV from the MSB threshold
-converts 12 codes off (`signoff sim` of the function bench, schematic blocks, extracted array).
-This is not mended yet (signoff/pending).
+decides (see phase_gen), so its outcome rises late but fully, the drivers make its moves within
+its write window and dec registers its next candidates. Those reach the drivers at most 1.18 ns
+after dec's pin at the slow Liberty. After a 1 mV decision at ss_cold (dec 1.69 ns after its
+firing) that is 0.79 ns after the next firing, when the fastest next decision's outcome line
+rises, and that line's write window stays open at least 0.56 ns longer, so the drivers still take
+the right candidates before the next decision after it compares. DC levels within 1 mV of the MSB
+threshold and of a decision-2 threshold convert right at every corner (the function bench's
+threshold levels, schematic blocks, extracted array).
 
 If a decision does not come before the next firing at all, no outcome line rises, the drivers hold
 their state and dec does not capture. The sequencer counts captures rather than firings, so the

@@ -71,3 +71,20 @@ back to a third of its delay after the output. The slice benches then stopped on
 small now and then: function at ss_hot at 261.6 ns and sine at ff_hot at 397 ns (TMAX 100 ps), and
 sine at ff_hot at 559.6 ns with TMAX 90 ps in a CI run of 222ce2d. With 50 ps an output made up to
 50 ps before the step's end needs no cut.
+
+## Without the candidate latch
+
+The candidates are now flip-flops on dec (doc/notes/sequencer-late-candidates.md), so the deck
+has one copy of the sequencer again (rtl/sar_cosim.sv) and flow/sta.tcl reports each candidate's
+arrival after dec's rise at its pin, with the earliest candidate after dec as a line of its own.
+flow/bridge_delays.py gives every candidate the latest pin's delay of each edge, less its input
+bridge, the instance's 100 ps and half the ramp (seq_cand), and dec, k1 and k0 an input bridge of
+their own (seq_dec), 400 ps longer at typical (doc/notes/sequencer-cosim-lost-output.md).
+
+| parameter (ps), sixth run of flow/run.sh | 1.08 / 1.2 / 1.32 V |
+|---|---|
+| dec's pin to the latest candidate pin, rise | 1180.3 / 761.0 / 511.1 |
+| dec's pin to the earliest candidate pin | 902.5 / 569.1 / 379.7 |
+| seq_dec | 147.6 / 493.9 / 64.0 |
+| seq_cand, rise | 890.7 / 139.6 / 328.4 |
+

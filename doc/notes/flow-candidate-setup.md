@@ -59,3 +59,20 @@ therefore not in the flow's hold figure. At the slow Liberty the late path from 
 candidate pin takes 1.78 ns on average without derates, against an outcome line that ends at most
 0.69 ns after dec rises, but the shortest such path was not computed. The capture bench measures
 this case on transistors (cand_hold_ps).
+
+## With the candidates registered on dec
+
+The candidate latch and the precomputed-candidate registers are gone: the 144 candidates are
+flip-flops on dec behind a 4:1 choice on k1 and k0, and phase_gen ends the outcome lines' write
+window a few gates after the decision and delays dec by seven inverters
+(doc/notes/sequencer-late-candidates.md). The sixth run of `flow/run.sh` (with the transistor-side
+times measured again, doc/notes/flow-port-timing.md) gives -0.061 ns at the slow Liberty with the
+derate, on the candidate pins after a 1 mV decision followed by a 700 mV one: dec's tree 0.41 ns,
+a candidate flip-flop's CLK to Q 0.30 ns and the port buffer, 1.18 ns from dec's pin without the
+derate against 1.18 ns allowed. k1 and k0 reach the candidate flip-flops with 36 ps to spare, the
+code register's load with 50 ps, and hold is met at every corner (0.033 ns at the slow Liberty).
+Typical and fast meet setup (0.027 and 0.038 ns).
+
+| run | change | worst setup slack (ns), slow / typical / fast |
+|---|---|---|
+| sixth | candidates registered on dec, no latch, dec seven inverters after decb | -0.061 / 0.027 / 0.038 |

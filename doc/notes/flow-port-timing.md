@@ -30,3 +30,28 @@ At the slow corners every dec edge comes after clk_b's rise or within 3 ps of it
 candidates then reach the latch about 1 ns later, so no candidate waits at the closed latch.
 The hold check on the latch opening therefore uses the fastest decision's line end at slow and
 the latest line end at fast, where every decision is captured before clk_b rises.
+
+## With the write window and dec seven inverters after decb
+
+phase_gen now ends each outcome line pair two gates after decb (the drivers' write window) and
+delays dec by six more inverters, and the sequencer registers its candidates on dec
+(doc/notes/sequencer-late-candidates.md). The times were measured again in the same way, on the
+capture bench's deck as `signoff sim` writes it with the 1 mV, 52 mV and 700 mV decisions, by a
+scratch script that is not part of the project; the constraints take the worse of ss_cold and
+ss_hot as slow and ff_hot as fast.
+
+| time (ps) | ss_cold | ss_hot | tt | ff_hot |
+|---|---|---|---|---|
+| dec's rise after clk_b's fall, earliest | 1248 | 1269 | 804 | 591 |
+| dec's rise after clk_b's fall, latest (1 mV) | 1693 | 1661 | 1053 | 763 |
+| earliest outcome line after clk_b's fall (700 mV) | 788 | 815 | 512 | 380 |
+| k1 and k0 settled before dec's rise, least | 497 | 489 | 311 | 223 |
+| k1 and k0 held after dec's rise, least | 178 | 204 | 295 | 498 |
+| outcome line pair ended after dec's rise, latest | 128 | 142 | 84 | 54 |
+| outcome line high (write window), shortest | 565 | 575 | 368 | 260 |
+| dec high, shortest | 650 | 671 | 613 | 719 |
+
+The decode's first outcome line is where it was (788 against 784 ps at ss_cold, 380 against 388 at
+ff_hot): the strobes now drive a three-high nmos stack in sb_k's gate and a smaller gate for k1 and
+k0 instead of two, and s_k follows sb_k. k1 and k0 now hold for less after dec, because dec comes
+later while the comparators still reset at clk_b's rise or just after a late decision.

@@ -40,8 +40,37 @@ to the candidate pins by about 0.6 ns at the slow Liberty (the capture, the pre 
 multiplexer take 1.46 ns of it), or let the decisions after a late one wait with the conversion
 still ending before tracking.
 
+## Fix
+
+No latch holds the candidates any more, and nothing but dec's clock tree, a flip-flop and the port
+buffer lies between dec and a candidate pin.
+
+- phase_gen: each outcome line pair (s_k, sb_k) is the drivers' write window. sb_k's gate has a
+  third series nmos on wcb, which falls two gates after decb, and s_k follows sb_k through one
+  inverter, so the lines end 0.6 to 0.7 ns after they rose at the slow corners (0.26 to 0.30 ns at
+  ff_hot) whatever the comparators still hold, at most 0.14 ns after dec. The decode's first
+  outcome line is where it was (doc/notes/flow-port-timing.md).
+- The sequencer registers the 144 candidates on dec. Each flip-flop takes, through a 4:1 choice on
+  k1 and k0, one of four values that the decision's number (one-hot) and the sign held from
+  decision 1 settled one capture earlier.
+- dec follows decb through seven inverters (0.49 ns at the slow corners, 0.22 ns at ff_hot), so that
+  k1 and k0 pass that choice before dec's tree clocks the flip-flops.
+- flow/sar_sequencer.sdc checks the earliest candidate against the window's close (line_close)
+  instead of the latch opening against the line's end.
+
+Routed (`flow/run.sh`, slow / typical / fast Liberty, no derate): dec's pin to the latest
+candidate pin 1.18 / 0.76 / 0.51 ns (2.0 / 1.28 / 0.85 before), to the earliest 0.90 / 0.57 /
+0.38 ns. With the 5% derate the candidates miss the 700 mV case by 61 ps at the slow Liberty and
+k1 and k0 reach the flip-flops with 36 ps to spare. The sequencer's power at typical is 3.26 mW
+(was 12.2 with the latch bank and its clock tree, 5.5 in attempt 2). Capture bench with these
+paths (schematic): cand_margin_ps 115 ss_cold, 160 ss_hot, 871 tt, 1267 ff_hot against the bench's
+52 mV next decision, cand_hold_ps at least 325 ps (ff_hot).
+
 ## Attempts
 
 | attempt | change | result |
 |---|---|---|
 | 1 | no registers of candidate vectors: the candidates as a function of 36 kept copies of the captured outcome and of the decision's number (3 bits), and of the sign held from decision 1 (flow/run.sh, slow Liberty, no derate) | dec's pin to the latest latch input 1.60 ns through the copies against 1.46 ns, and 1.91 ns through the sign's fan-out; dec's tree grew by 0.07 ns with 176 copies, and the flow left the candidate logic in nor2b_1 and nand3_1 cells. Not kept. |
+| 2 | no candidate latch, phase_gen's write window; candidates from two banks of values (even and odd captures) that change only at the capture that leaves them, chosen by 36 kept copies of {bank, k1, k0} | dec's pin to the latest candidate pin 1.60 ns (slow Liberty): the synthesised choice took three gate levels after the copies. Not kept. |
+| 3 | the candidates registered on dec | 1.28 ns to the latest pin, but k1 and k0 reached the flip-flops 0.31 ns late (slow, derate): phase_gen's dec then got four, then six more inverters (kept) |
+| 4 | equal candidates kept as separate flip-flops | 1.04 ns to the latest pin, but dec's larger tree cost k1 and k0 0.12 ns and the hold at the slow Liberty went negative, and power rose to 7.5 mW. Not kept. |
