@@ -11,9 +11,9 @@ slice benches (function, sine) simulate the blocks from their schematics and the
 from its drawn layout, extracted. The block benches run through ``signoff sim
 signoff/rovlane_sar.toml BENCH --corner C``; ``make review`` runs the track, driver and comparator
 benches at every corner into build/review/, and ``make crossings`` runs the blocks' shortest
-benches at the crossings. Figures marked "CI" come from the run of ``.ci/run`` on a clean clone of
-commit c3e9bdd, where the bridges and the capture bench carry the routed delays; the whole-slice rows (function, sine, offset) are made anew by ``signoff run`` in
-every CI run.
+benches at the crossings. Figures marked "CI of X" come from the run of ``.ci/run`` on a clean
+clone of commit X, where the bridges and the capture bench carry the routed delays; the
+whole-slice rows (function, sine, offset) are made anew by ``signoff run`` in every CI run.
 
 Review of the plan
 ------------------
@@ -65,8 +65,8 @@ Review of the plan
        that the sequencer precomputed for the four outcomes.
      - Bench driver (t_loop_ns), the slice benches at the slow corners, and the flow's slack with
        the ports' delays from the transistor side (flow/sar_sequencer.sdc).
-     - With the routed candidate path in the deck, function and settle are not met at ss_cold and
-       sine does not run at ff_hot (CI of 09e1e83, pending); the candidate path is R12's.
+     - Function and settle met at every corner with the routed candidate path in the deck; sine
+       does not run at ff_hot (CI of 324a7e5, pending); the candidate path is R12's.
    * - R5
      - Offset budget fails 40 fixed seeds once cmpM's spacing counts.
      - medium
@@ -92,9 +92,10 @@ Review of the plan
      - Faults aimed at short rows; run budgets per bench.
      - The faults check of ``signoff run``; CI time in the README.
      - The bootstrap fault fails spec:function_tt, the driver fault (vcm switches on vss)
-       spec:charge_ratio at every corner (0.6003 to 0.6063 against 0.6, a thin margin:
-       doc/notes/model-circuit-fault.md), the table swap spec:logic_bench (349 failures), and the
-       missing via the array's LVS (faults check of `signoff run`, CI). CI time: see R16.
+       spec:charge_ratio at tt and ff_hot (0.6024 and 0.6055 against 0.6; 0.5989 and 0.5997 at
+       the slow corners, a thin margin: doc/notes/model-circuit-fault.md), the table swap
+       spec:logic_bench (349 failures), and the missing via the array's LVS (faults check of
+       `signoff run`, CI of 324a7e5). CI time: see R16.
    * - R9
      - No slow corner at 85 C, where drivers, selection logic and sampling switch are slowest.
      - medium
@@ -187,8 +188,8 @@ crossings column of each block is in doc/notes/crossings.md.
        dac_driver-msb-move.md).
      - Project row settle (settle_err_mv at most 1.8 mV at every corner); bench driver
        (t_res_msb_ns, t_loop_s_ns).
-     - settle_err_mv 0.34 tt, 5.22 ss_cold, 1.45 ss_hot, 0.23 ff_hot (CI of 09e1e83, extracted
-       array): not met at ss_cold since the deck carries the routed candidate path (pending).
+     - settle_err_mv 0.35 tt, 0.70 ss_cold, 0.68 ss_hot, 0.23 ff_hot (CI of 324a7e5, extracted
+       array).
        Bench driver: t_res_msb_ns 0.695 ss_cold, 0.702 ss_hot (0.912 and 0.942 before);
        t_loop_s_ns 0.778 ss_cold, 0.697 ss_hot, 0.548 tt, 0.403 ff_hot (schematic).
    * - R12
@@ -202,7 +203,7 @@ crossings column of each block is in doc/notes/crossings.md.
      - tests/rtl/tb_sequencer.sv and tests/rtl/cosim_seq.sp; bench capture (project rows
        cand_setup and cand_hold, routed paths of the sequencer).
      - cand_margin_ps 871 tt, 115 ss_cold, 160 ss_hot, 1267 ff_hot; cand_hold_ps at least 325
-       (capture bench, schematic, routed paths, CI of CIREF). Flow setup -0.061 ns at the slow
+       (capture bench, schematic, routed paths, CI of 324a7e5). Flow setup -0.061 ns at the slow
        Liberty: see F1.
    * - R13
      - Power 1.59 mW against 0.9 mW at typical.
@@ -210,8 +211,8 @@ crossings column of each block is in doc/notes/crossings.md.
      - Per-group supplies; cmpA and cmpB not fired in the MSB cycle; strobe buffers for their real
        load; drivers without a ratioed fight.
      - Bench sine: power_mw with p_cmp_mw, p_drv_mw, p_clk_mw, p_ref_mw, p_vcm_mw.
-     - power_mw 1.774 at tt: comparators 0.60, vdda_drv with the boost cell 0.55, phase_gen and
-       bootstraps 0.48, vref 0.17, vcm -0.03 (CI of 09e1e83, extracted array): not met, pending
+     - power_mw 1.864 at tt: comparators 0.58, vdda_drv with the boost cell 0.55, phase_gen and
+       bootstraps 0.59, vref 0.17, vcm -0.03 (CI of 324a7e5, extracted array): not met, pending
        (doc/notes/slice-power.md).
    * - R14
      - max_pair_mv 9.12 mV at ff_hot over 40 seeds; two ss_cold seeds out of the search's reach.
@@ -230,7 +231,7 @@ crossings column of each block is in doc/notes/crossings.md.
        Elements 20, 30, 31 and 32 (7 units) sample with their bottom plates on the input, and the
        termination is 5.6 um square (doc/notes/dac_array-full-scale.md).
      - Project row fullscale (fullscale_err_pct at most 1.5 at every corner).
-     - fullscale_err_pct 0.51 tt, 1.58 ss_cold, 1.58 ss_hot, 1.67 ff_hot (CI of 09e1e83):
+     - fullscale_err_pct 0.52 tt, 1.59 ss_cold, 1.60 ss_hot, 1.65 ff_hot (CI of 324a7e5):
        not met, pending. The fixed parasitic does not track the MIM's 10 % over corners.
    * - R16
      - About 1,090 PSP devices: sine 33 minutes a corner, CI 205 core-minutes.
@@ -238,9 +239,9 @@ crossings column of each block is in doc/notes/crossings.md.
      - The driver went from 50 to 38 devices; faster solver settings were tried on the same decks
        (doc/notes/slice-simulation-time.md).
      - Run times of the slice benches; CI wall time (README).
-     - CI of 09e1e83 took 36.8 minutes and about 218 core-minutes on 8 cores with the model, the flow and
-       the logic benches; a function run 8 to 9 and a sine run over 30 minutes a corner with eight
-       runs at a time, over 5 and 20, and a model run about 33 s against 25: pending
+     - CI of 324a7e5 took 39.1 minutes and about 227 core-minutes on 8 cores with the model, the flow and
+       the logic benches; a function run 7 to 8 and a sine run 18 to 20 minutes a corner with eight
+       runs at a time, against 5 and 20, and a model run about 33 s against 25: pending
        (run_budgets). The fastest setting tried saved a fifth of a sine run but moved five codes
        and the SNDR by 0.27 dB, over the 0.2 dB allowed, and is not used.
    * - V1
@@ -250,8 +251,7 @@ crossings column of each block is in doc/notes/crossings.md.
        s0; the decode takes msb through a latch held while cmpM evaluates.
      - tests/rtl/tb_sequencer.sv (msb only on clk_b's rising edges, high in slot 0); bench driver
        (decision 1 raises s3 from dpm alone); the slice benches.
-     - tb_sequencer passes; function bad_codes 0 at tt, ss_hot and ff_hot, 2 at ss_cold from the
-       late-decision levels (CI of 09e1e83).
+     - tb_sequencer passes; function bad_codes 0 at every corner (CI of 324a7e5).
    * - V2
      - Capturing on sel's rise races the drivers' selection: the drivers take the next cycle's
        candidate.

@@ -28,9 +28,9 @@ doc/datasheet.rst its datasheet.
 ## Results
 
 Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit
-09e1e83. The slice benches (function, sine) run in ngspice with the sequencer in d_cosim, its
-bridges carrying the routed design's delays, the candidates' from dec through the capture and the
-candidate latch included. They simulate the bootstrap, comparators, phase_gen, drivers and boost
+324a7e5. The slice benches (function, sine) run in ngspice with the sequencer in d_cosim, its
+bridges carrying the routed design's delays, the candidates' from dec through their flip-flops to
+the latest candidate pin included. They simulate the bootstrap, comparators, phase_gen, drivers and boost
 cell from their transistor schematics with junction areas and estimated wire loads, and the
 DAC unit array from its drawn layout, extracted (capacitance only). The comparator, offset and
 capture benches are schematic. The model figures come from the real-number model with every
@@ -42,23 +42,23 @@ doc/datasheet.rst lists every row with its source.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | bench |
 |---|---|---|---|---|---|---|
-| bad codes: 16 code centres and 8 levels within 1 mV of a threshold | 0 | 2 | 0 | 0 | 0: **not met** at ss_cold | function |
+| bad codes: 16 code centres and 8 levels within 1 mV of a threshold | 0 | 0 | 0 | 0 | 0 | function |
 | conversion periods from reset release to right codes | 1 | 1 | 1 | 1 | 2 | function |
-| SNDR, 38.75 MHz, -1 dBFS, 64 points (dB) | 42.84 | 42.51 | 42.26 | not measured | 40 at tt, 38 at every corner: **not measured** at ff_hot | sine |
-| power: analog supplies, vref and vcm (mW) | 1.774 | 1.514 | 1.578 | not measured | 0.9 at tt: **not met** | sine |
-| of which comparators / vdda_drv (drivers and boost cell) / phase_gen and bootstraps (mW) | 0.600 / 0.555 / 0.479 | 0.447 / 0.522 / 0.382 | 0.479 / 0.552 / 0.384 | | | sine |
-| of which vref / vcm (mW) | 0.169 / -0.028 | 0.180 / -0.017 | 0.182 / -0.019 | | | sine |
+| SNDR, 38.75 MHz, -1 dBFS, 64 points (dB) | 42.84 | 42.34 | 42.35 | not measured | 40 at tt, 38 at every corner: **not measured** at ff_hot | sine |
+| power: analog supplies, vref and vcm (mW) | 1.864 | 1.509 | 1.560 | not measured | 0.9 at tt: **not met** | sine |
+| of which comparators / vdda_drv (drivers and boost cell) / phase_gen and bootstraps (mW) | 0.583 / 0.555 / 0.586 | 0.439 / 0.460 / 0.461 | 0.471 / 0.478 / 0.463 | | | sine |
+| of which vref / vcm (mW) | 0.168 / -0.028 | 0.169 / -0.020 | 0.170 / -0.022 | | | sine |
 | comparator offsets, largest pairwise difference, 40 seeds (mV) | 7.05 | 6.63 | 7.31 | 9.21 | 7.8: **not met** at ff_hot | offset |
 | DNL, code density, worst of 40 seeds (LSB) | 0.49 | 0.47 | 0.44 | 0.56 | 0.8 | model |
 | INL, worst of 40 seeds (LSB) | 0.48 | 0.43 | 0.40 | 0.52 | 0.5, stretch: not met at ff_hot | model |
-| vref charge, pre-charge-free over conventional | 0.482 | 0.475 | 0.474 | 0.490 | 0.6 | model |
-| SNDR on the sine bench's conditions, 64 / 4096 points (dB) | 42.52 / 42.47 | 40.58 / 42.33 | 41.38 / 42.55 | 42.29 / 42.89 | within 1.5 dB of the transistors at tt | model |
-| settling bound before a firing (mV) | 0.34 | 5.22 | 1.45 | 0.23 | 1.8, project: **not met** at ss_cold | function |
+| vref charge, pre-charge-free over conventional | 0.482 | 0.474 | 0.474 | 0.490 | 0.6 | model |
+| SNDR on the sine bench's conditions, 64 / 4096 points (dB) | 42.52 / 42.47 | 40.58 / 42.32 | 41.38 / 42.55 | 42.29 / 42.89 | within 1.5 dB of the transistors at tt | model |
+| settling bound before a firing (mV) | 0.35 | 0.70 | 0.68 | 0.23 | 1.8, project | function |
 | trip-point shift from a neighbour's decision (mV) | 1.13 | 1.19 | 0.69 | 0.82 | 1.8, project | comparator |
-| candidates ready before the next fast decision, routed paths (ps) | 515 | -446 | -412 | 871 | 0, project: **not met** | capture |
-| candidates held until the outcome line has ended, routed paths (ps) | 665 | 1335 | 1313 | 325 | 0, project | capture |
+| candidates ready before the next fast decision, routed paths (ps) | 871 | 115 | 160 | 1267 | 0, project | capture |
+| candidates held until the write window has closed, routed paths (ps) | 485 | 785 | 769 | 325 | 0, project | capture |
 | code-centre inputs on a neighbouring code (own full-scale line) | 0 | 3 | 4 | 3 | 0, project: **not met** | function |
-| full scale, positive / negative side (Vppd) | 2.010 / 1.990 | 2.032 / 2.017 | 2.032 / 2.017 | 1.989 / 1.967 | 2 within 1.5 %, project: **not met** | function |
+| full scale, positive / negative side (Vppd) | 2.010 / 1.990 | 2.032 / 2.018 | 2.032 / 2.018 | 1.989 / 1.967 | 2 within 1.5 %, project: **not met** | function |
 | boost rail, highest / lowest (V) | 1.296 / 1.248 | 1.294 / 1.223 | 1.285 / 1.219 | 1.302 / 1.256 | 1.32 / 1.15, project | boost |
 | boost rail start-up after the supply ramp (ns) | 4.4 | 23.7 | 24.1 | 0 | 25, project | boost |
 | boost rail dip on a move or return to MID (mV) | 36.5 | 35.3 | 35.8 | 38.2 | 50, project | boost |
@@ -71,31 +71,33 @@ The sequencer, from its own benches (no corners):
 | mismatching codes and strobes of the RTL around the model | 0 | 0 | logic |
 | outputs unknown after reset, routed netlist in Icarus | 0 | 0 | logic |
 | route DRC markers and antenna violations | 0 | 0 | flow |
-| worst setup slack, slow and fast Liberty, 5 % derate (ns) | -0.650 | 0: **not met** | flow |
-| worst hold slack, slow and fast Liberty, 5 % derate (ns) | 0.116 | 0 | flow |
-| power of the routed design at 80 MS/s, typical (uW) | 12193 | reported | flow |
+| worst setup slack, slow and fast Liberty, 5 % derate (ns) | -0.061 | 0: **not met** | flow |
+| worst hold slack, slow and fast Liberty, 5 % derate (ns) | 0.033 | 0 | flow |
+| power of the routed design at 80 MS/s, typical (uW) | 3260 | reported | flow |
 
-The sine run at ff_hot stops on a time step too small (at 311.7 ns in that run), so its SNDR and
+The sine run at ff_hot stops on a time step too small (at 659.6 ns in that run), so its SNDR and
 power are not measured there; its cause is not found yet (signoff/pending). vcm's power is
 negative because the drivers return more charge to vcm than they draw from it; a vcm buffer would
 have to sink it. The model's SNDR at tt is 0.32 dB below the transistors' (goal
 1.5 dB). The model's vref charge under the sine's conditions is 0.152 mW
 at tt against the transistors' 0.168 mW (doc/notes/model-reference-charge.md). The setup miss is
-the candidate path after a 1 mV decision, which takes 2.0 ns from dec through the routed
-sequencer at the slow Liberty against a window of 1.43 ns (doc/notes/flow-candidate-setup.md).
-With the routed path from dec to the candidates in the sequencer's deck, DC levels 0.2 mV from the
-MSB threshold convert 12 codes off at ss_cold and ss_hot (doc/notes/sequencer-late-candidates.md).
+the candidate path after a 1 mV decision followed by a 700 mV one: 1.18 ns from dec's pin through
+the routed sequencer at the slow Liberty against 1.18 ns allowed, 5 % short with the derate
+(doc/notes/flow-candidate-setup.md); the next decision's write window still takes those
+candidates, and DC levels within 1 mV of a threshold convert right at every corner
+(doc/notes/sequencer-late-candidates.md).
 
 The DAC unit array on its own (`signoff run signoff/dac_array.toml`, same CI run, extracted
 layout): SIGNOFF PASS, DRC and LVS clean, a top-plate match of 0.052 % at tt (0.048 to 0.058 % at
 the other corners, limit 0.5 %), 149 x 177 um (26,373 um²), about 137 fF of wiring on each top plate
 and 15 to 126 fF on each bottom-plate net (doc/notes/dac_array-layout.md). The planted faults are
 caught: the bootstrap fault fails the typical function row, the driver fault (vcm switches on vss)
-fails charge_ratio at every corner (0.6003 to 0.6063, a thin margin: doc/notes/model-circuit-fault.md),
+fails charge_ratio at tt and ff_hot (0.6024 and 0.6055; 0.5989 and 0.5997 at ss_cold and ss_hot,
+a thin margin: doc/notes/model-circuit-fault.md),
 the element-table swap fails the logic bench (349 failures), and the missing via fails the array's
 LVS.
 
-That CI run took 36.8 minutes on this machine's 8 cores and about 218 core-minutes (user time),
+That CI run took 39.1 minutes on this machine's 8 cores and about 227 core-minutes (user and system time),
 against an aim of 180, and ended SIGNOFF OPEN for the slice (every failure on signoff/pending) and
 SIGNOFF PASS for the array: the 164 model runs, the four sine runs, the four function runs, the
 160 offset runs, the boost bench, the flow and the fault reruns (doc/notes/slice-simulation-time.md,

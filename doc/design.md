@@ -377,10 +377,11 @@ outcome lines, which is the drivers' own condition, so the driver and the sequen
 disagree on an outcome. Each of the 144 candidate flip-flops takes the next decision's state for
 the outcome on k1 and k0, through a 4:1 choice among values that the decision's number and the
 held sign settled one capture earlier, so only dec's clock tree, a flip-flop's clock to output and
-the port buffer lie between dec and a candidate pin: 1.12 ns at the slow Liberty, 0.48 ns at the
-fast. phase_gen delays dec past k1 and k0 by 0.49 ns at the slow corners so that the choice
-settles before the flip-flops take it, and ends the write window at most 0.14 ns after dec, well
-before the earliest candidate (0.90 ns at the slow Liberty, 0.37 ns at the fast).
+the port buffer lie between dec and a candidate pin: 1.18 ns at the slow Liberty, 0.51 ns at the
+fast (flow/run.sh, routed, without derate). phase_gen delays dec past k1 and k0 by 0.49 ns at the
+slow corners (capture bench's deck, schematic) so that the choice settles before the flip-flops
+take it, and ends the write window at most 0.14 ns after dec, well before the earliest candidate
+(0.90 ns at the slow Liberty, 0.38 ns at the fast).
 
 The setup case is a 1 mV decision at the slow corners followed by a large-input decision, which
 must still find its candidates valid; the hold case is the write window against the earliest

@@ -23,3 +23,8 @@ pre-charge-free sequence leaves MID more often than the conventional one. It fai
 every corner, but narrowly: 0.6033 tt, 0.6003 ss_cold, 0.6009 ss_hot and 0.6063 ff_hot (same
 command at each corner). The runs are deterministic, so the margin holds as long as the blocks
 and the model do not change, and a change that lets the fault through fails the faults check.
+
+In the CI run of 324a7e5, after phase_gen's write window and the model's new outcome timing, the
+fault fails the row at tt and ff_hot only (0.6024 and 0.6055) and passes it at ss_cold and ss_hot
+(0.5989 and 0.5997). The faults check still catches it, since it fails the row at two corners, but
+the margin is thinner still.

@@ -64,7 +64,10 @@ candidate pin 1.18 / 0.76 / 0.51 ns (2.0 / 1.28 / 0.85 before), to the earliest 
 k1 and k0 reach the flip-flops with 36 ps to spare. The sequencer's power at typical is 3.26 mW
 (was 12.2 with the latch bank and its clock tree, 5.5 in attempt 2). Capture bench with these
 paths (schematic): cand_margin_ps 115 ss_cold, 160 ss_hot, 871 tt, 1267 ff_hot against the bench's
-52 mV next decision, cand_hold_ps at least 325 ps (ff_hot).
+52 mV next decision, cand_hold_ps at least 325 ps (ff_hot). Function bench in the CI run of
+324a7e5 (schematic blocks, extracted array): bad_codes 0 at tt, ss_cold, ss_hot and ff_hot with
+the eight levels within 1 mV of a threshold, settle_err_mv 0.35 / 0.70 / 0.68 / 0.23; sine 42.84 /
+42.34 / 42.35 dB at tt / ss_cold / ss_hot. phase_gen's power at tt rose from 0.48 to 0.59 mW.
 
 ## Attempts
 
