@@ -151,14 +151,15 @@ XN1 dnm dpb n1 vdda vss pg_nand2 wn=2e-6 wp=1.5e-6 $ as XN3
 XN0 dnb msbl dnm n0 vdda vss pg_oai21 wn=2e-6 wp=1.5e-6 $ as XN3
 
 * outcome to the sequencer
-* k1 and k0 are one gate from n_k and dec two gates after k1, so the capture edge comes after its
-* data. More delay on dec pushed the capture past clk_b's rise at ss_cold.
+* k1 and k0 are one gate from n_k, and dec follows them through XDN and seven inverters: they lead
+* dec by 0.49 ns at the slow corners and 0.22 ns at ff_hot, and the comparators hold them for at
+* least 0.18 ns after it (capture bench's deck, doc/notes/flow-port-timing.md).
 XK1 n3 n2 k1 vdda vss pg_nand2 wn=3e-6 wp=2e-6 $ s3 or s2 into the bridge and ~20 fF of wire; 3u nmos stack for a fast fall
 XK0 n3 n1 k0 vdda vss pg_nand2 wn=3e-6 wp=2e-6 $ s3 or s1: as XK1
 XD10 n1 n0 d10 vdda vss pg_nand2 wn=2e-6 wp=1e-6 $ s1 or s0: one nor2 input, fast fall
 XDN k1 d10 decb vdda vss pg_nor2 wn=2e-6 wp=6e-6 $ 6u pmos stack: decb rises fast; 2u nmos: the capture edge
-* dec follows decb through seven inverters, about 0.35 ns at the slow corners: the sequencer
-* registers each candidate on dec through a 4:1 choice on k1 and k0, which must settle first.
+* The sequencer registers each candidate on dec through a 4:1 choice on k1 and k0, which must
+* settle before dec's tree clocks it: six inverters more than dec needs for its polarity.
 XDD1 decb dd1 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ delay stage, minimum size
 XDD2 dd1 dd2 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ as XDD1
 XDD3 dd2 dd3 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ as XDD1
