@@ -12,7 +12,7 @@ for the wrong thresholds, and the rest of the conversion follows them.
 
 ## Bench
 
-The deck now runs two copies of the sequencer in its d_cosim instance (doc/notes/flow-bridge-delays.md).
+For this bench the deck ran two copies of the sequencer in its d_cosim instance (doc/notes/flow-bridge-delays.md); since the fix it runs one again.
 The function bench ends in eight levels, -1.0, -0.2, +0.2 and +1.0 mV about the MSB threshold and
 about decision 2's threshold between codes 47 and 48 (-0.2522 V), judged by bad_codes only
 (`signoff sim signoff/rovlane_sar.toml function --corner C`, schematic blocks, extracted array):
@@ -53,8 +53,8 @@ buffer lies between dec and a candidate pin.
 - The sequencer registers the 144 candidates on dec. Each flip-flop takes, through a 4:1 choice on
   k1 and k0, one of four values that the decision's number (one-hot) and the sign held from
   decision 1 settled one capture earlier.
-- dec follows decb through seven inverters (0.49 ns at the slow corners, 0.22 ns at ff_hot), so that
-  k1 and k0 pass that choice before dec's tree clocks the flip-flops.
+- dec follows decb through seven inverters, so that k1 and k0 lead it by 0.49 ns at the slow
+  corners (0.22 ns at ff_hot) and pass that choice before dec's tree clocks the flip-flops.
 - flow/sar_sequencer.sdc checks the earliest candidate against the window's close (line_close)
   instead of the latch opening against the line's end.
 
