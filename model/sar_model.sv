@@ -130,7 +130,7 @@ module sar_analog_model
 );
 
   // phase_gen's outcome timing (ps, typical)
-  // dec follows k1 and k0 by a nor2 and seven inverters (0.31 ns at tt). The drivers' write
+  // dec follows k1 and k0 by a nor2 and seven inverters. The drivers' write
   // window (the outcome line) closes a few gates after the decision, before the next candidates
   // can arrive; the comparators hold the outcome (k1, k0) until they reset after clk_b's rise, or
   // for one pulse after a decision made after clk_b has risen, and dec falls the same delay after
