@@ -5,9 +5,9 @@ capture: decision to the sequencer's capture edge, and the candidates' setup and
 * where cmpM alone decides at 1 mV; in firing 2 cmpA and in firing 4 cmpB decide last at 1 mV.
 * The sequencer's paths are the routed design's at the slow, typical and fast Liberty, from the
 * timing reports of flow/run.sh without derate, as in rtl/sar_seq.sp. A decision's candidates
-* pass from dec's pin through dec's tree, a select flip-flop and the multiplexer to the pins: the
-* latest path gives cand_margin_ps, against the next firing's fastest outcome line (firing 3 is
-* the fastest here), and the earliest gives cand_hold_ps, against the end of the decision's own
+* pass from dec's pin through dec's tree, a candidate flip-flop and the port buffer to the pins:
+* the latest path gives cand_margin_ps, against the next firing's fastest outcome line (firing 3
+* is the fastest here), and the earliest gives cand_hold_ps, against the end of the decision's own
 * outcome line and its complement (the write window that phase_gen closes after dec). The search
 * for an outcome line starts 0.2 ns after the firing, before which no decision reaches the decode.
 .include cells/strongarm.sp
@@ -122,12 +122,9 @@ let early = vector(5)
 * the outcome line's fall
 foreach n 1 2 3 4 5
   let m_tb = -1
-  let m_tr = -1
   let m_td = -1
   let m_tdf = -1
-  let nrise = $n + 1
   meas tran m_tb when v(clk_b)=$&half fall=$n
-  meas tran m_tr when v(clk_b)=$&half rise=$&nrise
   meas tran m_td when v(dec)=$&half rise=1 td=$&m_tb
   meas tran m_tdf when v(dec)=$&half fall=1 td=$&m_td
   if m_tb lt 0

@@ -54,10 +54,8 @@ Aseq [ d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ] [ c_track_en c_conv_en c_msb c_
 + c_cand13 c_cand12 c_cand11 c_cand10 c_cand9 c_cand8 c_cand7 c_cand6 c_cand5 c_cand4 c_cand3
 + c_cand2 c_cand1 c_cand0 ] seq_cosim
 * The instance's own delay is 100 ps, more than the slice benches' largest time step (TMAX 90 ps),
-* and the output buffers carry the rest. An output then always leaves in the accepted step whose
-* input made it. With 50 ps, an output made within a longer step cut the step back and left in a
-* later call; when the solver rejected the step in which it left, the pin never changed, because
-* the instance only sends what the sequencer changes (doc/notes/sequencer-cosim-lost-output.md).
+* so an output always leaves in the accepted step whose input made it, without cutting the step
+* back, and the output buffers carry the rest of each routed delay.
 .model seq_cosim d_cosim(simulation="$ROOT/build/rtl/sar_cosim.so" delay=100p)
 
 * flip-flop outputs from clk_b's rise: clock tree, CLK->Q and port buffer
