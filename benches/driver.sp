@@ -83,7 +83,18 @@ XSPN vinn smpb botn5 vdda_pg sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68
 XBST vbst clk_b vref vdda_b 0 boost
 .ic v(vbst)=1.25
 
-XPG clk_s clk_b track_en conv_en msb dpa dna dpm dnm dpb dnb trk trkb clkc_m clkc_ab s0 s1 s2 s3 sb0 sb1 sb2 sb3 dec k1 k0 vdda_pg 0 phase_gen
+XPG clk_s clk_b track_en conv_en msb dpa dna dpm dnm dpb dnb trk trkb clkc_m clkc_ab s0 s1 s2 s3 sb0 sb1 sb2 sb3 dec k1 k0 rdy vdda_pg 0 phase_gen
+
+* the sequencer's rdy: toggles on each rise of dec after the routed rdy path (as benches/capture.sp)
+Vone_r one_r 0 {vdd}
+Ardi [ %vd(dec 0) %vd(one_r 0) %vd(0 0) ] [ d_dec d_one d_zero ] drv_in
+.model drv_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+Ardt d_one d_dec d_zero d_zero d_rdy d_rdyn drv_tff
+.model drv_tff d_tff(clk_delay={vdd < 1.14 ? 902p : vdd < 1.26 ? 569p : 378p} set_delay=1p reset_delay=1p
++ ic=0 rise_delay=1p fall_delay=1p)
+Ardo [ d_rdy ] [ %vd(rdy 0) ] drv_out
+.model drv_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0 t_rise=150p t_fall=150p)
+XWRDY rdy 0 cparasitic c=20f
 
 * measured elements on DAC A: a10, a20, a30
 XA10 u0 u1 u2 u3 d0 d1 d2 d3 s0 s1 s2 s3 sb0 sb1 sb2 sb3 trk 0 botp1 botn1 vref vcm vbst vdda_1 0 dac_driver seg=1

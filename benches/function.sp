@@ -40,7 +40,8 @@ vsigp sigp 0 pwl(
 + 1.096094
 + 250.5n 1.096094 250.53n 0.599500 263n 0.599500 263.03n 0.599900 275.5n 0.599900 275.53n
 + 0.600100 288n 0.600100 288.03n 0.600500 300.5n 0.600500 300.53n 0.473400 313n 0.473400 313.03n
-+ 0.473800 325.5n 0.473800 325.53n 0.474000 338n 0.474000 338.03n 0.474400 )
++ 0.473800 325.5n 0.473800 325.53n 0.474000 338n 0.474000 338.03n 0.474400 350.5n 0.474400
++ 350.53n 0.599750 363n 0.599750 363.03n 0.599975 375.5n 0.599975 375.53n 0.600025 )
 vsign sign 0 pwl(
 + 0n 0.549219 38n 0.549219 38.03n 0.783594 50.5n 0.783594 50.53n 1.096094 63n 1.096094 63.03n
 + 1.025781 75.5n 1.025781 75.53n 0.955469 88n 0.955469 88.03n 0.885156 100.5n 0.885156 100.53n
@@ -51,7 +52,8 @@ vsign sign 0 pwl(
 + 0.103906
 + 250.5n 0.103906 250.53n 0.600500 263n 0.600500 263.03n 0.600100 275.5n 0.600100 275.53n
 + 0.599900 288n 0.599900 288.03n 0.599500 300.5n 0.599500 300.53n 0.726600 313n 0.726600 313.03n
-+ 0.726200 325.5n 0.726200 325.53n 0.726000 338n 0.726000 338.03n 0.725600 )
++ 0.726200 325.5n 0.726200 325.53n 0.726000 338n 0.726000 338.03n 0.725600 350.5n 0.725600
++ 350.53n 0.600250 363n 0.600250 363.03n 0.600025 375.5n 0.600025 375.53n 0.599975 )
 rsp sigp vinp {rsrc}
 rsn sign vinn {rsrc}
 
@@ -65,7 +67,7 @@ x1 vinp vinn vref vcm clk_s clk_b rst_n code0 code1 code2 code3 code4 code5 code
 * about twice the iterations, so trap at 1e-3 (doc/notes/slice-simulation-time.md). TMAX is 90 ps:
 * with 100 ps the run at ss_hot stopped on a time step too small at 261.6 ns.
 .option method=trap reltol=1e-3
-.tran 10p 365n 0 90p
+.tran 10p 402.5n 0 90p
 .control
 * ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present; 7 is its default
 set xtrtol=7

@@ -19,7 +19,7 @@ XA vinp vinn vref vcm clk_s clk_b track_en conv_en
 + cand118 cand119 cand120 cand121 cand122 cand123 cand124 cand125 cand126 cand127 cand128 cand129
 + cand130 cand131 cand132 cand133 cand134 cand135 cand136 cand137 cand138 cand139 cand140 cand141
 + cand142 cand143
-+ msb dec k1 k0 vdda_cmp vdda_drv vdda_clk vss sar_analog
++ msb dec k1 k0 rdy vdda_cmp vdda_drv vdda_clk vss sar_analog
 XS clk_s clk_b rst_n dec k1 k0 track_en conv_en msb
 + cand0 cand1 cand2 cand3 cand4 cand5 cand6 cand7 cand8 cand9 cand10 cand11 cand12 cand13 cand14
 + cand15 cand16 cand17 cand18 cand19 cand20 cand21 cand22 cand23 cand24 cand25 cand26 cand27
@@ -32,6 +32,6 @@ XS clk_s clk_b rst_n dec k1 k0 track_en conv_en msb
 + cand106 cand107 cand108 cand109 cand110 cand111 cand112 cand113 cand114 cand115 cand116 cand117
 + cand118 cand119 cand120 cand121 cand122 cand123 cand124 cand125 cand126 cand127 cand128 cand129
 + cand130 cand131 cand132 cand133 cand134 cand135 cand136 cand137 cand138 cand139 cand140 cand141
-+ cand142 cand143
++ cand142 cand143 rdy
 + code0 code1 code2 code3 code4 code5 code6 valid vss sar_seq
 .ends sar_slice

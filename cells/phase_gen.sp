@@ -72,6 +72,18 @@ XPA1 y a1 pb vdda sg13_lv_pmos w={wp} l=0.13u ng={ngp} as={asp} ad={adp} ps={psp
 XPA2 y a2 pb vdda sg13_lv_pmos w={wph} l=0.13u as={wph*0.34e-6} ad={wph*0.34e-6} ps={2*(wph+0.34e-6)} pd={2*(wph+0.34e-6)} $ only holds y high
 .ends pg_aoi21
 
+* aoi22: y = not((a1 and a2) or (b1 and b2))
+.subckt pg_aoi22 a1 a2 b1 b2 y vdda vss wn=1e-6 wp=2e-6
+XNA1 y a1 ma vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XNA2 ma a2 vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XNB1 y b1 mb vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XNB2 mb b2 vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XPA1 pm a1 vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ stack device, size from caller
+XPA2 pm a2 vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ stack device, size from caller
+XPB1 y b1 pm vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ stack device, size from caller
+XPB2 y b2 pm vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ stack device, size from caller
+.ends pg_aoi22
+
 * nand3, c at the bottom of the nmos stack
 .subckt pg_nand3 a b c y vdda vss wn=1e-6 wp=1e-6 wpc=1e-6
 XN1 y a m1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
@@ -81,6 +93,18 @@ XP1 y a vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps
 XP2 y b vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
 XP3 y c vdda vdda sg13_lv_pmos w={wpc} l=0.13u as={wpc*0.34e-6} ad={wpc*0.34e-6} ps={2*(wpc+0.34e-6)} pd={2*(wpc+0.34e-6)} $ size from caller
 .ends pg_nand3
+
+* nand4, d at the bottom of the nmos stack
+.subckt pg_nand4 a b c d y vdda vss wn=2e-6 wp=1e-6
+XN1 y a m1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XN2 m1 b m2 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XN3 m2 c m3 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XN4 m3 d vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ stack device, size from caller
+XP1 y a vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
+XP2 y b vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
+XP3 y c vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
+XP4 y d vdda vdda sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size from caller
+.ends pg_nand4
 
 * d latch, transparent while en is high (enb its complement)
 .subckt pg_latch d en enb q vdda vss
@@ -96,8 +120,23 @@ XN5 xb enb f4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68
 XN4 f4 q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak keeper
 .ends pg_latch
 
+* d latch as pg_latch, with q forced low while clrb is low and the latch is held
+.subckt pg_latchc d en enb q clrb vdda vss
+XP1 f1 d vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum drive, not timed
+XP2 xb enb f1 vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XP1
+XN2 xb en f2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XP1
+XN1 f2 d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XP1
+XP3 q xb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two gate inputs and an inverter
+XN3 q xb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XP3
+XP4 f3 q vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak keeper
+XP5 xb en f3 vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak keeper
+XN5 xb enb f4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak keeper
+XN4 f4 q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak keeper
+XPC xb clrb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clear: overcomes the keeper's 0.5u nmos stack while the latch is held
+.ends pg_latchc
+
 .subckt phase_gen clk_s clk_b track_en conv_en msb dpa dna dpm dnm dpb dnb trk trkb clkc_m clkc_ab
-+ s0 s1 s2 s3 sb0 sb1 sb2 sb3 dec k1 k0 vdda vss
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 dec k1 k0 rdy vdda vss
 
 * track, one gate from clk_s
 XTE track_en teb vdda vss pg_inv wn=1e-6 wp=2e-6 $ drives the two trk NOR2s (~50 fF); track_en moves on clk_b edges only
@@ -117,13 +156,14 @@ XEN conv_en msbb enab vdda vss pg_nand2 wn=1e-6 wp=1e-6 $ one aoi21 input, not t
 XCAB clk_b doneab enab clkc_ab vdda vss pg_aoi21 wn=11e-6 wp=16e-6 wph=2e-6 $ two comparator clocks and wire (~85 fF)
 
 * decided flags
-* A flag is set once an outcome line has risen (decb low), or while its clock is low, so a clock
-* that was not fired (cmpA and cmpB in the MSB cycle) cannot rise during clk_b's high phase. It
-* clears while clk_b is low. Both clocks wait for the outcome rather than for their own
-* comparator: cmpM reset on its own decision cut short an outcome that still waited for cmpA.
-XDM decb clkc_m hm donem vdda vss pg_nand3 wn=1.5e-6 wp=4e-6 wpc=4e-6 $ 4u pmos: sets the flag into the aoi21 (~25 fF) in ~60 ps at ss_cold; 1u took 0.5 ns
+* A flag is set once the decision has been taken (capb low: an outcome line has risen), or while
+* its clock is low, so a clock that was not fired (cmpA and cmpB in the MSB cycle) cannot rise
+* during clk_b's high phase. It clears while clk_b is low. Both clocks wait for the outcome rather
+* than for their own comparator: cmpM reset on its own decision cut short an outcome that still
+* waited for cmpA. A decision that waits for its candidates is not reset before it is taken.
+XDM capb clkc_m hm donem vdda vss pg_nand3 wn=1.5e-6 wp=4e-6 wpc=4e-6 $ 4u pmos: sets the flag into the aoi21 (~25 fF) in ~60 ps at ss_cold; 1u took 0.5 ns
 XHM clk_b donem hm vdda vss pg_nand2 wn=0.5e-6 wp=0.5e-6 $ holds the flag while clk_b is high
-XDAB decb clkc_ab hab doneab vdda vss pg_nand3 wn=1.5e-6 wp=4e-6 wpc=4e-6 $ as XDM, for the cmpA and cmpB clock
+XDAB capb clkc_ab hab doneab vdda vss pg_nand3 wn=1.5e-6 wp=4e-6 wpc=4e-6 $ as XDM, for the cmpA and cmpB clock
 XHAB clk_b doneab hab vdda vss pg_nand2 wn=0.5e-6 wp=0.5e-6 $ as XHM
 
 * msb as the decode sees it, held while cmpM evaluates
@@ -133,10 +173,11 @@ XML msb clkc_mb clkc_m msbl vdda vss pg_latch
 
 * outcome decode
 * In the MSB cycle msbl stands in for cmpA's dp and cmpB's dn, so cmpM alone raises s3 or s0.
-* sb_k is one gate from the strobes and s_k one inverter after it.
-* Write window: each line pair ends once wcb falls, two gates after decb, whatever the comparators
-* still hold. The drivers' storage has been written by then, and the sequencer, which has no
-* candidate latch, changes the candidates only after the window has closed.
+* sb_k is one gate from the strobes and s_k one inverter after it. The line pair is the drivers'
+* write window: it ends once wcb falls, two gates after dec's condition, whatever the comparators still
+* hold, and dec waits until the previous capture's candidates are at the drivers (below). A
+* driver follows its candidates while the window is open, so it takes the right state even when
+* they arrive after its outcome line has risen.
 XB3 dpa msbl dpm wcb sb3 vdda vss pg_oai211 wn=10e-6 wp=2.5e-6 wpc=8e-6 $ 10u three-high nmos stack pulls 125 fF down in ~55 ps at ss_hot; 8u pmos on wcb ends the line in ~0.1 ns; 2.5u on the strobes, which the window's end has made slow-path only
 XB2 dpm dna wcb sb2 vdda vss pg_nand3 wn=10e-6 wp=2.5e-6 wpc=8e-6 $ as XB3
 XB1 dnm dpb wcb sb1 vdda vss pg_nand3 wn=10e-6 wp=2.5e-6 wpc=8e-6 $ as XB3
@@ -151,22 +192,38 @@ XN1 dnm dpb n1 vdda vss pg_nand2 wn=2e-6 wp=1.5e-6 $ as XN3
 XN0 dnb msbl dnm n0 vdda vss pg_oai21 wn=2e-6 wp=1.5e-6 $ as XN3
 
 * outcome to the sequencer
-* k1 and k0 are one gate from n_k, and dec follows them through XDN and seven inverters: they lead
-* dec by 0.49 ns at the slow corners and 0.22 ns at ff_hot, and the comparators hold them for at
-* least 0.18 ns after it (capture bench's deck, doc/notes/flow-port-timing.md).
+* k1 and k0 are one gate from n_k and follow the comparators; decb is low while the comparators
+* hold an outcome. capb falls once that outcome is decided and the previous capture's candidates
+* are ready, and holds until the comparators reset, which it allows (flags above). dec rises when
+* capb has fallen and decb, delayed through four inverters, has too: k1 and k0 then lead it and
+* pass the sequencer's 4:1 choice before dec's tree clocks the candidate flip-flops, and the
+* comparators, which capb resets, hold them until the flip-flops have taken them.
 XK1 n3 n2 k1 vdda vss pg_nand2 wn=3e-6 wp=2e-6 $ s3 or s2 into the bridge and ~20 fF of wire; 3u nmos stack for a fast fall
 XK0 n3 n1 k0 vdda vss pg_nand2 wn=3e-6 wp=2e-6 $ s3 or s1: as XK1
 XD10 n1 n0 d10 vdda vss pg_nand2 wn=2e-6 wp=1e-6 $ s1 or s0: one nor2 input, fast fall
-XDN k1 d10 decb vdda vss pg_nor2 wn=2e-6 wp=6e-6 $ 6u pmos stack: decb rises fast; 2u nmos: the capture edge
-* The sequencer registers each candidate on dec through a 4:1 choice on k1 and k0, which must
-* settle before dec's tree clocks it: six inverters more than dec needs for its polarity.
+XDN k1 d10 decb vdda vss pg_nor2 wn=2e-6 wp=6e-6 $ 6u pmos stack: decb rises fast after the comparators reset
+XWC n3 n2 n1 n0 wc vdda vss pg_nand4 wn=4e-6 wp=1.5e-6 $ an outcome is decided: one gate from n_k, so that capb and the flags come as soon as decb did; 4u nmos stack: wc falls fast once the comparators reset, which re-opens the window
+XCP ready cap wc capb vdda vss pg_oai21 wn=3e-6 wp=2e-6 $ capb = not(wc and (ready or cap)): two flag nand3 and two nor2 (~30 fF); 3u nmos stack for the capture edge
+XCH capb cap vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ holds capb low once taken, whatever ready does
 XDD1 decb dd1 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ delay stage, minimum size
 XDD2 dd1 dd2 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ as XDD1
 XDD3 dd2 dd3 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ as XDD1
-XDD4 dd3 dd4 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ as XDD1
-XDD5 dd4 dd5 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ as XDD1
-XDD6 dd5 dd6 vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ as XDD1
-XDEC dd6 dec vdda vss pg_inv wn=2e-6 wp=4e-6 $ the bridge and ~20 fF of wire
-XWC0 decb wc vdda vss pg_inv wn=1e-6 wp=2e-6 $ one inverter input; a small load on decb
-XWC1 wc wcb vdda vss pg_inv wn=8e-6 wp=6e-6 $ 8u nmos: four decode gates (~80 fF) in ~50 ps at ss_hot
+XDD4 dd3 dd4 vdda vss pg_inv wn=1e-6 wp=2e-6 $ drives the two nor2 (~15 fF)
+XDEC dd4 capb dec vdda vss pg_nor2 wn=2e-6 wp=6e-6 $ 6u pmos stack: the bridge, ~20 fF of wire and the toggle's enables (~30 fF)
+XDI dec decn vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ the toggle's latch enables, not timed
+XDEW dd4 capb wcx vdda vss pg_nor2 wn=3e-6 wp=4e-6 $ a copy of dec for the window's end: one inverter input (~25 fF); 3u nmos re-opens the window fast
+XWC1 wcx wcb vdda vss pg_inv wn=8e-6 wp=12e-6 $ four decode gates (~80 fF) in ~50 ps at ss_hot: 8u nmos ends the window, 12u pmos opens the next before its decision
+
+* candidates ready: the handshake with the sequencer
+* The sequencer toggles rdy once per capture, after that capture's candidates have reached every
+* driver (a path of its timing constraints); tog toggles here on dec. ready = (tog == rdy), so it
+* falls a few gates after dec and rises when the sequencer's rdy follows. Both are cleared
+* between conversions: tog while conv_en is low and clk_s high, rdy by the sequencer's frame clear.
+XTGI tog togb vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ the toggle's feedback and one aoi22 input
+XCLR ceb clk_s clrb vdda vss pg_nand2 wn=0.5e-6 wp=0.5e-6 $ clear: conv_en low and clk_s high, not timed
+XTM togb decn dec tm vdda vss pg_latch $ master, open while dec is low
+XTS tm dec decn tog clrb vdda vss pg_latchc $ slave, open while dec is high
+XRI rdy rdyb vdda vss pg_inv wn=1e-6 wp=2e-6 $ one aoi22 input
+XRX tog rdy togb rdyb readyb vdda vss pg_aoi22 wn=2e-6 wp=4e-6 $ readyb = tog xor rdy
+XRD readyb ready vdda vss pg_inv wn=2e-6 wp=4e-6 $ one oai21 input
 .ends phase_gen

@@ -13,7 +13,7 @@
 + cand118 cand119 cand120 cand121 cand122 cand123 cand124 cand125 cand126 cand127 cand128 cand129
 + cand130 cand131 cand132 cand133 cand134 cand135 cand136 cand137 cand138 cand139 cand140 cand141
 + cand142 cand143
-+ msb dec k1 k0 vdda_cmp vdda_drv vdda_clk vss
++ msb dec k1 k0 rdy vdda_cmp vdda_drv vdda_clk vss
 
 * sampling; elements 20, 30, 31 and 32 sample with their bottom plates on the input
 XBP vinp tap tbp bap20 bap30 bap31 bap32 bbp20 bbp30 bbp31 bbp32 trk trkb vdda_clk vss bootstrap
@@ -33,7 +33,7 @@ XCMPB tbp tbn tbp tbn clkc_ab dpb dnb qb vdda_cmp vss strongarm
 
 * clocks and outcome decode
 XPG clk_s clk_b track_en conv_en msb dpa dna dpm dnm dpb dnb trk trkb clkc_m clkc_ab s0 s1 s2 s3
-+ sb0 sb1 sb2 sb3 dec k1 k0 vdda_clk vss phase_gen
++ sb0 sb1 sb2 sb3 dec k1 k0 rdy vdda_clk vss phase_gen
 
 * gate rail of the drivers' vcm switches
 XBST vbst clk_b vref vdda_drv vss boost
@@ -101,9 +101,10 @@ XWBST vbst vss cparasitic c=25f
 * comparator clocks (about 100 um)
 XWCLKM clkc_m vss cparasitic c=5f
 XWCLKAB clkc_ab vss cparasitic c=8f
-* outcome and msb between phase_gen and the sequencer (about 200 um)
+* outcome, msb and rdy between phase_gen and the sequencer (about 200 um)
 XWDEC dec vss cparasitic c=20f
 XWK1 k1 vss cparasitic c=20f
 XWK0 k0 vss cparasitic c=20f
 XWMSB msb vss cparasitic c=20f
+XWRDY rdy vss cparasitic c=20f
 .ends sar_analog

@@ -364,3 +364,17 @@ Review of the model, the logic and the flow
      - Candidates registered on dec; outcome lines as write windows.
      - Bench function, threshold levels.
      - 0 bad codes at every corner.
+   * - Late2
+     - A decision 0.05 mV from the MSB threshold at ss_cold: candidates arrive after the next window
+       closed; code 68.
+     - high
+     - Window ends after the capture, which waits for rdy.
+     - Benches function, capture.
+     - RESULT_LATE2
+   * - Strobe2
+     - At tt and ff_hot, cmpM within about 1 uV of its threshold raises both strobes: two outcome
+       lines in one firing.
+     - medium
+     - None yet (strobe buffers, doc/notes/strongarm-ff_hot-double-strobe.md).
+     - Capture bench's late firing, 30 uV there.
+     - Listed in signoff/pending.

@@ -31,6 +31,10 @@ FIELDS = [
     ("seq_out_ff", "t_fall", "frame_ramp_fall"),
     ("seq_out_mux", "t_rise", "candidate_ramp_rise"),
     ("seq_out_mux", "t_fall", "candidate_ramp_fall"),
+    ("seq_rdy", "rise_delay", "ready_rise"),
+    ("seq_rdy", "fall_delay", "ready_fall"),
+    ("seq_out_rdy", "t_rise", "ready_ramp_rise"),
+    ("seq_out_rdy", "t_fall", "ready_ramp_fall"),
 ]
 
 
@@ -47,6 +51,7 @@ def parse(path, corner):
         raise BadReport(f"{path}: not the bridge report of corner {corner}")
     inputs, outputs = [], {"frame": [], "candidate": []}
     earliest = None
+    ready = None
     constants = 0
     for line in lines[1:]:
         fields = line.split()
@@ -68,16 +73,23 @@ def parse(path, corner):
             if not match or earliest is not None:
                 raise BadReport(f"{path}: garbled line: {line.strip()}")
             earliest = (float(match.group(1)), float(match.group(2)))
+        elif fields[0] == "ready":
+            match = re.fullmatch(rf"ready rdy rise ({NUMBER}) slew ({NUMBER}) fall ({NUMBER}) slew ({NUMBER})"
+                                 rf" earliest_rise ({NUMBER}) earliest_fall ({NUMBER}) cover ({NUMBER})",
+                                 line.strip())
+            if not match or ready is not None:
+                raise BadReport(f"{path}: garbled line: {line.strip()}")
+            ready = tuple(float(value) for value in match.groups())
         elif fields[0] == "constant" and len(fields) == 2:
             constants += 1
         else:
             raise BadReport(f"{path}: unexpected line: {line.strip()}")
-    if not inputs or not outputs["frame"] or not outputs["candidate"] or earliest is None:
-        raise BadReport(f"{path}: inputs, frame outputs, candidates and the earliest candidate are not all there")
+    if not inputs or not outputs["frame"] or not outputs["candidate"] or earliest is None or ready is None:
+        raise BadReport(f"{path}: inputs, frame outputs, candidates, the earliest candidate and rdy are not all there")
     if len(outputs["frame"]) != 11 or len(outputs["candidate"]) + constants != 144:
         raise BadReport(f"{path}: {len(outputs['frame'])} frame outputs and "
                         f"{len(outputs['candidate'])} + {constants} candidates")
-    return inputs, outputs, earliest
+    return inputs, outputs, earliest, ready
 
 
 def mean(values):
@@ -88,8 +100,11 @@ def delays(path, corner):
     """Bridge delays in ps: the input buffer; each frame output's delay from clk_b's rise at the
     pin and each candidate's from dec's rise at the pin, less its input bridge, the d_cosim
     instance and half the output ramp, the frame outputs at their mean and the candidates at the
-    latest pin of each edge; and the earliest candidate change after dec's rise (reported only)."""
-    inputs, outputs, earliest = parse(path, corner)
+    latest pin of each edge; rdy's from dec's rise on its one path; and the earliest candidate
+    change after dec's rise (reported only). rdy, with the time phase_gen's window stays open after
+    it for a driver to follow a candidate (the constraints' rdy_cover), must come after the latest
+    candidate has finished its ramp (ready_lag at least 0)."""
+    inputs, outputs, earliest, ready = parse(path, corner)
     # One delay serves both edges of every input. The sequencer samples k1 and k0 on dec's rise,
     # and a bridge slower to fall than to rise would move a falling k1 past a rising dec.
     both = 1000 * mean([(rise + fall) / 2 for rise, fall in inputs])
@@ -112,6 +127,23 @@ def delays(path, corner):
         result[f"{kind}_ramp_rise"] = mean(ramp_rise)
         result[f"{kind}_ramp_fall"] = mean(ramp_fall)
         result[f"{kind}_spread"] = max(rise + fall) - min(rise + fall)
+    rise_at, rise_slew, fall_at, fall_slew, earliest_rise, earliest_fall, cover = ready
+    if cover < 0:
+        raise BadReport(f"{path}: a negative cover")
+    ramp_rise, ramp_fall = 1000 * rise_slew * RAMP_PER_SLEW, 1000 * fall_slew * RAMP_PER_SLEW
+    # At typical dec's input bridge is DEC_SHIFT_PS longer than the port buffer, and rdy, which
+    # comes sooner after dec than that shift and the instance's delay, can't give it back: its
+    # buffer is then 1 ps and the deck's rdy later than the routed one by ready_clamp (the later
+    # rdy only makes a capture wait longer).
+    rise = 1000 * rise_at - result["dec_in"] - COSIM_PS - ramp_rise / 2
+    fall = 1000 * fall_at - result["dec_in"] - COSIM_PS - ramp_fall / 2
+    result["ready_rise"] = max(rise, 1.0)
+    result["ready_fall"] = max(fall, 1.0)
+    result["ready_clamp"] = max(result["ready_rise"] - rise, result["ready_fall"] - fall)
+    if result["ready_clamp"] > DEC_SHIFT_PS[corner]:
+        raise BadReport(f"{path}: rdy comes before its input bridge and ramp")
+    result["ready_ramp_rise"] = ramp_rise
+    result["ready_ramp_fall"] = ramp_fall
     ports = outputs["candidate"]
     result["latest_pin_rise"] = 1000 * max(arrival for arrival, _, _, _ in ports)
     result["latest_pin_fall"] = 1000 * max(arrival for _, _, arrival, _ in ports)
@@ -120,6 +152,13 @@ def delays(path, corner):
     if min(earliest) <= 0 or result["earliest_pin_rise"] > result["latest_pin_rise"] \
             or result["earliest_pin_fall"] > result["latest_pin_fall"]:
         raise BadReport(f"{path}: the earliest candidate is not between dec's rise and the latest")
+    if earliest_rise > rise_at or earliest_fall > fall_at:
+        raise BadReport(f"{path}: rdy's earliest arrival is after its latest")
+    # rdy's earliest crossing, and the time phase_gen's window stays open after it for a driver
+    # to follow its candidate (cover), against the end of the latest candidate's ramp
+    cand_end = max(result["latest_pin_rise"] + result["candidate_ramp_rise"] / 2,
+                   result["latest_pin_fall"] + result["candidate_ramp_fall"] / 2)
+    result["ready_lag"] = 1000 * (min(earliest_rise, earliest_fall) + cover) - cand_end
     return result
 
 
@@ -164,8 +203,13 @@ def main(argv=None):
         return 1
     keys = list(dict.fromkeys(key for _, _, key in FIELDS))
     for key in keys + ["frame_spread", "candidate_spread", "latest_pin_rise", "latest_pin_fall",
-                       "earliest_pin_rise", "earliest_pin_fall"]:
+                       "earliest_pin_rise", "earliest_pin_fall", "ready_clamp", "ready_lag"]:
         print(f"{key}: " + " ".join(f"{table[corner][key]:.1f}" for corner in CORNERS) + " ps")
+    late = [corner for corner in CORNERS if table[corner]["ready_lag"] < 0]
+    if late:
+        print(f"bridge_delays.py: rdy and its cover end before the latest candidate's ramp at "
+              f"{', '.join(late)}", file=sys.stderr)
+        return 1
     if args.check:
         if new != old:
             print(f"bridge_delays.py: {deck} differs from the timing reports", file=sys.stderr)

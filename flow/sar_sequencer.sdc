@@ -1,18 +1,22 @@
 current_design sar_sequencer
 
 # transistor-side times (ns) of phase_gen and the comparators
-# Taken from the capture bench's deck with 1 mV, 52 mV and 700 mV decisions: slow is the worse
-# of ss_cold and ss_hot, fast is ff_hot. dec_early and dec_late bound dec's rise after clk_b's
-# fall, line_first is the earliest outcome line after a fall, k_lead and k_hold bound k1 and k0
-# around dec's rise, line_close is the latest end of an outcome line and its complement (the
-# drivers' write window) after dec's rise, and dec_high is dec's shortest high time.
+# Taken from the capture bench's deck with 1 mV, 52 mV and 700 mV decisions and a late one: slow is
+# the worse of ss_cold and ss_hot, fast is ff_hot. dec_early and dec_late bound dec's rise after
+# clk_b's fall, line_first is the earliest outcome line after a fall, k_lead and k_hold bound k1
+# and k0 around dec's rise, line_close is the latest end of an outcome line and its complement
+# (the drivers' write window) after dec's rise, and dec_high is dec's shortest high time. With
+# rdy held back so that the captures wait for it: rdy_cover is the window's end after rdy at its
+# pin less the time the S2 driver's storage takes to follow its candidate, and rdy_by the latest
+# rdy after the next firing that leaves the waiting decision's strobes down 0.1 ns before the
+# firing after it.
 set transistor_side {
-  slow {dec_early 1.248 dec_late 1.693 line_first 0.788 k_lead 0.489 k_hold 0.178
-        line_close 0.142 dec_high 0.650}
-  typ  {dec_early 0.804 dec_late 1.053 line_first 0.512 k_lead 0.311 k_hold 0.295
-        line_close 0.084 dec_high 0.613}
-  fast {dec_early 0.591 dec_late 0.763 line_first 0.380 k_lead 0.223 k_hold 0.498
-        line_close 0.054 dec_high 0.719}
+  slow {dec_early 1.215 dec_late 1.642 line_first 0.785 k_lead 0.411 k_hold 0.238
+        line_close 0.437 dec_high 0.508 rdy_cover 0.729 rdy_by 1.230}
+  typ  {dec_early 0.781 dec_late 1.007 line_first 0.511 k_lead 0.262 k_hold 0.269
+        line_close 0.316 dec_high 0.449 rdy_cover 0.436 rdy_by 1.512}
+  fast {dec_early 0.573 dec_late 0.727 line_first 0.377 k_lead 0.167 k_hold 0.491
+        line_close 0.220 dec_high 0.620 rdy_cover 0.308 rdy_by 1.351}
 }
 
 # corner of this session
@@ -60,6 +64,7 @@ set_driving_cell -lib_cell sg13g2_inv_2 -pin Y [get_ports dec]
 set_driving_cell -lib_cell sg13g2_nand2_2 -pin Y [get_ports {k1 k0}]
 set_input_transition 0.018 [get_ports {clk_b clk_s rst_n}]
 set_load 0.025 [get_ports {cand[*]}]
+set_load 0.025 [get_ports rdy]
 set_load 0.006 [get_ports {track_en conv_en msb}]
 set_load 0.010 [get_ports {code[*] valid}]
 
@@ -89,10 +94,19 @@ set frame [get_ports {track_en conv_en msb code[*] valid}]
 set_output_delay -clock clk_b -clock_fall -max 0.1 $frame
 set_output_delay -clock clk_b -clock_fall -min 0 $frame
 
-# candidates to the drivers
-# They must be valid at the next decision's earliest outcome line, and must not change before
-# the write window of the decision that launched them has closed.
+# candidates and rdy to the drivers and phase_gen
+# The candidates should be at the drivers when the next decision's earliest outcome line rises,
+# so that its moves have the whole bit cycle to settle. One that comes later delays its move but
+# does not make a wrong one: a driver follows its candidates while its window is open, and
+# phase_gen ends the window only after dec, which waits until rdy has followed the previous
+# capture, and then keeps it open rdy_cover longer than a driver needs to follow a candidate. So
+# every candidate must end its ramp before rdy plus rdy_cover (flow/bridge_delays.py checks it at
+# each corner from the reports), rdy must come early enough for the waiting decision's
+# comparators to reset before the firing after it (rdy_by), and no candidate may change before
+# the window of the decision that launched it has closed.
 set_output_delay -clock clk_b -clock_fall -max [expr {-$line_first}] [get_ports {cand[*]}]
+set_output_delay -clock clk_b -clock_fall -max [expr {-$rdy_by}] [get_ports rdy]
+set_output_delay -clock dec -min 0 -add_delay [get_ports rdy]
 set_output_delay -clock dec -min [expr {-$line_close}] -add_delay [get_ports {cand[*]}]
 
 # the capture registers' clear comes from clk_b's rise at a frame boundary or a reset release,

@@ -108,6 +108,29 @@ foreach port [get_ports {track_en conv_en msb valid code[*] cand[*]}] {
   }
   puts $bridges $line
 }
+# rdy after dec's rise at its pin: its one path, at the latest (the deck's delay) and the earliest
+# (against the latest candidate, with the constraints' rdy_cover at this corner)
+set line "ready rdy"
+foreach edge {rise fall} {
+  set points [path_points [get_ports rdy] $edge dec]
+  if {$points eq {}} {
+    error "no path from dec to rdy on a $edge"
+  }
+  set pin [get_property [lindex $points end] pin]
+  append line [format " %s %.4f slew %.4f" $edge \
+    [expr {[get_property [lindex $points end] arrival] - $::dec_rise}] \
+    [get_property $pin slew_max_$edge]]
+}
+foreach edge {rise fall} {
+  set paths [find_timing_paths -path_delay min -from [get_clocks dec] -${edge}_to [get_ports rdy]]
+  if {[llength $paths] == 0} {
+    error "no earliest path from dec to rdy on a $edge"
+  }
+  append line [format " earliest_%s %.4f" $edge \
+    [expr {[get_property [lindex [get_property [lindex $paths 0] points] end] arrival] - $::dec_rise}]]
+}
+append line [format " cover %.4f" $::rdy_cover]
+puts $bridges $line
 # the earliest candidate change after dec's rise, for the capture bench's hold margin
 set line "earliest"
 foreach edge {rise fall} {

@@ -123,6 +123,7 @@ module sar_analog_model
   input  logic [NCAND-1:0] cand,
   input  logic             precharge,         // conventional reference only
   input  logic [35:0]      precharge_state,
+  input  logic             rdy,               // toggles once the sequencer's candidates are out
   output logic             dec,
   output logic             k1,
   output logic             k0,
@@ -130,15 +131,17 @@ module sar_analog_model
 );
 
   // phase_gen's outcome timing (ps, typical)
-  // dec follows k1 and k0 by a nor2 and seven inverters. The drivers' write
-  // window (the outcome line) closes a few gates after the decision, before the next candidates
-  // can arrive; the comparators hold the outcome (k1, k0) until they reset after clk_b's rise, or
-  // for one pulse after a decision made after clk_b has risen, and dec falls the same delay after
-  // them.
-  localparam real DEC_DELAY   = 250.0;
-  localparam real WINDOW      = 380.0;
-  localparam real RESET_DELAY = 350.0;
-  localparam real LATE_PULSE  = 600.0;
+  // The outcome line (the drivers' write window) rises with the decision, and a driver follows its
+  // candidates while it is high. The capture (dec) comes DEC_DELAY after the decision, or
+  // CAPTURE_DELAY after the sequencer's rdy has followed the previous capture if that is later,
+  // and the window closes WINDOW after dec. The comparators hold the outcome (k1, k0) until they
+  // reset, RESET_DELAY after clk_b's rise or after the capture if that comes later; dec falls
+  // DEC_FALL after them.
+  localparam real DEC_DELAY     = 330.0;   // k1 and k0 lead dec by 0.30 ns at tt (capture bench's deck)
+  localparam real CAPTURE_DELAY = 290.0;   // rdy to dec when the capture waits, at tt
+  localparam real WINDOW        = 270.0;   // the window's end after dec, at tt
+  localparam real RESET_DELAY   = 350.0;
+  localparam real DEC_FALL      = 150.0;
 
   localparam int  MID = 0, UP = 1, DOWN = 2;
   localparam logic [35:0] EVEN = 36'h555555555;
@@ -639,8 +642,16 @@ module sar_analog_model
   real        pending_wait;
   real        t_fire_last = -1e9, period_b = 2083.0;   // bit-clock period, from successive firings
 
+  // candidates ready: phase_gen's toggle follows dec, the sequencer's rdy follows its candidates
+  bit tog = 1'b0;
+  always @(posedge dec) tog = ~tog;
+  always @(posedge clk_s or negedge conv_en) if (conv_en !== 1'b1 && clk_s === 1'b1) tog = 1'b0;
+
+  bit captured = 1'b0;               // the decision has been taken (phase_gen's capb low)
+
   always @(decided) begin : outcome_line
     int id;
+    real t_dec;
     id = firing;
     #(pending_wait);
     if (id == firing) begin
@@ -656,18 +667,27 @@ module sar_analog_model
         endcase
       k1 = pending_k[1];
       k0 = pending_k[0];
-      dec <= #(DEC_DELAY) 1'b1;
-      outcome_high <= #(WINDOW) 1'b0;
-      if (clk_b === 1'b1) reset_outcome(LATE_PULSE);
+      // the capture waits for the previous capture's candidates
+      t_dec = $realtime + DEC_DELAY;
+      wait (tog == rdy);
+      if (id == firing || decided_high) begin
+        captured = 1'b1;
+        if (clk_b === 1'b1) reset_outcome(RESET_DELAY);
+        if ($realtime + CAPTURE_DELAY > t_dec) t_dec = $realtime + CAPTURE_DELAY;
+        #(t_dec - $realtime);
+        dec = 1'b1;
+        outcome_high <= #(WINDOW) 1'b0;
+      end
     end
   end
 
   task automatic reset_outcome(input real wait_ps);
     outcome_high <= #(wait_ps) 1'b0;
     decided_high <= #(wait_ps) 1'b0;
-    dec <= #(wait_ps + DEC_DELAY) 1'b0;
+    captured <= #(wait_ps) 1'b0;
     k1  <= #(wait_ps) 1'b0;
     k0  <= #(wait_ps) 1'b0;
+    dec <= #(wait_ps + DEC_FALL) 1'b0;
   endtask
 
   task automatic raise_outcome(input logic [1:0] k, input real wait_ps);
@@ -691,8 +711,8 @@ module sar_analog_model
 
   always @(posedge precharge) apply_states(precharge_state, $realtime);
 
-  // comparators reset on clk_b's rise once an outcome has risen
-  always @(posedge clk_b) if (decided_high) reset_outcome(RESET_DELAY);
+  // comparators reset on clk_b's rise once the decision has been taken
+  always @(posedge clk_b) if (captured) reset_outcome(RESET_DELAY);
 
   // kick: each neighbour that decides first shifts a comparator's trip point, cmpM's by half
   // the kick from each of its two neighbours
@@ -827,26 +847,28 @@ module sar_slice_model
 );
   localparam int FRAME_DELAY = 200;
   localparam int CAND_DELAY  = 350;
+  localparam int RDY_DELAY   = 400;    // after the latest candidate
 
-  logic             dec, k1, k0;
+  logic             dec, k1, k0, rdy;
   logic             track_en, conv_en, msb;
   logic [NCAND-1:0] cand;
-  logic             track_en_d, conv_en_d, msb_d;
+  logic             track_en_d, conv_en_d, msb_d, rdy_d;
   logic [NCAND-1:0] cand_d;
 
   sar_sequencer sequencer (.clk_b(clk_b), .clk_s(clk_s), .rst_n(rst_n), .dec(dec), .k1(k1),
                            .k0(k0), .track_en(track_en), .conv_en(conv_en), .msb(msb),
-                           .cand(cand), .code(code), .valid(valid));
+                           .cand(cand), .rdy(rdy), .code(code), .valid(valid));
 
   assign #(FRAME_DELAY) track_en_d = track_en;
   assign #(FRAME_DELAY) conv_en_d  = conv_en;
   assign #(FRAME_DELAY) msb_d      = msb;
   assign #(CAND_DELAY)  cand_d     = cand;
+  assign #(RDY_DELAY)   rdy_d      = rdy;
 
   sar_analog_model analog (.vinp(vinp), .vinn(vinn), .clk_s(clk_s), .clk_b(clk_b),
                            .track_en(track_en_d), .conv_en(conv_en_d), .msb(msb_d), .cand(cand_d),
-                           .precharge(1'b0), .precharge_state(36'd0), .dec(dec), .k1(k1), .k0(k0),
-                           .vref_charge(vref_charge));
+                           .precharge(1'b0), .precharge_state(36'd0), .rdy(rdy_d), .dec(dec),
+                           .k1(k1), .k0(k0), .vref_charge(vref_charge));
 endmodule
 
 
@@ -871,13 +893,17 @@ module sar_model_sequencer
   output logic             conv_en,
   output logic             msb,
   output logic [NCAND-1:0] cand,
+  output logic             rdy,
   output logic             precharge,
   output logic [35:0]      precharge_state,
   output logic [6:0]       code,
   output logic             valid
 );
   localparam int CAND_DELAY = 350;
+  localparam int RDY_DELAY  = 400;      // rdy follows the latest candidate, as the RTL's port does
   localparam int PRE_WIDTH  = 100;
+  logic rdy_q = 1'b0;
+  initial rdy = 1'b0;
 
   // candidates of the decision after n (0 .. 3), by sign and quarters: 32 n + 16 sgn + 4 q1 + q2
   // Decision n's entries depend on the first n decisions only, so the rest are copies.
@@ -931,6 +957,8 @@ module sar_model_sequencer
       code      = 7'd0;
       running   = 1'b0;
       cand      = next_candidates[0];
+      rdy_q     = 1'b0;
+      rdy       = 1'b0;
       precharge = 1'b0;
       precharge_state = '0;
     end else if (locked) begin
@@ -957,10 +985,18 @@ module sar_model_sequencer
           if (running) code = {k_dec1[1], k_dec2, k_dec3, k_dec4};
           running  = 1'b0;
           cand     = next_candidates[0];
+          rdy_q    = 1'b0;
+          rdy      = 1'b0;
         end
         default: ;
       endcase
     end
+
+  // rdy toggles at every capture, after the capture's candidates
+  always @(posedge dec) begin
+    rdy_q = ~rdy_q;
+    rdy <= #(RDY_DELAY) rdy_q;
+  end
 
   always @(posedge dec) if (n_dec < 4) begin
     n_dec++;
@@ -1005,7 +1041,7 @@ module sar_behavioural_slice_model
 );
   localparam int FRAME_DELAY = 200;
 
-  logic             dec, k1, k0;
+  logic             dec, k1, k0, rdy;
   logic             track_en, conv_en, msb, precharge;
   logic             track_en_d, conv_en_d, msb_d;
   logic [NCAND-1:0] cand;
@@ -1013,8 +1049,8 @@ module sar_behavioural_slice_model
 
   sar_model_sequencer #(.CONVENTIONAL(CONVENTIONAL)) sequencer (
     .clk_b(clk_b), .clk_s(clk_s), .rst_n(rst_n), .dec(dec), .k1(k1), .k0(k0),
-    .track_en(track_en), .conv_en(conv_en), .msb(msb), .cand(cand), .precharge(precharge),
-    .precharge_state(precharge_state), .code(code), .valid(valid));
+    .track_en(track_en), .conv_en(conv_en), .msb(msb), .cand(cand), .rdy(rdy),
+    .precharge(precharge), .precharge_state(precharge_state), .code(code), .valid(valid));
 
   assign #(FRAME_DELAY) track_en_d = track_en;
   assign #(FRAME_DELAY) conv_en_d  = conv_en;
@@ -1022,8 +1058,8 @@ module sar_behavioural_slice_model
 
   sar_analog_model analog (.vinp(vinp), .vinn(vinn), .clk_s(clk_s), .clk_b(clk_b),
                            .track_en(track_en_d), .conv_en(conv_en_d), .msb(msb_d), .cand(cand),
-                           .precharge(precharge), .precharge_state(precharge_state), .dec(dec),
-                           .k1(k1), .k0(k0), .vref_charge(vref_charge));
+                           .precharge(precharge), .precharge_state(precharge_state), .rdy(rdy),
+                           .dec(dec), .k1(k1), .k0(k0), .vref_charge(vref_charge));
 endmodule
 
 // bench clocks: clk_b's edges at round(n x 12500 / 12) ps from START, clk_s rising with every

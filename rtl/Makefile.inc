@@ -25,7 +25,7 @@ $(RTL_BUILD)/sar_cosim.so: $(RTL_COSIM) rtl/Makefile.inc
 	  $(addprefix $(RTL_ROOT)/,$(RTL_COSIM)) > vlnggen.log 2>&1 || (tail -20 vlnggen.log; false)
 	test -f $(RTL_BUILD)/vlng/.so || (tail -20 $(RTL_BUILD)/vlng/vlnggen.log; false)
 	printf 'VL_DATA(8,din,5,0)\n' > $(RTL_BUILD)/vlng/inputs.expected
-	printf 'VL_DATA(,dout%s,30,0)\n' 0 1 2 3 4 > $(RTL_BUILD)/vlng/outputs.expected
+	(printf 'VL_DATA(8,dout5,0,0)\n'; printf 'VL_DATA(,dout%s,30,0)\n' 0 1 2 3 4) > $(RTL_BUILD)/vlng/outputs.expected
 	grep -v '^/\*' $(RTL_BUILD)/vlng/_obj_dir/inputs.h | diff - $(RTL_BUILD)/vlng/inputs.expected
 	grep -v '^/\*' $(RTL_BUILD)/vlng/_obj_dir/outputs.h | diff - $(RTL_BUILD)/vlng/outputs.expected
 	cp $(RTL_BUILD)/vlng/.so $@

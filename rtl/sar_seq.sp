@@ -18,13 +18,13 @@
 + cand109 cand110 cand111 cand112 cand113 cand114 cand115 cand116 cand117 cand118 cand119
 + cand120 cand121 cand122 cand123 cand124 cand125 cand126 cand127 cand128 cand129 cand130
 + cand131 cand132 cand133 cand134 cand135 cand136 cand137 cand138 cand139 cand140 cand141
-+ cand142 cand143 code0 code1 code2 code3 code4 code5 code6 valid vss
++ cand142 cand143 rdy code0 code1 code2 code3 code4 code5 code6 valid vss
 
 * input bridges: the mean of the port buffers of k1, k0 and clk_s, one delay for both edges
 Ain [ %vd(clk_s vss) %vd(clk_b vss) %vd(rst_n vss) ] [ d_clk_s d_clk_b d_rst_n ] seq_in
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2}
-+ rise_delay={vdd < 1.14 ? 147.6p : vdd < 1.26 ? 93.9p : 64.0p}
-+ fall_delay={vdd < 1.14 ? 147.6p : vdd < 1.26 ? 93.9p : 64.0p})
++ rise_delay={vdd < 1.14 ? 145.3p : vdd < 1.26 ? 92.4p : 63.1p}
++ fall_delay={vdd < 1.14 ? 145.3p : vdd < 1.26 ? 92.4p : 63.1p})
 * dec, k1 and k0 as the instance sees them: the same port buffers and, at typical, 400 ps more,
 * which the candidates' output buffers give back. ngspice's d_cosim loses the outputs of the first
 * of two inputs that change within one accepted time step when both change outputs: at typical a
@@ -33,10 +33,10 @@ Ain [ %vd(clk_s vss) %vd(clk_b vss) %vd(rst_n vss) ] [ d_clk_s d_clk_b d_rst_n ]
 * and fast corners dec comes 0.2 ns or more after and before it (doc/notes/sequencer-cosim-lost-output.md).
 Aind [ %vd(dec vss) %vd(k1 vss) %vd(k0 vss) ] [ d_dec d_k1 d_k0 ] seq_dec
 .model seq_dec adc_bridge(in_low={vdd/2} in_high={vdd/2}
-+ rise_delay={vdd < 1.14 ? 147.6p : vdd < 1.26 ? 493.9p : 64.0p}
-+ fall_delay={vdd < 1.14 ? 147.6p : vdd < 1.26 ? 493.9p : 64.0p})
++ rise_delay={vdd < 1.14 ? 145.3p : vdd < 1.26 ? 492.4p : 63.1p}
++ fall_delay={vdd < 1.14 ? 145.3p : vdd < 1.26 ? 492.4p : 63.1p})
 
-Aseq [ d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ] [ c_track_en c_conv_en c_msb c_valid c_code6
+Aseq [ d_clk_s d_clk_b d_rst_n d_dec d_k1 d_k0 ] [ c_rdy c_track_en c_conv_en c_msb c_valid c_code6
 + c_code5 c_code4 c_code3 c_code2 c_code1 c_code0 c_cand143 c_cand142 c_cand141 c_cand140
 + c_cand139 c_cand138 c_cand137 c_cand136 c_cand135 c_cand134 c_cand133 c_cand132 c_cand131
 + c_cand130 c_cand129 c_cand128 c_cand127 c_cand126 c_cand125 c_cand124 c_cand123 c_cand122
@@ -70,8 +70,8 @@ Ab_code3 c_code3 b_code3 seq_ff
 Ab_code4 c_code4 b_code4 seq_ff
 Ab_code5 c_code5 b_code5 seq_ff
 Ab_code6 c_code6 b_code6 seq_ff
-.model seq_ff d_buffer(rise_delay={vdd < 1.14 ? 431.1p : vdd < 1.26 ? 236.8p : 127.3p}
-+ fall_delay={vdd < 1.14 ? 430.3p : vdd < 1.26 ? 236.0p : 127.8p} input_load=0)
+.model seq_ff d_buffer(rise_delay={vdd < 1.14 ? 433.6p : vdd < 1.26 ? 238.3p : 128.2p}
++ fall_delay={vdd < 1.14 ? 434.2p : vdd < 1.26 ? 238.4p : 129.1p} input_load=0)
 * candidate outputs from dec's rise: dec's tree, a candidate flip-flop's CLK->Q and the port
 * buffer, at the latest candidate pin
 Ab_cand0 c_cand0 b_cand0 seq_cand
@@ -218,16 +218,25 @@ Ab_cand140 c_cand140 b_cand140 seq_cand
 Ab_cand141 c_cand141 b_cand141 seq_cand
 Ab_cand142 c_cand142 b_cand142 seq_cand
 Ab_cand143 c_cand143 b_cand143 seq_cand
-.model seq_cand d_buffer(rise_delay={vdd < 1.14 ? 890.7p : vdd < 1.26 ? 139.6p : 328.4p}
-+ fall_delay={vdd < 1.14 ? 872.0p : vdd < 1.26 ? 123.6p : 322.0p} input_load=0)
+.model seq_cand d_buffer(rise_delay={vdd < 1.14 ? 826.6p : vdd < 1.26 ? 97.0p : 297.9p}
++ fall_delay={vdd < 1.14 ? 814.7p : vdd < 1.26 ? 86.8p : 295.2p} input_load=0)
+* rdy from dec's rise: dec's tree, its flip-flop's CLK->Q and the delay cells that keep it after
+* every candidate, at its pin
+Ab_rdy c_rdy b_rdy seq_rdy
+.model seq_rdy d_buffer(rise_delay={vdd < 1.14 ? 544.7p : vdd < 1.26 ? 1.0p : 171.1p}
++ fall_delay={vdd < 1.14 ? 550.9p : vdd < 1.26 ? 1.0p : 175.0p} input_load=0)
 
 * output bridges: 0 / vdd against vss; ramp = the port's 20 to 80 % transition / 0.6
+Aout_rdy [ b_rdy ] [ %vd(rdy vss) ] seq_out_rdy
+.model seq_out_rdy dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0
++ t_rise={vdd < 1.14 ? 318.5p : vdd < 1.26 ? 205.8p : 132.7p}
++ t_fall={vdd < 1.14 ? 261.7p : vdd < 1.26 ? 158.3p : 108.7p})
 Aout_ff [ b_track_en b_conv_en b_msb b_valid b_code0 b_code1 b_code2 b_code3 b_code4 b_code5 b_code6 ]
 + [ %vd(track_en vss) %vd(conv_en vss) %vd(msb vss) %vd(valid vss) %vd(code0 vss) %vd(code1 vss)
 + %vd(code2 vss) %vd(code3 vss) %vd(code4 vss) %vd(code5 vss) %vd(code6 vss) ] seq_out_ff
 .model seq_out_ff dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0
-+ t_rise={vdd < 1.14 ? 137.6p : vdd < 1.26 ? 88.8p : 57.7p}
-+ t_fall={vdd < 1.14 ? 116.3p : vdd < 1.26 ? 71.3p : 48.4p})
++ t_rise={vdd < 1.14 ? 146.8p : vdd < 1.26 ? 94.8p : 61.5p}
++ t_fall={vdd < 1.14 ? 123.8p : vdd < 1.26 ? 75.8p : 51.6p})
 * (one bridge per element: a single 144-wide dac_bridge crashes ngspice-45 while parsing)
 Aout_e0 [ b_cand0 b_cand1 b_cand2 b_cand3 b_cand4 b_cand5 b_cand6 b_cand7 ] [ %vd(cand0 vss)
 + %vd(cand1 vss) %vd(cand2 vss) %vd(cand3 vss) %vd(cand4 vss) %vd(cand5 vss) %vd(cand6 vss)
@@ -284,6 +293,6 @@ Aout_e17 [ b_cand136 b_cand137 b_cand138 b_cand139 b_cand140 b_cand141 b_cand142
 + %vd(cand136 vss) %vd(cand137 vss) %vd(cand138 vss) %vd(cand139 vss) %vd(cand140 vss)
 + %vd(cand141 vss) %vd(cand142 vss) %vd(cand143 vss) ] seq_out_mux
 .model seq_out_mux dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0
-+ t_rise={vdd < 1.14 ? 209.6p : vdd < 1.26 ? 135.7p : 88.6p}
-+ t_fall={vdd < 1.14 ? 176.7p : vdd < 1.26 ? 108.6p : 74.5p})
++ t_rise={vdd < 1.14 ? 251.0p : vdd < 1.26 ? 162.2p : 105.2p}
++ t_fall={vdd < 1.14 ? 209.1p : vdd < 1.26 ? 127.6p : 87.2p})
 .ends sar_seq

@@ -13,6 +13,7 @@ module sar_sequencer
   output logic              conv_en,
   output logic              msb,
   output logic [NCAND-1:0]  cand,
+  output logic              rdy,
   output logic [6:0]        code,
   output logic              valid
 );
@@ -35,6 +36,7 @@ module sar_sequencer
   logic [2:0] nslot;
   logic       nlock;
   logic       nmis;
+  logic       nfour;           // the next slot is 4
   logic       nlast;           // the next slot is 5
   logic       nload;           // and a conversion ran: load the code
   logic       ran;
@@ -46,6 +48,7 @@ module sar_sequencer
       nslot <= 3'd0;
       nlock <= 1'b0;
       nmis  <= 1'b0;
+      nfour <= 1'b0;
       nlast <= 1'b0;
       nload <= 1'b0;
     end else begin
@@ -53,8 +56,9 @@ module sar_sequencer
       nslot <= (rise_now || nslot >= 3'd5) ? 3'd0 : nslot + 3'd1;
       nlock <= nlock | rise_now;
       nmis  <= rise_now & nlock & (nslot != 3'd5);
-      // flip-flops of their own, so that the code's load enable has no decode in the half
-      // period from clk_b's fall to its rise
+      // flip-flops of their own, so that the code's load enable and ran's have no decode in
+      // the half period from clk_b's fall to its rise
+      nfour <= !rise_now && nslot == 3'd2;
       nlast <= !rise_now && nslot == 3'd3;
       nload <= !rise_now && nslot == 3'd3 && ran;
     end
@@ -110,7 +114,9 @@ module sar_sequencer
   // follow dec. The stages: decision 2's states for each outcome of decision 1 (the sign is k1
   // itself), decision 3's under the held sign, decision 4's (all MID), then the MSB state again.
   // No latch holds the candidates: phase_gen closes each outcome line's write window a few gates
-  // after dec rises, before a new candidate can reach a driver.
+  // after dec rises, before a new candidate can reach a driver, and raises dec only once the
+  // previous capture's candidates are out (rdy below), so a driver whose window opened before
+  // its candidates arrived still takes them.
   logic [NCAND-1:0] next_k [4];
   always_comb
     for (int kk = 0; kk < 4; kk++)
@@ -122,6 +128,14 @@ module sar_sequencer
   always_ff @(posedge dec or negedge cap_clr_n)
     if (!cap_clr_n) cand <= CAND_MSB;
     else            cand <= next_k[{k1, k0}];
+
+  // candidates ready: rdy toggles at every capture, and its port changes only after every
+  // candidate port has (a path of the timing constraints). phase_gen toggles its own copy on dec
+  // and takes the next capture only once the two agree, so a decision whose candidates are still
+  // on their way waits for them. Both are clear at the start of a conversion.
+  always_ff @(posedge dec or negedge cap_clr_n)
+    if (!cap_clr_n) rdy <= 1'b0;
+    else            rdy <= ~rdy;
 
   // code; a decision not captured in this conversion reads as k = 2
   function automatic logic [1:0] k_of(input logic [2:0] n, input logic [2:0] last,
@@ -157,7 +171,7 @@ module sar_sequencer
       track_en  <= !(run_nx && slot_nx != 3'd0);
       msb       <= (slot_nx == 3'd0);
       frame_clr <= nlast;
-      if (slot_nx == 3'd4) ran <= conv_en;
+      if (nfour) ran <= conv_en;
       valid     <= nload;
       if (nload) code <= {sgn, k2nd, k3rd, k4th};
     end

@@ -228,6 +228,72 @@ class BridgeDelays(unittest.TestCase):
         with self.assertRaises(bridge_delays.BadReport):
             bridge_delays.write_deck(text + ".model seq_in adc_bridge()\n", table)
 
+    def test_ready_known_answers(self):
+        table = bridge_delays.delays(CASES / "flow_bridges_slow.rpt", "slow")
+        # rdy at 1800 (rise) and 1900 (fall) ps after dec's rise, less the input bridge, 100 ps and
+        # half a 100 or 200 ps ramp
+        self.assertAlmostEqual(table["ready_ramp_rise"], 100.0, places=6)
+        self.assertAlmostEqual(table["ready_ramp_fall"], 200.0, places=6)
+        self.assertAlmostEqual(table["ready_rise"], 1800 - 250 - 100 - 50, places=6)
+        self.assertAlmostEqual(table["ready_fall"], 1900 - 250 - 100 - 100, places=6)
+        # rdy's earliest crossing (1750 ps) and its 200 ps cover against the later end of the
+        # latest candidate's ramp
+        end = max(1500 + table["candidate_ramp_rise"] / 2, 1600 + table["candidate_ramp_fall"] / 2)
+        self.assertAlmostEqual(table["ready_lag"], 1750 + 200 - end, places=6)
+        self.assertGreater(table["ready_lag"], 0)
+        self.assertAlmostEqual(table["ready_clamp"], 0.0, places=6)
+
+    def test_ready_clamped_at_typical(self):
+        # at typical dec's bridge is 400 ps longer; a rdy 700 ps after dec leaves -100 ps for its
+        # buffer, which is set to 1 ps and reported; one 200 ps after dec is a garbled report
+        with TemporaryDirectory() as folder:
+            path = edited(folder, "flow_bridges_slow.rpt", "corner slow", "corner typ")
+            path.write_text(path.read_text().replace("ready rdy rise 1.8000", "ready rdy rise 0.7000")
+                            .replace("earliest_rise 1.7500", "earliest_rise 0.6500"))
+            table = bridge_delays.delays(path, "typ")
+            self.assertAlmostEqual(table["ready_rise"], 1.0, places=6)
+            self.assertAlmostEqual(table["ready_clamp"], 101.0, places=6)
+            path.write_text(path.read_text().replace("ready rdy rise 0.7000", "ready rdy rise 0.2000")
+                            .replace("earliest_rise 0.6500", "earliest_rise 0.1500"))
+            with self.assertRaises(bridge_delays.BadReport):
+                bridge_delays.delays(path, "typ")
+
+    def test_ready_lag_takes_the_earlier_edge_in_either_order(self):
+        for old, new in (("earliest_rise 1.7500", "earliest_rise 1.6500"),
+                         ("earliest_fall 1.8500", "earliest_fall 1.6500")):
+            with TemporaryDirectory() as folder:
+                table = bridge_delays.delays(edited(folder, "flow_bridges_slow.rpt", old, new), "slow")
+            end = max(1500 + table["candidate_ramp_rise"] / 2, 1600 + table["candidate_ramp_fall"] / 2)
+            self.assertAlmostEqual(table["ready_lag"], 1650 + 200 - end, places=6)
+
+    def test_rdy_before_the_latest_candidate_fails_the_check(self):
+        with TemporaryDirectory() as folder:
+            folder = Path(folder)
+            deck = folder / "deck.sp"
+            deck.write_text((CASES / "flow_bridges_deck.sp").read_text())
+            text = (CASES / "flow_bridges_slow.rpt").read_text()
+            for corner in bridge_delays.CORNERS:
+                (folder / "sta" / corner).mkdir(parents=True)
+                (folder / "sta" / corner / "bridges.rpt").write_text(text.replace("corner slow", f"corner {corner}"))
+            self.assertEqual(bridge_delays.main([str(folder), "--deck", str(deck)]), 0)
+            report = folder / "sta" / "typ" / "bridges.rpt"
+            report.write_text(report.read_text().replace("earliest_rise 1.7500", "earliest_rise 1.3500"))
+            self.assertEqual(bridge_delays.main([str(folder), "--deck", str(deck)]), 1)
+
+    def test_bad_ready_lines_fail(self):
+        line = ("ready rdy rise 1.8000 slew 0.0600 fall 1.9000 slew 0.1200 earliest_rise 1.7500 earliest_fall 1.8500"
+                " cover 0.2000\n")
+        for old, new in ((line, ""),
+                         (line, line * 2),
+                         ("ready rdy rise 1.8000", "ready rdy rise 1.8O00"),
+                         (" cover 0.2000", ""),
+                         (" cover 0.2000", " cover -0.2000"),
+                         ("earliest_rise 1.7500", "earliest_rise 1.9500"),
+                         ("ready rdy rise 1.8000", "ready rdy rise 0.3000")):
+            with TemporaryDirectory() as folder:
+                with self.assertRaises(bridge_delays.BadReport):
+                    bridge_delays.delays(edited(folder, "flow_bridges_slow.rpt", old, new), "slow")
+
     def test_bad_earliest_lines_fail(self):
         for old, new in (("earliest rise 0.9000 fall 0.8000\n", ""),
                          ("earliest rise 0.9000 fall 0.8000\n", "earliest rise 0.9000 fall 0.8000\n" * 2),

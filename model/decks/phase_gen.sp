@@ -52,7 +52,7 @@ Vcp cmp 0 0.6
 XBP vinp topa topb cmp cmp cmp cmp cmp cmp cmp cmp trk trkb vdda_clk 0 bootstrap
 
 XPG clk_s clk_b track_en conv_en lo dpa lo dpm lo lo lo trk trkb clkc_m clkc_ab s0 s1 s2 s3
-+ sb0 sb1 sb2 sb3 dec k1 k0 vdda_clk 0 phase_gen
++ sb0 sb1 sb2 sb3 dec k1 k0 lo vdda_clk 0 phase_gen
 
 * loads: what the slice hangs on each line
 XWS0 s0 0 cparasitic c=105f $ 25 fF of wire and the selection gates of 18 drivers

@@ -4,6 +4,7 @@ cosim_seq: rtl/sar_seq.sp with its bridges at one input level, code 77 = {1, 00,
 * 280 ps after clk_b falls and dec rises 20 ps later while conv_en is high. The candidates are
 * checked 0.25 ns after the firings of decisions 2 and 4 of the eighth period, after the previous
 * decision's candidates at 1.08 V and before the firing's own at 1.32 V; the code in its slot 5.
+* rdy must toggle once at decision 1's capture, within the bit period.
 .param vdd = 1.2
 .param tb = 2.0833333n
 .include sar_seq_test.sp
@@ -32,7 +33,7 @@ Xseq clk_s clk_b rst_n dec k1 k0 track_en conv_en msb
 + cand105 cand106 cand107 cand108 cand109 cand110 cand111 cand112 cand113 cand114 cand115
 + cand116 cand117 cand118 cand119 cand120 cand121 cand122 cand123 cand124 cand125 cand126
 + cand127 cand128 cand129 cand130 cand131 cand132 cand133 cand134 cand135 cand136 cand137
-+ cand138 cand139 cand140 cand141 cand142 cand143
++ cand138 cand139 cand140 cand141 cand142 cand143 rdy
 + code0 code1 code2 code3 code4 code5 code6 valid 0 sar_seq
 * loads
 Cl1 valid 0 5f
@@ -41,7 +42,7 @@ Cl2 code0 0 5f
 .control
 set num_threads=1
 save v(clk_b) v(valid) v(conv_en) v(track_en) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-+ v(code6) v(cand0) v(cand1) v(cand40) v(cand97) v(cand49) v(cand143) v(cand96)
++ v(code6) v(cand0) v(cand1) v(cand40) v(cand97) v(cand49) v(cand143) v(cand96) v(rdy)
 tran 2p 101n
 let tf = 6 * 2.0833333e-9
 let t5 = 7 * tf + 5.5 * 2.0833333e-9
@@ -76,15 +77,21 @@ meas tran vhi max v(clk_b) from=0 to=$&early
 let half = vhi / 2
 meas tran tc1 when v(cand1)=$&half rise=1 td=$&s1
 let settle = (tc1 - s1) * 1e9
+* rdy toggles once at that capture, within the bit period
+meas tran tr1 when v(rdy)=$&half cross=1 td=$&s1
+meas tran tr2 when v(rdy)=$&half cross=2 td=$&s1
+let rdy_after = (tr1 - s1) * 1e9
+let rdy_next = (tr2 - s1) * 1e9
 let th = half
 let code = (c0 gt th) + 2*(c1 gt th) + 4*(c2 gt th) + 8*(c3 gt th) + 16*(c4 gt th) + 32*(c5 gt th) + 64*(c6 gt th)
 let frame_ok = (v5 gt th) and (v4 lt th) and (v_early lt th) and (ce2 gt th) and (ce4 lt th) and (te2 lt th) and (te4 gt th)
 let cand_ok = (k1 gt th) and (k40 gt th) and (k97 gt th) and (k0 lt th) and (m1 lt th) and (m49 lt th) and (m96 lt th)
-let pass = (code eq 77) and frame_ok and cand_ok
+let pass = (code eq 77) and frame_ok and cand_ok and (rdy_after gt 0) and (rdy_after lt 2.0833) and (rdy_next gt 2.0833)
 echo "cosim_code = $&code"
 echo "cosim_frame_ok = $&frame_ok"
 echo "cosim_cand_ok = $&cand_ok"
 echo "cosim_cand_after_dec_ns = $&settle"
+echo "cosim_rdy_after_dec_ns = $&rdy_after"
 echo "cosim_pass = $&pass"
 .endc
 .end

@@ -171,12 +171,13 @@ on B.
 | track_en, conv_en | in | frame from the sequencer |
 | msb | in | high in the MSB cycle |
 | dpa dna dpm dnm dpb dnb | in | strobes of cmpA, cmpM and cmpB |
+| rdy | in | toggles once per capture, after the sequencer's candidates |
 | trk, trkb | out | trk = track_en AND NOT clk_s, and its complement |
-| clkc_m | out | rises with clk_b's fall while conv_en is high, falls once clk_b is high and cmpM has decided; clocks cmpM |
+| clkc_m | out | rises with clk_b's fall while conv_en is high, falls once clk_b is high and the decision has been taken; clocks cmpM |
 | clkc_ab | out | as clkc_m for cmpA and cmpB together, and low while msb is high |
 | s0..s3, sb0..sb3 | out | outcome lines and their complements |
 | k1, k0 | out | the outcome as two bits |
-| dec | out | a decision has been made, the sequencer's capture clock |
+| dec | out | the decision has been taken, the sequencer's capture clock |
 | vdda, vss | supply | vdda_clk in the slice |
 
 The outcome decode is
@@ -184,29 +185,37 @@ The outcome decode is
     s3 = dpm AND (dpa OR msb)      s2 = dpm AND dna
     s1 = dnm AND dpb               s0 = dnm AND (dnb OR msb)
     k1 = s3 OR s2                  k0 = s3 OR s1
-    dec = s3 OR s2 OR s1 OR s0
 
 so that k = M ? (A ? 3 : 2) : (B ? 1 : 0) for the comparators' decisions M, A and B. Each s_k
 rises as soon as the two comparators it needs have decided, and all four are low while the
-comparators reset. k1 and k0 come one gate after the decode, and dec follows them by seven
-inverters (0.49 ns at the slow corners, 0.22 ns at ff_hot), because the sequencer registers
-every candidate on dec through a 4:1 choice on k1 and k0. msb enters the decode through a latch
+comparators reset. k1 and k0 come one gate after the decode. msb enters the decode through a latch
 that is held while cmpM evaluates.
 
-The outcome lines are the drivers' write window. sb_k is one gate from the comparators' strobes
-(a three-high nmos stack with wcb) and s_k one inverter after it; wcb falls two gates after the
-decision's own decb, so each line pair ends 0.6 to 0.7 ns after it rose at the slow corners
-(0.26 to 0.30 ns at ff_hot), whatever the comparators still hold, and at most 0.14 ns after dec
-rises. The drivers' storage is written by then, and the sequencer's new candidates, which leave
-their flip-flops on dec, reach the drivers only after the window has closed; no latch holds them.
+The decision is taken (capb falls) once an outcome is decided and the candidates of the previous
+capture are at the drivers: phase_gen toggles its own copy of rdy on dec, and ready = (tog ==
+rdy) falls a few gates after dec and rises when the sequencer's rdy follows. capb then holds until
+the comparators reset. dec rises when capb has fallen and the decode, delayed through four
+inverters, has too, so k1 and k0 lead it by 0.41 ns at the slow corners (0.17 ns at ff_hot) and
+pass the sequencer's 4:1 choice before its flip-flops take them. tog is cleared while conv_en is
+low and clk_s high, between conversions, as the sequencer clears rdy.
 
-A comparator clock falls at clk_b's rise only if an outcome has been decided. A flag for each
-clock is set once an outcome line has risen (or while the clock is low), held while clk_b is high
-and cleared while it is low. A comparator that is still undecided when clk_b rises goes on evaluating and is
-reset about one gate after it decides. Its outcome line then rises fully, and the drivers and the
-sequencer both act on it. Resetting it at clk_b's rise instead left a short pulse that moved some
-drivers while the sequencer captured nothing, which happened about once in a hundred conversions
-at ss_cold.
+The outcome lines are the drivers' write window. sb_k is one gate from the comparators' strobes
+(a three-high nmos stack with wcb) and s_k one inverter after it, so a line rises with its
+decision. wcb falls two gates after dec's own condition, so each line pair ends at most 0.44 ns
+after dec at the slow corners (0.22 ns at ff_hot), whatever the comparators still hold, and
+before a new candidate can reach a driver (0.88 ns after dec at the slow Liberty,
+0.37 ns at the fast). A driver follows its candidates while its window is open, so a line that rose before its
+candidates arrived still takes them: the window cannot close before dec, which waits for rdy,
+and stays open long enough after rdy for a driver to follow the latest candidate (rdy_cover:
+the window's end 0.91 ns after rdy at the slow corners, less the 0.19 ns a driver takes).
+
+A comparator clock falls at clk_b's rise only once the decision has been taken. A flag for each
+clock is set once capb has fallen (or while the clock is low), held while clk_b is high and
+cleared while it is low. A comparator that is still undecided when clk_b rises, or whose decision
+waits for rdy, goes on holding its outcome and is reset a few gates after the decision is taken.
+Its outcome line then rises fully, and the drivers and the sequencer both act on it. Resetting it
+at clk_b's rise instead left a short pulse that moved some drivers while the sequencer captured
+nothing, which happened about once in a hundred conversions at ss_cold.
 
 ### sar_analog
 
@@ -232,10 +241,11 @@ Synthesisable on sg13g2_stdcell, and run in ngspice through d_cosim with Verilat
 1.14 V, typical below 1.26 V, fast above), which flow/bridge_delays.py writes from the timing
 reports of the flow (see Routed sequencer): the frame outputs from clk_b's rise at the pin, the
 candidates from dec's rise at the pin, at the latest candidate pin, so a late decision's
-candidates reach the drivers when they do in the routed design. At typical the d_cosim instance
-sees dec, k1 and k0 400 ps late and the candidates' buffers are 400 ps shorter, because the
-instance loses outputs when dec and clk_b's rise share a time step
-(doc/notes/sequencer-cosim-lost-output.md).
+candidates reach the drivers when they do in the routed design, and rdy from dec's rise on its one
+path. At typical the d_cosim instance sees dec, k1 and k0 400 ps late and the candidates' buffers
+are 400 ps shorter, because the instance loses outputs when dec and clk_b's rise share a time step
+(doc/notes/sequencer-cosim-lost-output.md); rdy, which comes sooner than that after dec, reaches
+phase_gen 0.1 ns later there than in the routed design, which only makes a capture wait longer.
 
 | port | dir | meaning |
 |---|---|---|
@@ -246,6 +256,7 @@ instance loses outputs when dec and clk_b's rise share a time step
 | track_en, conv_en | out | frame |
 | msb | out | high in slot 0, the MSB cycle, and changed only on clk_b's rising edges |
 | cand[143:0] | out | candidate states of the next decision |
+| rdy | out | toggles at every capture, after that capture's candidates; cleared with the frame |
 | code[6:0] | out | {sign, k2, k3, k4}, offset binary |
 | valid | out | high in slot 5 after a whole conversion |
 
@@ -271,6 +282,7 @@ instance loses outputs when dec and clk_b's rise share a time step
 | k1, k0, dec | phase_gen | sequencer | outcome and its capture clock |
 | track_en, conv_en, msb | sequencer | phase_gen | frame and MSB cycle |
 | cand | sequencer | drivers | next state of every element for each outcome |
+| rdy | sequencer | phase_gen | toggles once the candidates of a capture are out |
 | code, valid | sequencer | slice pins | result |
 
 ## Timing of one conversion
@@ -367,26 +379,40 @@ in the same reset state at every sampling edge.
 ## Decision capture
 
 A driver's storage node follows the selected candidate line while its outcome line is high, and
-phase_gen ends every outcome line a few gates after the decision (its write window, see
-phase_gen). The candidates at the drivers may therefore change from the window's close until the
-next decision's earliest outcome line rises, which is the next firing plus the fastest decision
-and the decode (0.79 ns at the slow corners, 0.38 ns at ff_hot, for a 700 mV residue).
+phase_gen ends every outcome line two gates after the capture (its write window, see phase_gen).
+The candidates at the drivers may therefore change from the window's close until the next
+decision's window closes, and they should be there when its earliest outcome line rises, which is
+the next firing plus the fastest decision and the decode (0.79 ns at the slow corners, 0.38 ns at
+ff_hot, for a 700 mV residue), so that its moves have the rest of the bit cycle to settle.
 
-The sequencer registers the candidates themselves on dec's rising edge. dec is raised by the
-outcome lines, which is the drivers' own condition, so the driver and the sequencer cannot
-disagree on an outcome. Each of the 144 candidate flip-flops takes the next decision's state for
-the outcome on k1 and k0, through a 4:1 choice among values that the decision's number and the
-held sign settled one capture earlier, so only dec's clock tree, a flip-flop's clock to output and
-the port buffer lie between dec and a candidate pin: 1.18 ns at the slow Liberty, 0.51 ns at the
-fast (flow/run.sh, routed, without derate). phase_gen delays dec past k1 and k0 by 0.49 ns at the
-slow corners (capture bench's deck, schematic) so that the choice settles before the flip-flops
-take it, and ends the write window at most 0.14 ns after dec, well before the earliest candidate
-(0.90 ns at the slow Liberty, 0.38 ns at the fast).
+The sequencer registers the candidates themselves on dec's rising edge. dec follows the decode,
+which is the drivers' own condition, so the driver and the sequencer cannot disagree on an
+outcome. Each of the 144 candidate flip-flops takes the next decision's state for the outcome on
+k1 and k0, through a 4:1 choice among values that the decision's number and the held sign settled
+one capture earlier, so only dec's clock tree, a flip-flop's clock to output and the port buffer
+lie between dec and a candidate pin: 1.11 ns at the slow Liberty, 0.48 ns at
+the fast (flow/run.sh, routed, without derate). phase_gen delays dec past k1 and k0 by 0.41 ns at the slow
+corners (capture bench's deck, schematic) so that the choice settles before the flip-flops take
+it, and ends the write window at most 0.44 ns after dec, before the earliest candidate
+(0.88 ns at the slow Liberty, 0.37 ns at the fast).
 
-The setup case is a 1 mV decision at the slow corners followed by a large-input decision, which
-must still find its candidates valid; the hold case is the write window against the earliest
-candidate at ff_hot. Both are paths of the sequencer's timing constraints, and the capture bench
-measures them on transistors with the bridges' delays (cand_margin_ps, cand_hold_ps).
+A late decision's candidates can reach the drivers after the next decision's outcome line has
+risen. The drivers then follow them in that line's window, which phase_gen closes only after the
+next capture, and the next capture waits for rdy: the sequencer toggles rdy at every capture on a
+flip-flop of its own, and phase_gen takes the next decision only once rdy has followed, then keeps
+the window open long enough for a driver to follow the latest candidate (rdy_cover). So a late
+candidate delays its move instead of making a wrong one, and the decision after it compares
+against the DACs' own next state.
+
+The setup case is a 1 mV MSB decision at the slow corners followed by a large-input decision, and
+a decision as late as still lets the next firing come (1 uV at cmpM at the slow corners, about
+1.3 ns after its firing); in each an S2 driver's storage must have followed its next candidate
+before the next window closes. The hold case is the write window against the earliest candidate.
+The capture bench measures them on transistors with the bridges' delays (cand_margin_ps,
+late_margin_ps, cand_hold_ps); the constraints time the candidates against the next earliest
+outcome line and the window's close, and rdy against the latest moment that still leaves the
+waiting decision's comparators reset before the firing after it, and flow/bridge_delays.py checks
+that rdy and rdy_cover come after every candidate's ramp at each corner.
 
 ## Budgets
 
@@ -418,6 +444,9 @@ sequencer, so the RTL sequencer can drive it, and it follows these equations:
   for that move with the top plate held, plus C_e times the change of bottom less top for every
   element whose bottom sits at vref while the top plate moves.
 - Tracking settles through the bootstrapped switch's on-resistance and the source resistance.
+- The capture (dec) comes DEC_DELAY after the decision, or CAPTURE_DELAY after the sequencer's rdy
+  has followed the previous capture if that is later; the write window closes WINDOW after dec,
+  and a driver follows its candidates while it is open (sar_analog_model's localparams, typical).
 
 model/params.py makes the parameter file at one corner and mismatch seed from five block decks
 (model/decks/): the extracted array's capacitances by charge, the comparators' trip points with
@@ -441,8 +470,10 @@ slow and fast Liberty (CORNERS slow fast), then times the routed design with Ope
 typical and fast Liberty with a 5% derate, and reports its power at typical from the activity of
 the reset test at 80 MS/s. flow/sar_sequencer.sdc constrains the real paths: clk_b, dec as the
 capture clock with k1 and k0 against it, the candidates against the next firing's earliest outcome
-line, the candidates' earliest change against the write window's close, and the ports' delays and
-loads from the transistor side. The 144 candidates are flip-flops on dec (equal candidates share
+line, the candidates' earliest change against the write window's close, rdy against the latest
+moment that leaves the waiting decision's comparators reset before the firing after it, and the
+ports' delays and loads from the transistor side; flow/bridge_delays.py fails the flow if rdy with
+phase_gen's rdy_cover ends before the latest candidate's ramp at any corner. The 144 candidates are flip-flops on dec (equal candidates share
 one, since yosys merges equal flip-flops). The logic
 bench (tests/logic/) runs the RTL around the model with ideal parameters. It checks every code
 centre, both edges of every code, seeded random inputs, the eight MSB patterns and reset released
@@ -468,15 +499,20 @@ realigns the counter, and the conversion then in progress ends without a strobe.
 ### A late decision
 
 A comparator whose input is within a fraction of a millivolt of its threshold decides late, and at
-the slow corners it can still be deciding when clk_b rises. Its clock then stays high until it
-decides (see phase_gen), so its outcome rises late but fully, the drivers make its moves within
-its write window and dec registers its next candidates. Those reach the drivers at most 1.18 ns
-after dec's pin at the slow Liberty. After a 1 mV decision at ss_cold (dec 1.69 ns after its
-firing) that is 0.79 ns after the next firing, when the fastest next decision's outcome line
-rises, and that line's write window stays open at least 0.56 ns longer, so the drivers still take
-the right candidates before the next decision after it compares. DC levels within 1 mV of the MSB
-threshold and of a decision-2 threshold convert right at every corner (the function bench's
-threshold levels, schematic blocks, extracted array).
+the slow corners it can still be deciding when clk_b rises. Its clock then stays high until the
+decision is taken (see phase_gen), so its outcome rises late but fully, the drivers make its moves
+within its write window and dec registers its next candidates. Those reach the drivers at most
+1.11 ns after dec's pin at the slow Liberty, which after a late decision is after the next
+decision's outcome line has risen. The drivers follow them in that line's window, which stays open
+until the next capture, which waits for rdy, has passed; so the next decision moves the DACs to
+its own next state, later than usual, and the decision after it compares against that state.
+After a decision as late as still lets the next firing come (1 uV at cmpM at ss_cold, dec 2.02 ns
+after its firing), an S2 driver's storage follows its next candidate 0.51 ns before the next
+window closes (capture bench, schematic). A near-threshold decision leaves the residue at the edge
+of its sub-range, so the decisions after it have at least a unit between the residue and their
+thresholds, and a move that settles late still gives them the right answer: DC levels 0.05 mV
+from the MSB threshold and within 1 mV of the MSB threshold and of a decision-2 threshold convert
+right at every corner (the function bench's threshold levels, schematic blocks, extracted array).
 
 If a decision does not come before the next firing at all, no outcome line rises, the drivers hold
 their state and dec does not capture. The sequencer counts captures rather than firings, so the

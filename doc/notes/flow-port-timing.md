@@ -55,3 +55,30 @@ The decode's first outcome line is where it was (788 against 784 ps at ss_cold, 
 ff_hot): the strobes now drive a three-high nmos stack in sb_k's gate and a smaller gate for k1 and
 k0 instead of two, and s_k follows sb_k. k1 and k0 now hold for less after dec, because dec comes
 later while the comparators still reset at clk_b's rise or just after a late decision.
+
+## With the capture waiting for rdy
+
+phase_gen now takes a decision (capb) once it is decided and the sequencer's rdy has followed the
+previous capture, raises dec from capb and the decode delayed through four inverters, resets the
+comparators from capb, and ends each window two gates after dec's condition
+(doc/notes/phase_gen-late-candidates-window.md). The times were measured again on the capture
+bench's deck as `signoff sim` writes it (the routed paths of flow/run.sh, firings of 1 mV, 52 mV
+and a late one), once more with the large input at 0.35 V a side (700 mV), and once with rdy held
+back (1.7 ns after dec at the slow corners, 2.0 and 1.9 ns at tt and ff_hot) so that the captures
+wait for it, by scratch scripts that are not part of the project.
+
+| time (ps) | ss_cold | ss_hot | tt | ff_hot |
+|---|---|---|---|---|
+| dec's rise after clk_b's fall, earliest (700 mV) | 1215 | 1235 | 781 | 573 |
+| dec's rise after clk_b's fall, latest (1 mV) | 1642 | 1610 | 1007 | 727 |
+| earliest outcome line after clk_b's fall (700 mV) | 785 | 811 | 511 | 377 |
+| k1 and k0 settled before dec's rise, least | 419 | 411 | 262 | 167 |
+| k1 and k0 held after dec's rise, least | 238 | 267 | 269 | 491 |
+| outcome line pair ended after dec's rise, latest | 432 | 437 | 316 | 220 |
+| dec high, shortest | 508 | 541 | 449 | 620 |
+| window's end after rdy, less the S2 storage's time to follow (rdy_cover) | 743 | 729 | 436 | 308 |
+| rdy after the next firing that leaves the waiting decision's strobes down 0.1 ns before the one after (rdy_by) | 1258 | 1230 | 1512 | 1351 |
+
+At ff_hot the waiting capture's comparators reset at clk_b's rise, not after rdy, so rdy_by there
+is a lower bound. The late firing's own dec (2.02, 1.85, 1.11 and 0.79 ns after its firing) is
+left out of dec's latest rise: the constraints draw dec for the decisions that do not wait.
