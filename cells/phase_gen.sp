@@ -156,11 +156,12 @@ XEN conv_en msbb enab vdda vss pg_nand2 wn=1e-6 wp=1e-6 $ one aoi21 input, not t
 XCAB clk_b doneab enab clkc_ab vdda vss pg_aoi21 wn=11e-6 wp=16e-6 wph=2e-6 $ two comparator clocks and wire (~85 fF)
 
 * decided flags
-* A flag is set once the decision has been taken (capb low: an outcome line has risen), or while
-* its clock is low, so a clock that was not fired (cmpA and cmpB in the MSB cycle) cannot rise
-* during clk_b's high phase. It clears while clk_b is low. Both clocks wait for the outcome rather
-* than for their own comparator: cmpM reset on its own decision cut short an outcome that still
-* waited for cmpA. A decision that waits for its candidates is not reset before it is taken.
+* A flag is set once the decision has been taken (capb low: an outcome is decided and its
+* candidates are ready), or while its clock is low, so a clock that was not fired (cmpA and cmpB
+* in the MSB cycle) cannot rise during clk_b's high phase. It clears while clk_b is low. Both
+* clocks wait for the outcome rather than for their own comparator: cmpM reset on its own
+* decision cut short an outcome that still waited for cmpA. A decision that waits for its
+* candidates is not reset before it is taken.
 XDM capb clkc_m hm donem vdda vss pg_nand3 wn=1.5e-6 wp=4e-6 wpc=4e-6 $ 4u pmos: sets the flag into the aoi21 (~25 fF) in ~60 ps at ss_cold; 1u took 0.5 ns
 XHM clk_b donem hm vdda vss pg_nand2 wn=0.5e-6 wp=0.5e-6 $ holds the flag while clk_b is high
 XDAB capb clkc_ab hab doneab vdda vss pg_nand3 wn=1.5e-6 wp=4e-6 wpc=4e-6 $ as XDM, for the cmpA and cmpB clock
@@ -174,10 +175,11 @@ XML msb clkc_mb clkc_m msbl vdda vss pg_latch
 * outcome decode
 * In the MSB cycle msbl stands in for cmpA's dp and cmpB's dn, so cmpM alone raises s3 or s0.
 * sb_k is one gate from the strobes and s_k one inverter after it. The line pair is the drivers'
-* write window: it ends once wcb falls, two gates after dec's condition, whatever the comparators still
-* hold, and dec waits until the previous capture's candidates are at the drivers (below). A
-* driver follows its candidates while the window is open, so it takes the right state even when
-* they arrive after its outcome line has risen.
+* write window: it ends once wcb falls, two gates after dec's condition, whatever the comparators
+* still hold. dec waits until the sequencer's rdy has followed the previous capture, and the
+* window then stays open long enough for a driver to follow the latest candidate (rdy_cover in
+* flow/sar_sequencer.sdc), so a driver takes the right state even when its candidates arrive
+* after its outcome line has risen.
 XB3 dpa msbl dpm wcb sb3 vdda vss pg_oai211 wn=10e-6 wp=2.5e-6 wpc=8e-6 $ 10u three-high nmos stack pulls 125 fF down in ~55 ps at ss_hot; 8u pmos on wcb ends the line in ~0.1 ns; 2.5u on the strobes, which the window's end has made slow-path only
 XB2 dpm dna wcb sb2 vdda vss pg_nand3 wn=10e-6 wp=2.5e-6 wpc=8e-6 $ as XB3
 XB1 dnm dpb wcb sb1 vdda vss pg_nand3 wn=10e-6 wp=2.5e-6 wpc=8e-6 $ as XB3
@@ -215,10 +217,11 @@ XDEW dd4 capb wcx vdda vss pg_nor2 wn=3e-6 wp=4e-6 $ a copy of dec for the windo
 XWC1 wcx wcb vdda vss pg_inv wn=8e-6 wp=12e-6 $ four decode gates (~80 fF) in ~50 ps at ss_hot: 8u nmos ends the window, 12u pmos opens the next before its decision
 
 * candidates ready: the handshake with the sequencer
-* The sequencer toggles rdy once per capture, after that capture's candidates have reached every
-* driver (a path of its timing constraints); tog toggles here on dec. ready = (tog == rdy), so it
-* falls a few gates after dec and rises when the sequencer's rdy follows. Both are cleared
-* between conversions: tog while conv_en is low and clk_s high, rdy by the sequencer's frame clear.
+* The sequencer toggles rdy once per capture on a flip-flop of its own; tog toggles here on dec.
+* ready = (tog == rdy), so it falls a few gates after dec and rises when the sequencer's rdy
+* follows. rdy, with the time the window stays open after it, covers the latest candidate
+* (flow/bridge_delays.py checks it from the routed timing). Both are cleared between
+* conversions: tog while conv_en is low and clk_s high, rdy by the sequencer's frame clear.
 XTGI tog togb vdda vss pg_inv wn=0.5e-6 wp=1e-6 $ the toggle's feedback and one aoi22 input
 XCLR ceb clk_s clrb vdda vss pg_nand2 wn=0.5e-6 wp=0.5e-6 $ clear: conv_en low and clk_s high, not timed
 XTM togb decn dec tm vdda vss pg_latch $ master, open while dec is low

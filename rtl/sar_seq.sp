@@ -220,8 +220,8 @@ Ab_cand142 c_cand142 b_cand142 seq_cand
 Ab_cand143 c_cand143 b_cand143 seq_cand
 .model seq_cand d_buffer(rise_delay={vdd < 1.14 ? 826.6p : vdd < 1.26 ? 97.0p : 297.9p}
 + fall_delay={vdd < 1.14 ? 814.7p : vdd < 1.26 ? 86.8p : 295.2p} input_load=0)
-* rdy from dec's rise: dec's tree, its flip-flop's CLK->Q and the delay cells that keep it after
-* every candidate, at its pin
+* rdy from dec's rise: dec's tree, its flip-flop's CLK->Q and the port buffer, at its pin (at
+* typical at least 1 ps, since dec reaches the instance 400 ps late)
 Ab_rdy c_rdy b_rdy seq_rdy
 .model seq_rdy d_buffer(rise_delay={vdd < 1.14 ? 544.7p : vdd < 1.26 ? 1.0p : 171.1p}
 + fall_delay={vdd < 1.14 ? 550.9p : vdd < 1.26 ? 1.0p : 175.0p} input_load=0)

@@ -129,10 +129,10 @@ module sar_sequencer
     if (!cap_clr_n) cand <= CAND_MSB;
     else            cand <= next_k[{k1, k0}];
 
-  // candidates ready: rdy toggles at every capture, and its port changes only after every
-  // candidate port has (a path of the timing constraints). phase_gen toggles its own copy on dec
-  // and takes the next capture only once the two agree, so a decision whose candidates are still
-  // on their way waits for them. Both are clear at the start of a conversion.
+  // candidates ready: rdy toggles at every capture. phase_gen toggles its own copy on dec and
+  // takes the next capture only once the two agree, then keeps that decision's write window open
+  // long enough after rdy for a driver to follow the latest candidate (flow/bridge_delays.py
+  // checks that relation from the routed timing). Both are clear at the start of a conversion.
   always_ff @(posedge dec or negedge cap_clr_n)
     if (!cap_clr_n) rdy <= 1'b0;
     else            rdy <= ~rdy;

@@ -42,7 +42,7 @@ SHOWN = {
     "comparator": ["energy_pj"],
     "driver": ["t_loop_ns", "shoot_ref_ua"],
     "track": ["settle_ns", "boost_v"],
-    "capture": ["t_fast_ps"],
+    "capture": ["t_late_ps"],
 }
 
 

@@ -18,7 +18,7 @@ doc/datasheet.rst its datasheet.
  vinp ─[bootstrap p]═╤═ tap ─┬─ cmpA (A, A) ─┐ dp, dn
                      ╘═ tbp ─┼─ cmpM (A, B) ─┼─► phase_gen: outcome s0..s3 ─► 18 drivers
  vinn ─[bootstrap n]═╤═ tan ─┤   cmpB (B, B) ─┘   dec, k1, k0 ─► sequencer (SV, d_cosim)
-                     ╘═ tbn ─┘                      ▲ msb            │ candidates of the next decision
+                     ╘═ tbn ─┘                      ▲ msb, rdy       │ candidates of the next decision
    dac_array: A, B × p, n; 63 units + termination each,              │ for all four outcomes
    drawn common-centroid with a dummy ring ◄── dac_driver ×18 ◄──────┘        code[6:0], valid
    elements 20, 30, 31 and 32 of each DAC sample on the input (full-scale compensation)
@@ -80,12 +80,15 @@ power are not measured there; its cause is not found yet (signoff/pending). vcm'
 negative because the drivers return more charge to vcm than they draw from it; a vcm buffer would
 have to sink it. The model's SNDR at tt is 0.32 dB below the transistors' (goal
 1.5 dB). The model's vref charge under the sine's conditions is 0.152 mW
-at tt against the transistors' 0.168 mW (doc/notes/model-reference-charge.md). The setup miss is
-the candidate path after a 1 mV decision followed by a 700 mV one: 1.18 ns from dec's pin through
-the routed sequencer at the slow Liberty against 1.18 ns allowed, 5 % short with the derate
-(doc/notes/flow-candidate-setup.md); the next decision's write window still takes those
-candidates, and DC levels within 1 mV of a threshold convert right at every corner
-(doc/notes/sequencer-late-candidates.md).
+at tt against the transistors' 0.168 mW (doc/notes/model-reference-charge.md). The setup miss is on
+k1 and k0 into the sequencer's candidate flip-flops after a 700 mV decision: they lead dec by
+0.41 ns at the slow corners and the routed path with the 5 % derate needs 0.029 ns more (0.010 ns
+at the fast Liberty); making dec later moved the miss to the candidate pins
+(doc/notes/flow-candidate-setup.md). A candidate that reaches the drivers after the next outcome
+line has risen is still taken: phase_gen closes that line's write window only after the next
+capture, which waits for the sequencer's rdy, so the move comes later but right, and DC levels
+0.05 mV from the MSB threshold and within 1 mV of a threshold convert right at every corner
+(doc/notes/phase_gen-late-candidates-window.md).
 
 The DAC unit array on its own (`signoff run signoff/dac_array.toml`, same CI run, extracted
 layout): SIGNOFF PASS, DRC and LVS clean, a top-plate match of 0.052 % at tt (0.048 to 0.058 % at

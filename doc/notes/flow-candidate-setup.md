@@ -76,3 +76,17 @@ Typical and fast meet setup (0.027 and 0.038 ns).
 | run | change | worst setup slack (ns), slow / typical / fast |
 |---|---|---|
 | sixth | candidates registered on dec, no latch, dec seven inverters after decb | -0.061 / 0.027 / 0.038 |
+| seventh | rdy and phase_gen's wait for it; dec from capb and the decode through four inverters; ran's enable from a negedge flip-flop | -0.029 / -0.012 / -0.010 |
+| eighth | dec 0.07 ns later at the slow corners (a 3 um nor2 stack, a 0.75/1.5 um last inverter) | -0.104 / 0.010 / 0.001 |
+
+## With the capture waiting for rdy
+
+The seventh run (doc/notes/phase_gen-late-candidates-window.md, transistor side in
+doc/notes/flow-port-timing.md) meets the candidate pins against the next earliest outcome line
+(+0.063 ns at the slow Liberty with the derate, 1.11 ns from dec's pin to the latest pin) and
+misses on k1 and k0 into the candidate flip-flops, which lead dec by 0.41 ns at the slow corners
+and 0.17 ns at ff_hot with 700 mV decisions: -0.029 ns at the slow Liberty, -0.010 ns at the fast.
+The eighth made dec later to lead them by 0.48 ns, and the miss moved to the candidate pins
+(-0.104 ns) and to the stage-to-candidate path (-0.023 ns), with k0 still 0.006 ns short; it was
+not kept. A candidate pin that comes late now delays its move and no longer makes a wrong one,
+since the next capture waits for rdy.
