@@ -42,7 +42,7 @@ doc/datasheet.rst lists every row with its source.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | bench |
 |---|---|---|---|---|---|---|
-| bad codes: 16 code centres and 8 levels within 1 mV of a threshold | 0 | 0 | 0 | 0 | 0 | function |
+| bad codes: 16 code centres and 11 levels within 1 mV of a threshold | 0 | 0 | 0 | 0 | 0 | function |
 | conversion periods from reset release to right codes | 1 | 1 | 1 | 1 | 2 | function |
 | SNDR, 38.75 MHz, -1 dBFS, 64 points (dB) | 42.84 | 42.34 | 42.35 | not measured | 40 at tt, 38 at every corner: **not measured** at ff_hot | sine |
 | power: analog supplies, vref and vcm (mW) | 1.864 | 1.509 | 1.560 | not measured | 0.9 at tt: **not met** | sine |
@@ -55,8 +55,9 @@ doc/datasheet.rst lists every row with its source.
 | SNDR on the sine bench's conditions, 64 / 4096 points (dB) | 42.52 / 42.47 | 40.58 / 42.32 | 41.38 / 42.55 | 42.29 / 42.89 | within 1.5 dB of the transistors at tt | model |
 | settling bound before a firing (mV) | 0.35 | 0.70 | 0.68 | 0.23 | 1.8, project | function |
 | trip-point shift from a neighbour's decision (mV) | 1.13 | 1.19 | 0.69 | 0.82 | 1.8, project | comparator |
-| candidates ready before the next fast decision, routed paths (ps) | 871 | 115 | 160 | 1267 | 0, project | capture |
-| candidates held until the write window has closed, routed paths (ps) | 485 | 785 | 769 | 325 | 0, project | capture |
+| after a 1 mV MSB decision, an S2 driver follows its next candidate before the next window closes, routed paths (ps) | CS_TT | CS_SC | CS_SH | CS_FF | 0, project | capture |
+| the same after a decision as late as still lets the next firing come (ps) | LS_TT | LS_SC | LS_SH | LS_FF | 0, project | capture |
+| candidates held until the write window has closed, routed paths (ps) | CH_TT | CH_SC | CH_SH | CH_FF | 0, project | capture |
 | code-centre inputs on a neighbouring code (own full-scale line) | 0 | 3 | 4 | 3 | 0, project: **not met** | function |
 | full scale, positive / negative side (Vppd) | 2.010 / 1.990 | 2.032 / 2.018 | 2.032 / 2.018 | 1.989 / 1.967 | 2 within 1.5 %, project: **not met** | function |
 | boost rail, highest / lowest (V) | 1.296 / 1.248 | 1.294 / 1.223 | 1.285 / 1.219 | 1.302 / 1.256 | 1.32 / 1.15, project | boost |
@@ -71,9 +72,9 @@ The sequencer, from its own benches (no corners):
 | mismatching codes and strobes of the RTL around the model | 0 | 0 | logic |
 | outputs unknown after reset, routed netlist in Icarus | 0 | 0 | logic |
 | route DRC markers and antenna violations | 0 | 0 | flow |
-| worst setup slack, slow and fast Liberty, 5 % derate (ns) | -0.061 | 0: **not met** | flow |
-| worst hold slack, slow and fast Liberty, 5 % derate (ns) | 0.033 | 0 | flow |
-| power of the routed design at 80 MS/s, typical (uW) | 3260 | reported | flow |
+| worst setup slack, slow and fast Liberty, 5 % derate (ns) | FSETUP | 0: **not met** | flow |
+| worst hold slack, slow and fast Liberty, 5 % derate (ns) | FHOLD | 0 | flow |
+| power of the routed design at 80 MS/s, typical (uW) | FPOWER | reported | flow |
 
 The sine run at ff_hot stops on a time step too small (at 659.6 ns in that run), so its SNDR and
 power are not measured there; its cause is not found yet (signoff/pending). vcm's power is
@@ -108,8 +109,9 @@ signoff/pending run_budgets).
 
 The blocks' shortest benches (comparator, offset with 10 seeds, capture, driver, track) ran once
 outside CI at five crossings of supply, temperature and passives (`make crossings`, schematic, on
-the blocks before the flow's delays): 24 of 25 met, and the offset reached 7.96 mV in one seed of
-ten with fast devices at 85 C and 1.08 V (doc/notes/crossings.md). The rows not met, and the parts
+the blocks before the flow's delays and before phase_gen waited for rdy, so not on the present
+phase_gen): 24 of 25 met, and the offset reached 7.96 mV in one seed of ten with fast devices at
+85 C and 1.08 V (doc/notes/crossings.md). The rows not met, and the parts
 not built, are in signoff/pending, which CI prints.
 
 ## Set-up and the two commands
