@@ -365,12 +365,12 @@ Review of the model, the logic and the flow
      - Bench function, threshold levels.
      - 0 bad codes at every corner.
    * - Late2
-     - A decision 0.05 mV from the MSB threshold at ss_cold: candidates arrive after the next window
-       closed; code 68.
+     - 0.05 mV from the MSB threshold at ss_cold: candidates arrive after the next window closed;
+       code 68.
      - high
      - Window ends after the capture, which waits for rdy.
      - Benches function, capture.
-     - RESULT_LATE2
+     - 0 bad codes, late_setup 342 ps or more (CI of d17b99e).
    * - Strobe2
      - At tt and ff_hot, cmpM within about 1 uV of its threshold raises both strobes: two outcome
        lines in one firing.

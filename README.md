@@ -28,7 +28,7 @@ doc/datasheet.rst its datasheet.
 ## Results
 
 Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit
-324a7e5. The slice benches (function, sine) run in ngspice with the sequencer in d_cosim, its
+d17b99e. The slice benches (function, sine) run in ngspice with the sequencer in d_cosim, its
 bridges carrying the routed design's delays, the candidates' from dec through their flip-flops to
 the latest candidate pin included. They simulate the bootstrap, comparators, phase_gen, drivers and boost
 cell from their transistor schematics with junction areas and estimated wire loads, and the
@@ -44,20 +44,20 @@ doc/datasheet.rst lists every row with its source.
 |---|---|---|---|---|---|---|
 | bad codes: 16 code centres and 11 levels within 1 mV of a threshold | 0 | 0 | 0 | 0 | 0 | function |
 | conversion periods from reset release to right codes | 1 | 1 | 1 | 1 | 2 | function |
-| SNDR, 38.75 MHz, -1 dBFS, 64 points (dB) | 42.84 | 42.34 | 42.35 | not measured | 40 at tt, 38 at every corner: **not measured** at ff_hot | sine |
-| power: analog supplies, vref and vcm (mW) | 1.864 | 1.509 | 1.560 | not measured | 0.9 at tt: **not met** | sine |
-| of which comparators / vdda_drv (drivers and boost cell) / phase_gen and bootstraps (mW) | 0.583 / 0.555 / 0.586 | 0.439 / 0.460 / 0.461 | 0.471 / 0.478 / 0.463 | | | sine |
-| of which vref / vcm (mW) | 0.168 / -0.028 | 0.169 / -0.020 | 0.170 / -0.022 | | | sine |
+| SNDR, 38.75 MHz, -1 dBFS, 64 points (dB) | 42.84 | 42.34 | 42.35 | 43.64 | 40 at tt, 38 at every corner | sine |
+| power: analog supplies, vref and vcm (mW) | 1.965 | 1.573 | 1.628 | 2.154 | 0.9 at tt: **not met** | sine |
+| of which comparators / vdda_drv (drivers and boost cell) / phase_gen and bootstraps (mW) | 0.589 / 0.555 / 0.682 | 0.443 / 0.458 / 0.523 | 0.474 / 0.478 / 0.528 | 0.739 / 0.404 / 0.876 | | sine |
+| of which vref / vcm (mW) | 0.168 / -0.028 | 0.169 / -0.020 | 0.170 / -0.022 | 0.166 / -0.031 | | sine |
 | comparator offsets, largest pairwise difference, 40 seeds (mV) | 7.05 | 6.63 | 7.31 | 9.21 | 7.8: **not met** at ff_hot | offset |
 | DNL, code density, worst of 40 seeds (LSB) | 0.49 | 0.47 | 0.44 | 0.56 | 0.8 | model |
 | INL, worst of 40 seeds (LSB) | 0.48 | 0.43 | 0.40 | 0.52 | 0.5, stretch: not met at ff_hot | model |
 | vref charge, pre-charge-free over conventional | 0.482 | 0.474 | 0.474 | 0.490 | 0.6 | model |
 | SNDR on the sine bench's conditions, 64 / 4096 points (dB) | 42.52 / 42.47 | 40.58 / 42.32 | 41.38 / 42.55 | 42.29 / 42.89 | within 1.5 dB of the transistors at tt | model |
-| settling bound before a firing (mV) | 0.35 | 0.70 | 0.68 | 0.23 | 1.8, project | function |
+| settling bound before a firing (mV) | 0.34 | 0.98 | 0.50 | 0.19 | 1.8, project | function |
 | trip-point shift from a neighbour's decision (mV) | 1.13 | 1.19 | 0.69 | 0.82 | 1.8, project | comparator |
-| after a 1 mV MSB decision, an S2 driver follows its next candidate before the next window closes, routed paths (ps) | CS_TT | CS_SC | CS_SH | CS_FF | 0, project | capture |
-| the same after a decision as late as still lets the next firing come (ps) | LS_TT | LS_SC | LS_SH | LS_FF | 0, project | capture |
-| candidates held until the write window has closed, routed paths (ps) | CH_TT | CH_SC | CH_SH | CH_FF | 0, project | capture |
+| after a 1 mV MSB decision, an S2 driver follows its next candidate before the next window closes, routed paths (ps) | 495 | 705 | 701 | 347 | 0, project | capture |
+| the same after a decision as late as still lets the next firing come (ps) | 503 | 515 | 626 | 342 | 0, project | capture |
+| candidates held until the write window has closed, routed paths (ps) | 159 | 330 | 322 | 98 | 0, project | capture |
 | code-centre inputs on a neighbouring code (own full-scale line) | 0 | 3 | 4 | 3 | 0, project: **not met** | function |
 | full scale, positive / negative side (Vppd) | 2.010 / 1.990 | 2.032 / 2.018 | 2.032 / 2.018 | 1.989 / 1.967 | 2 within 1.5 %, project: **not met** | function |
 | boost rail, highest / lowest (V) | 1.296 / 1.248 | 1.294 / 1.223 | 1.285 / 1.219 | 1.302 / 1.256 | 1.32 / 1.15, project | boost |
@@ -72,12 +72,13 @@ The sequencer, from its own benches (no corners):
 | mismatching codes and strobes of the RTL around the model | 0 | 0 | logic |
 | outputs unknown after reset, routed netlist in Icarus | 0 | 0 | logic |
 | route DRC markers and antenna violations | 0 | 0 | flow |
-| worst setup slack, slow and fast Liberty, 5 % derate (ns) | FSETUP | 0: **not met** | flow |
-| worst hold slack, slow and fast Liberty, 5 % derate (ns) | FHOLD | 0 | flow |
-| power of the routed design at 80 MS/s, typical (uW) | FPOWER | reported | flow |
+| worst setup slack, slow and fast Liberty, 5 % derate (ns) | -0.029 | 0: **not met** | flow |
+| worst hold slack, slow and fast Liberty, 5 % derate (ns) | 0.099 | 0 | flow |
+| power of the routed design at 80 MS/s, typical (uW) | 3110 | reported | flow |
 
-The sine run at ff_hot stops on a time step too small (at 659.6 ns in that run), so its SNDR and
-power are not measured there; its cause is not found yet (signoff/pending). vcm's power is
+The sine run at ff_hot ran through in this run; earlier runs of other phase_gen versions stopped
+there on a time step too small, whose cause was not found (doc/notes/phase_gen-late-candidates-window.md
+says what changed). vcm's power is
 negative because the drivers return more charge to vcm than they draw from it; a vcm buffer would
 have to sink it. The model's SNDR at tt is 0.32 dB below the transistors' (goal
 1.5 dB). The model's vref charge under the sine's conditions is 0.152 mW
@@ -91,21 +92,21 @@ capture, which waits for the sequencer's rdy, so the move comes later but right,
 0.05 mV from the MSB threshold and within 1 mV of a threshold convert right at every corner
 (doc/notes/phase_gen-late-candidates-window.md).
 
-The DAC unit array on its own (`signoff run signoff/dac_array.toml`, same CI run, extracted
-layout): SIGNOFF PASS, DRC and LVS clean, a top-plate match of 0.052 % at tt (0.048 to 0.058 % at
-the other corners, limit 0.5 %), 149 x 177 um (26,373 um²), about 137 fF of wiring on each top plate
-and 15 to 126 fF on each bottom-plate net (doc/notes/dac_array-layout.md). The planted faults are
-caught: the bootstrap fault fails the typical function row, the driver fault (vcm switches on vss)
-fails charge_ratio at tt and ff_hot (0.6024 and 0.6055; 0.5989 and 0.5997 at ss_cold and ss_hot,
-a thin margin: doc/notes/model-circuit-fault.md),
-the element-table swap fails the logic bench (349 failures), and the missing via fails the array's
-LVS.
+The DAC unit array on its own (`signoff run signoff/dac_array.toml`) was not reached in that run,
+which stopped after the slice's verdict (below); in the CI run of 324a7e5, with the same array: SIGNOFF
+PASS, DRC and LVS clean, a top-plate match of 0.052 % at tt (0.048 to 0.058 % at the other corners,
+limit 0.5 %), 149 x 177 um (26,373 um²), about 137 fF of wiring on each top plate and 15 to 126 fF
+on each bottom-plate net (doc/notes/dac_array-layout.md). The three planted faults of the slice
+are caught in the run of d17b99e (faults: 3 of 3): the bootstrap fault fails the typical function
+row, the driver fault (vcm switches on vss) fails charge_ratio, and the element-table swap fails
+the logic bench; the missing via fails the array's LVS (run of 324a7e5).
 
-That CI run took 39.1 minutes on this machine's 8 cores and about 227 core-minutes (user and system time),
-against an aim of 180, and ended SIGNOFF OPEN for the slice (every failure on signoff/pending) and
-SIGNOFF PASS for the array: the 164 model runs, the four sine runs, the four function runs, the
-160 offset runs, the boost bench, the flow and the fault reruns (doc/notes/slice-simulation-time.md,
-signoff/pending run_budgets).
+That CI run took 87 minutes on this machine's 8 cores and about 495 core-minutes (user and system
+time; its last 27 minutes beside another CI run), against an aim of 180, and ended SIGNOFF FAIL for
+the slice for one reason only: signoff/pending still listed the SNDR at ff_hot, which that run
+measured (43.64 dB), and a pending row under which nothing fails is an error. Every other failure
+was on signoff/pending. The row is gone in 259b9cc, whose CI run was started and had not ended
+when this was written (doc/notes/slice-simulation-time.md, signoff/pending run_budgets).
 
 The blocks' shortest benches (comparator, offset with 10 seeds, capture, driver, track) ran once
 outside CI at five crossings of supply, temperature and passives (`make crossings`, schematic, on

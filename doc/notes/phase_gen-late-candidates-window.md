@@ -91,3 +91,14 @@ and ff_hot a cmpM input of 1 uV raises both of cmpM's strobes past the decode's 
 outcome lines rise (capture bench); that is the strobe buffers' known weakness
 (doc/notes/strongarm-ff_hot-double-strobe.md), not mended here, and the capture bench gives cmpM
 30 uV there.
+
+## Runs
+
+CI run of d17b99e (clean clone; schematic blocks, extracted array, the routed delays of this
+change): function bad_codes 0 at tt, ss_cold, ss_hot and ff_hot with the eleven levels near a
+threshold, settle 0.34 / 0.98 / 0.50 / 0.19 mV; capture cand_setup 495 / 705 / 701 / 347 ps,
+late_setup 503 / 515 / 626 / 342 ps, cand_hold 159 / 330 / 322 / 98 ps (tt / ss_cold / ss_hot /
+ff_hot); sine 42.84 / 42.34 / 42.35 / 43.64 dB. The sine at ff_hot ran through in that run; with
+earlier phase_gen versions it had stopped on a time step too small, whose cause was not found.
+Analog power at tt 1.965 mW (phase_gen and bootstraps 0.68 against 0.59 mW).
+
